@@ -1,0 +1,95 @@
+Lirette first integrator settling of the worst -6 dBFS step
+
+.include ../cells/integrator1.spice
+.include ../cells/integrator2.spice
+
+.param vdd=1.2 vcm=0.6 vrefp=1.0 vrefn=0.2 fclk_mhz=25.6
+.param tclk={1u/fclk_mhz} trelease={20.1*tclk} tstop={22*tclk}
+.csparam vddv={vdd}
+.csparam trel={trelease}
+
+* SUPPLY AND REFERENCES
+Vdd vdd 0 {vdd}
+Vcms vcms 0 {vcm}
+Rcm vcms vcm 50
+Vrps vrps 0 {vrefp}
+Rrp vrps vrefp 50
+Vrns vrns 0 {vrefn}
+Rrn vrns vrefn 50
+
+* BIAS CURRENT
+Vbs vbs 0 {vdd}
+Iref mref 0 10u
+XMref mref mref vbs vbs sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMout ibias mref vbs vbs sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* INPUT AT +0.5 OF FULL SCALE
+Vips vips 0 {vcm + 0.2}
+Rip vips vinp 500
+Vins vins 0 {vcm - 0.2}
+Rin vins vinn 500
+
+* CLOCK, ENABLE, RESET
+Vclk clks 0 pulse(0 {vdd} 0 200p 200p {tclk/2-200p} {tclk})
+Rclk clks clk 50
+Ven ens 0 {vdd}
+Ren ens enable 50
+Vslow slows 0 0
+Rslow slows slow 50
+Vrst rsts 0 pwl(0 {vdd} {trelease} {vdd} {trelease+200p} 0)
+Rrst rsts rst 50
+Vrstb rstbs 0 pwl(0 0 {trelease} 0 {trelease+200p} {vdd})
+Rrstb rstbs rstb 50
+
+* COMPARATOR HELD AT V = -1
+* 10 mV below its other input at the OTA input common mode, through the adder's source impedance
+Vqp qps 0 0.29
+Rqp qps qp 1k
+Vqn qns 0 0.30
+Rqn qns qn 1k
+Cqp qp 0 0.5p
+Cqn qn 0 0.5p
+
+* BLOCKS
+Xbias vdd 0 ibias enable slow vbp vbpc vbnc vbn vcmi bias
+Xclk vdd 0 clk enable v vb p1 p1b p2 p2b p1d p1db p2d p2db e1 e1d e1db o1 o1d o1db
++ e2 e2d e2db o2 o2d o2db chop chopb strobe fbp fbpb fbn fbnb clock_generator
+Xcmp vdd 0 qp qn strobe v vb comparator
+Xi1 vdd 0 vinp vinn vcm vcmi vrefp vrefn x1p x1n vbp vbpc vbnc vbn
++ p1 p1b p2 p2b p1d p1db p2d p2db e1 e1d e1db o1 o1d o1db e2 e2d e2db o2 o2d o2db
++ chop chopb fbp fbpb fbn fbnb rst rstb integrator1
+
+* NEXT STAGE
+* the second integrator's c2 and d2 capacitors with their switches
+Xi2 vdd 0 x1p x1n vcm vcmi x2p x2n vbp vbpc vbnc vbn
++ p1 p1b p2 p2b p1d p1db p2d p2db rst rstb integrator2
+
+.options method=gear reltol=1e-4
+.save v(x1p) v(x1n) v(p2) v(p2d)
+.tran 0.1n {tstop} 0 1n
+
+.control
+set num_threads=1
+run
+let x1 = v(x1p) - v(x1n)
+meas tran fast_start find x1 when v(p2d)=$&vddv/2 rise=1 td=$&trel
+meas tran fast_end find x1 when v(p2)=$&vddv/2 fall=1 td=$&trel
+meas tran window_start when v(p2d)=$&vddv/2 rise=1 td=$&trel
+meas tran window_end when v(p2)=$&vddv/2 fall=1 td=$&trel
+let window_ns = 1e9*(window_end - window_start)
+print window_ns
+set fast_start_v = $&fast_start
+set fast_end_v = $&fast_end
+let release_slow = 10*$&trel
+set release_slow_v = $&release_slow
+alterparam fclk_mhz=2.56
+reset
+run
+let x1 = v(x1p) - v(x1n)
+meas tran slow_end find x1 when v(p2)=$&vddv/2 fall=1 td=$release_slow_v
+let step_v = slow_end - $fast_start_v
+let error_pct = 100*abs($fast_end_v - slow_end)/abs(step_v)
+print step_v
+print error_pct
+.endc
+.end

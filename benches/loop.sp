@@ -1,0 +1,89 @@
+Lirette whole modulator from enable, DC input
+
+.include ../cells/integrator1.spice
+.include ../cells/integrator2.spice
+.include ../cells/adder.spice
+.include ../cells/lirette.spice
+
+.param vdd=1.2 vcm=0.6 vrefp=1.0 vrefn=0.2 fclk_mhz=25.6 vin_fs=0.5
+.param tclk={1u/fclk_mhz} tenable={3*tclk} tstop={tenable+192.25*tclk}
+.param slowlevel={fclk_mhz < 10 ? vdd : 0}
+.csparam fclk={fclk_mhz*1meg}
+.csparam vinfs={vin_fs}
+.csparam vddv={vdd}
+.csparam vcmv={vcm}
+.csparam tenablev={tenable}
+.csparam tstopv={tstop}
+.csparam vrefpv={vrefp}
+.csparam vrefnv={vrefn}
+.csparam fullscale={vrefp-vrefn}
+
+* SUPPLY AND REFERENCES
+Vdd vdd 0 {vdd}
+Vcms vcms 0 {vcm}
+Rcm vcms vcm 50
+Vrps vrps 0 {vrefp}
+Rrp vrps vrefp 50
+Vrns vrns 0 {vrefn}
+Rrn vrns vrefn 50
+
+* BIAS CURRENT
+* a bench PMOS mirror, so the pin falls idle when the bias block cuts its path
+Vbs vbs 0 {vdd}
+Iref mref 0 10u
+XMref mref mref vbs vbs sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMout ibm mref vbs vbs sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Vbm ibm ibias 0
+
+* INPUT
+Vips vips 0 {vcm + 0.4*vin_fs}
+Rip vips vinp 500
+Vins vins 0 {vcm - 0.4*vin_fs}
+Rin vins vinn 500
+
+* CLOCK AND CONTROLS
+Vclk clks 0 pulse(0 {vdd} 0 200p 200p {tclk/2-200p} {tclk})
+Rclk clks clk 50
+Ven ens 0 pwl(0 0 {tenable} 0 {tenable+200p} {vdd})
+Ren ens enable 50
+Vslow slows 0 {slowlevel}
+Rslow slows slow 50
+
+* DUT
+Xdut vdd 0 vinp vinn vrefp vrefn vcm ibias clk enable slow bitstream ready lirette
+
+* OUTPUT LOADS
+Xldb lbit bitstream vdd 0 sg13g2_buf_1
+Xldr lrdy ready vdd 0 sg13g2_buf_1
+Cldb lbit 0 5f
+Cldr lrdy 0 5f
+
+* trtol=30 and a 2 ns step ceiling cut the time points per cycle from 630 to 260 with the same bitstream
+.options method=gear reltol=1e-4 trtol=30 itl4=50
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bitstream) v(xdut.p2) v(xdut.p2d) v(vrefp) v(vrefn) v(vcm)
++ i(Vdd) i(Vrps) i(Vrns) i(Vcms) i(Vbm) v(ready)
+.tran 0.2n {tstop} 0 2n
+
+.control
+set num_threads=1
+run
+let x1p = v(xdut.x1p)
+let x1n = v(xdut.x1n)
+let x2p = v(xdut.x2p)
+let x2n = v(xdut.x2n)
+let bit = v(bitstream)
+let phi2 = v(xdut.p2)
+let phi2d = v(xdut.p2d)
+let power = -($&vddv*i(Vdd) + $&vrefpv*i(Vrps) + $&vrefnv*i(Vrns) + $&vcmv*i(Vcms)) + $&vddv*i(Vbm)
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt x1p x1n x2p x2n bit phi2 phi2d power
+echo "fclk $&fclk" > loop_params.txt
+echo "vin_fs $&vinfs" >> loop_params.txt
+echo "vdd $&vddv" >> loop_params.txt
+echo "vcm $&vcmv" >> loop_params.txt
+echo "full_scale $&fullscale" >> loop_params.txt
+echo "t_enable $&tenablev" >> loop_params.txt
+echo "cycles 192" >> loop_params.txt
+.endc
+.end

@@ -1,0 +1,80 @@
+.subckt ota1 vdd vss inp inn outp outn vcm vbp vbpc vbnc vbn p1 p1b p2 p2b chop chopb rst rstb
+
+* INPUT CHOPPER
+Xci1 inp chop g1 vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ passes vcmi, 60 ps with the pair's CGS
+Xci2 inn chop g2 vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ same
+Xci3 inp chopb g2 vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ same
+Xci4 inn chopb g1 vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ same
+
+* INPUT PAIR
+Xtail tail vbp vdd vdd sg13_lv_pmos w=207u l=0.5u ng=34 as=60.03p ad=60.03p ps=433.7u pd=433.7u $ 345 uA, 34.5 bias units, slew current at ss_hot
+Xin1 f1 g1 tail tail sg13_lv_pmos w=150u l=0.26u ng=15 as=43.5p ad=43.5p ps=308.7u pd=308.7u $ gm/ID about 17, well tied to the tail for headroom at ss_cold
+Xin2 f2 g2 tail tail sg13_lv_pmos w=150u l=0.26u ng=15 as=43.5p ad=43.5p ps=308.7u pd=308.7u $ same
+
+* FOLDED CASCODE
+Xsink1 f1 vbn vss vss sg13_lv_nmos w=54u l=1u ng=18 as=15.66p ad=15.66p ps=118.4u pd=118.4u $ 180 uA on vbn, bias unit fingers so the replica matches
+Xsink2 f2 vbn vss vss sg13_lv_nmos w=54u l=1u ng=18 as=15.66p ad=15.66p ps=118.4u pd=118.4u $ same
+Xsink3 f1 ctrl vss vss sg13_lv_nmos w=51u l=1u ng=17 as=14.79p ad=14.79p ps=111.9u pd=111.9u $ 170 uA under common-mode control
+Xsink4 f2 ctrl vss vss sg13_lv_nmos w=51u l=1u ng=17 as=14.79p ad=14.79p ps=111.9u pd=111.9u $ same
+Xnc1 d1 gb1 f1 vss sg13_lv_nmos w=41.4u l=0.26u ng=18 as=12.01p ad=12.01p ps=93.24u pd=93.24u $ gain-boosted, L=0.26 keeps the gate light for the booster
+Xnc2 d2 gb2 f2 vss sg13_lv_nmos w=41.4u l=0.26u ng=18 as=12.01p ad=12.01p ps=93.24u pd=93.24u $ same
+Xpc1 d1 vbpc s1 vdd sg13_lv_pmos w=96.25u l=0.26u ng=18 as=27.91p ad=27.91p ps=202.9u pd=202.9u $ bias unit density
+Xpc2 d2 vbpc s2 vdd sg13_lv_pmos w=96.25u l=0.26u ng=18 as=27.91p ad=27.91p ps=202.9u pd=202.9u $ same
+Xtop1 s1 vbp vdd vdd sg13_lv_pmos w=105u l=0.5u ng=18 as=30.45p ad=30.45p ps=220.4u pd=220.4u $ 175 uA
+Xtop2 s2 vbp vdd vdd sg13_lv_pmos w=105u l=0.5u ng=18 as=30.45p ad=30.45p ps=220.4u pd=220.4u $ same
+
+* CASCODE BOOSTERS
+Xbt1 bs1 vbp vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=1 as=0.54p ad=0.54p ps=4.2u pd=4.2u $ 3 uA tail
+Xba1 bq1 f1 bs1 bs1 sg13_lv_pmos w=4u l=0.26u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ weak inversion, holds the fold node at vbnc
+Xbb1 bm1 vbnc bs1 bs1 sg13_lv_pmos w=4u l=0.26u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ same
+Xbn1 bm1 bm1 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ mirror load, L=1 for gain
+Xbo1 bq1 bm1 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
+Xsf1 vss bq1 gb1 gb1 sg13_lv_pmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ level shift up to the cascode gate, low VSG
+Xcb1 bq1 vss cap_cmim w=5.77u l=5.77u $ sets the booster unity gain near 60 MHz, under the main loop's
+Xsi1 gb1 vbp vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=1 as=0.54p ad=0.54p ps=4.2u pd=4.2u $ 3 uA, follower pole well above the booster's unity gain
+Xbt2 bs2 vbp vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=1 as=0.54p ad=0.54p ps=4.2u pd=4.2u $ same
+Xba2 bq2 f2 bs2 bs2 sg13_lv_pmos w=4u l=0.26u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ same
+Xbb2 bm2 vbnc bs2 bs2 sg13_lv_pmos w=4u l=0.26u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ same
+Xbn2 bm2 bm2 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
+Xbo2 bq2 bm2 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
+Xsf2 vss bq2 gb2 gb2 sg13_lv_pmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ same
+Xcb2 bq2 vss cap_cmim w=5.77u l=5.77u $ same
+Xsi2 gb2 vbp vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=1 as=0.54p ad=0.54p ps=4.2u pd=4.2u $ same
+
+* OUTPUT CHOPPER
+Xco1n d2 chop outp vss sg13_lv_nmos w=80u l=0.13u ng=4 as=23.2p ad=23.2p ps=162.3u pd=162.3u $ 20 um NMOS and 10 um PMOS fingers, the low-resistance choice at ss_cold
+Xco1p d2 chopb outp vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u $ pair of the above
+Xco2n d1 chop outn vss sg13_lv_nmos w=80u l=0.13u ng=4 as=23.2p ad=23.2p ps=162.3u pd=162.3u $ same
+Xco2p d1 chopb outn vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u $ pair of the above
+Xco3n d1 chopb outp vss sg13_lv_nmos w=80u l=0.13u ng=4 as=23.2p ad=23.2p ps=162.3u pd=162.3u $ same
+Xco3p d1 chop outp vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u $ pair of the above
+Xco4n d2 chopb outn vss sg13_lv_nmos w=80u l=0.13u ng=4 as=23.2p ad=23.2p ps=162.3u pd=162.3u $ same
+Xco4p d2 chop outn vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u $ pair of the above
+
+* COMMON-MODE FEEDBACK
+Xcc1 cmfb outp cap_cmim w=10u l=10u $ sense, 150 fF
+Xcc2 cmfb outn cap_cmim w=10u l=10u $ same
+Xcs1 bp ap cap_cmim w=5.77u l=5.77u $ refresh, 50 fF
+Xcs2 bn an cap_cmim w=5.77u l=5.77u $ same
+Xs1an ap p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ small refresh capacitor, not speed critical
+Xs1ap ap p1b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
+Xs2an an p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
+Xs2ap an p1b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
+Xs1b bp p1 vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ plate near 0.4 V, NMOS is enough
+Xs2b bn p1 vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
+Xs3an ap p2 outp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same as the phi1 switches
+Xs3ap ap p2b outp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
+Xs4an an p2 outn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
+Xs4ap an p2b outn vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
+Xs3b bp p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
+Xs4b bn p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
+Xrs cmfb rstb ctrl vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ on while running, 0.15 ns with the controlled sinks
+
+* RESET
+Xr1 ctrl rst vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ controlled sinks at their nominal bias
+Xr2 cmfb rst vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ sense plates at vbn
+Xr3n outp rst vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ outputs to vcm, sense capacitors at nominal charge
+Xr3p outp rstb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ pair of the above
+Xr4n outn rst vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ same
+Xr4p outn rstb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ pair of the above
+.ends ota1

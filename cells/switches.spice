@@ -1,0 +1,24 @@
+* SWITCH CELLS
+* PSP gives narrow NMOS fingers and wide PMOS fingers a higher threshold, so NMOS fingers are 20 um and PMOS 10 um
+
+.subckt switch_tg a b on onb vdd vss
+* 1 pF paths near vcm: 0.94 kohm worst at ss_cold, tau 1.44 ns with the 500 ohm source
+XMN a on b vss sg13_lv_nmos w=60u l=0.13u ng=3 as=13.6p ad=13.6p ps=82.7u pd=82.7u
+XMP a onb b vdd sg13_lv_pmos w=60u l=0.13u ng=6 as=11.9p ad=11.9p ps=92.4u pd=92.4u
+.ends switch_tg
+
+.subckt switch_tg_small a b on onb vdd vss
+* 0.05 to 0.5 pF paths, about one sixth of switch_tg
+XMN a on b vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+XMP a onb b vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.7u pd=20.7u
+.ends switch_tg_small
+
+.subckt switch_n a b on vss
+* summing-node side at about 0.3 V, where a lone NMOS has 0.5 V of overdrive even at ss_cold
+XMN a on b vss sg13_lv_nmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.7u pd=40.7u
+.ends switch_n
+
+.subckt switch_n_small a b on vss
+* adder and second-integrator plates at 0.3 V, 0.05 to 0.5 pF
+XMN a on b vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+.ends switch_n_small

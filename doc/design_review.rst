@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed twice before the circuits were built, by reviewers who had only the requirements and the
+plan. The first review found eight faults, the second two more cases. The table keeps each failing case, how bad
+it is, what was changed and the run that covers it. Figures are from the schematic unless a row says otherwise.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 1
+     - The first swing figure compared two windows of the same run. An ideal loop near -0.5 FS reads 1.0 to 1.47
+       by chance, and a railed integrator reads exactly 1.0.
+     - breaks startup_swing, misses its fault
+     - The steady-state swing is 1.1 times the ideal loop's largest state over 65536 cycles for DC inputs up to
+       0.51 FS (x1 0.481 FS, x2 0.387 FS).
+     - ``tests/test_loop_figures.py``: ideal waveforms across +/-1% of several inputs read 0.52 to 0.88, a
+       railed one above 1.5.
+   * - 2
+     - Two closed loops compared at a DC input drift apart by chance, so the RMS agreement fails at random.
+     - breaks rms_agreement
+     - The model's first integrator replays the transistor bitstream and input from the transistor state.
+     - Not built yet. The agreement bench comes with the model and stands in the pending list.
+   * - 3
+     - A comparator strobed at the end of phi1 decides after phi2 has begun at the slow corner, so the DAC
+       follows the old bit.
+     - breaks sndr at ss
+     - The strobe rises about 3 ns into phi1, the StrongARM resets while it is low, and the SR latch alone drives
+       the DAC selects.
+     - ``benches/clock_generator.sp``: decision 0.44 to 1.86 ns at 10 uV and latch margin 13.7 to 16.9 ns
+       before p2d at tt, ss_cold, ss_hot and ff_cold. The loop bench prints ``latch_margin_ns``.
+   * - 4
+     - OTA1 at 500 uA misses 0.05% settling of the worst step in the 18.7 ns window at ss_hot.
+     - breaks i1_settle
+     - OTA1 has gm of 2.6 mS or more and 176 uA of slew current per side at ss_hot (721 uA at ss_hot, 751 uA
+       at tt).
+     - ``benches/i1_settle.sp`` with ud = +0.5 and v = -1, DAC driven through the comparator and latch.
+       RESULT_I1
+   * - 5
+     - A 192-cycle loop run of about 800 transistors costs about 20 minutes, and CI needs 15 of them.
+     - breaks the 30-minute aim
+     - The loop deck uses gear with trtol=30 and a 2 ns step ceiling, and saves eight vectors.
+     - RESULT_CPU
+   * - 6
+     - OTA1 flicker reaches the input unshaped and doubled by (Cin + Cdac)/Cin.
+     - breaks sndr_model
+     - OTA1 is chopped at fs/2 at its ports, with the output chopper after the whole folded cascode.
+     - ``benches/ota1_noise.sp`` with the chopper held: 77.4 dB below the -6 dBFS tone at tt and 76.2 dB at
+       ss_hot, 11 to 12 dB over the 88 dB share, so the chopper stays.
+   * - 7
+     - At ss_cold the adder centred on vcm leaves a PMOS StrongARM pair about 0.5 V of Vsg.
+     - breaks function_corners at ss_cold
+     - The adder's comparator-side plates are reset to vcmi, the OTA input common mode from the bias block.
+     - ``benches/comparator_adder.sp``: right decisions at 1 mV and 10 uV of either sign, 1.22 and 1.87 ns at
+       ss_cold, 0.99 and 1.32 ns at ss_hot.
+   * - 8
+     - A 10/0.13 um transmission gate reaches 4.6 kohm at 0.54 V at ss_cold, so a 1 pF plate near vcm does not
+       settle.
+     - breaks function_corners and i1_settle at ss_cold
+     - Every 1 pF path near vcm uses a 60/0.13 um gate, NMOS as 20 um fingers and PMOS as 10 um fingers, since
+       PSP gives narrow NMOS and wide PMOS fingers a higher threshold.
+     - ``benches/tgate_sweep.sp``: 0.94 kohm worst at ss_cold, 0.24 kohm at ss_hot, tau 1.44 ns with 1 pF and
+       500 ohm.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - A stuck chopper select, or an output chopper ahead of the current sources, leaves flicker in band while
+       every row passes, since loop runs have no device noise. The plan's figures then give 77.3 dB.
+     - breaks the 78 dB requirement unseen
+     - The output chopper sits at the OTA's outputs, so the sinks, sources and boosters are all chopped. A bench
+       of integrator1's offset charge in both chopper states with mismatch samples, feeding the model's unchopped
+       fraction, comes with the model.
+     - Still open and listed: the offset bench and the model are not built yet.
+   * - R2
+     - Phase margin was checked in phi2 only. In phi1 the feedback factor rises to about 0.92 and the load falls,
+       so an OTA with 60 degrees in phi2 can have about 40 in phi1.
+     - breaks ota1_pm and ota2_pm unseen
+     - The AC benches build the integrator around each OTA in both phases with that phase's switches and loads,
+       and print the smaller margin.
+     - ``benches/ota1_ac.sp``: 82.9 degrees in phi2 and 74.4 in phi1 at tt, 64.9 in phi1 at ss_cold.
+       ``benches/ota2_ac.sp``: 84.1 degrees worst at tt.
