@@ -24,8 +24,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 logic:
-	iverilog -g2012 -o build/sequencer_tb.vvp tb/sequencer_tb.sv rtl/sequencer.sv
-	vvp -n build/sequencer_tb.vvp
+	bash scripts/logic_bench.sh
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)

@@ -64,7 +64,8 @@ Xi1 vdd 0 vinp vinn vcm vcmi vrefp vrefn x1p x1n vbp vbpc vbnc vbn
 Xi2 vdd 0 x1p x1n vcm vcmi x2p x2n vbp vbpc vbnc vbn
 + p1 p1b p2 p2b p1d p1db p2d p2db rst rstb integrator2
 
-.options method=gear reltol=1e-4
+* A 10 Gohm shunt on every node gives the holding capacitor plates a DC path at ss_cold
+.options method=gear reltol=1e-4 rshunt=1e10
 .save v(x1p) v(x1n) v(p2) v(p2d)
 .tran 0.1n {tstop} 0 1n
 

@@ -20,6 +20,13 @@ Xcmp vdd vss qp qn strobe v vb comparator
 
 * OUTPUT
 Xbuf1 vb bitstream vdd vss lirette_inverter
+
+* DECOUPLING
+* The switches return about 6 pF of plates to vcm every phase and the DAC takes its charge from the references,
+* so each of these pins is held by 2.4 pF on chip.
+XCvcm vcm vss cap_cmim w=40u l=40u
+XCvrp vrefp vss cap_cmim w=40u l=40u
+XCvrn vrefn vss cap_cmim w=40u l=40u
 .ends lirette
 
 .subckt lirette_inverter a y vdd vss

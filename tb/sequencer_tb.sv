@@ -12,6 +12,7 @@ module sequencer_tb;
 
   int passed = 0;
   int failed = 0;
+  int unknown = 0;
   int edges = 0;
   bit started = 1'b0;
 
@@ -30,6 +31,7 @@ module sequencer_tb;
     expected = enable && (edges >= RELEASE_EDGE);
     if ((^{rst, ready}) === 1'bx) begin
       failed++;
+      unknown++;
       $display("FAIL %s at %t: unknown output rst=%b ready=%b", where, $time, rst, ready);
     end else if (ready !== expected || rst !== !expected) begin
       failed++;
@@ -64,6 +66,8 @@ module sequencer_tb;
     for (int i = 0; i < 20; i++) run_enable(i + 10, 1.0 + 0.7 * i);
     run_enable(200, 4.0);
     $display("sequencer: %0d passed, %0d failed", passed, failed);
+    $display("failures = %0d", failed);
+    $display("unknown_outputs = %0d", unknown);
     if (failed != 0) $fatal(1, "sequencer: mismatches found");
     $finish;
   end

@@ -1,0 +1,80 @@
+# Lirette
+
+Lirette is a second-order, 1-bit, fully differential switched-capacitor delta-sigma modulator for the housekeeping
+ADC of an optical transceiver. It converts the laser-bias and monitor-photodiode voltages with 78 dB SNDR in a
+100 kHz band at 25.6 MHz, or in a 25 kHz band at 6.4 MHz with its bias scaled down by four, and it is powered down
+between conversions. It is built on IHP SG13G2 with sg13_lv devices, cap_cmim and rppd, and runs from 1.08 to
+1.32 V over -40 to 85 C. Full scale is 0.8 V differential peak, set by the reference.
+
+The loop uses delayed input feedforward. The input is sampled once a cycle by the first integrator's input pair and
+by a small feedforward pair on the same edges, and both use the sample one cycle later. The signal transfer is then
+a pure delay and both integrators carry only shaped quantization noise.
+
+```
+             vinp/vinn (sampled on phi1, used one cycle later)
+        +-------------------------------------------------+
+        |                                                 |
+        v                                                 v
+   +-------------+  x1   +-------------+  x2   +----------------+  q   +------------+
+   | integrator1 |------>| integrator2 |------>| adder          |----->| comparator |--+--> bitstream
+   | ota1, 1 pF  |       | ota2, c2+d2 |       | x2 : u = 10 : 1|      | StrongARM, |  |
+   | input pairs |       +-------------+       +----------------+      | SR latch   |  |
+   | DAC pair    |<----------------------------------------------------+------------+  |
+   +-------------+                    v (DAC selects via the clock generator)           |
+        ^                                                                              |
+   clock_generator (phi1, phi2, delayed phases, even/odd selects, strobe, chopper)     |
+   bias (10 uA in, /4 on slow, vcmi = OTA input common mode)   sequencer (reset, ready)
+```
+
+| block | file | content |
+|---|---|---|
+| integrator1 | cells/integrator1.spice | ota1, ping-pong input pairs of 1 pF, DAC pair of 1 pF, 4 pF integrating capacitors, reset |
+| ota1 | cells/ota1.spice | folded cascode, PMOS input, gain-boosted NMOS cascodes, chopped at fs/2, SC common-mode feedback |
+| integrator2 | cells/integrator2.spice | ota2, c2 = 0.2 pF, d2 = 0.4 pF, 0.5 pF integrating capacitors, reset |
+| ota2 | cells/ota2.spice | ota1 scaled down, not chopped |
+| adder | cells/adder.spice | passive charge-sharing adder, 0.5 pF from x2 and 50 fF feedforward pairs, reset to vcmi |
+| comparator | cells/comparator.spice | StrongARM with PMOS input pair, two buffer stages, NOR SR latch |
+| clock_generator | cells/clock_generator.spice | non-overlapping phases, delayed copies, even/odd selects, strobe, DAC selects, power gating |
+| bias | cells/bias.spice | reference mirror, cascode and fold-node references, vcmi, slow and enable |
+| sequencer | rtl/sequencer.sv | 6 flip-flops, synthesised to sg13g2 cells by scripts/synth_sequencer.sh |
+| switches | cells/switches.spice | transmission gates and NMOS switches shared by the integrators and the adder |
+| top level | cells/lirette.spice | the modulator with the ports below |
+
+| port | direction | function |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V |
+| vinp, vinn | input | differential input about vcm, +/-0.4 V per side at full scale |
+| vrefp, vrefn | input | reference, vcm +/- 0.4 V |
+| vcm | input | common-mode reference, mid-supply |
+| ibias | input | 10 uA into the bias block |
+| clk | input | 25.6 or 6.4 MHz, 50% duty |
+| enable | input | high runs the modulator, low powers it down |
+| slow | input | high scales every bias current by 1/4 for 6.4 MHz |
+| bitstream | output | the comparator's decision v[n] |
+| ready | output | high once the sequencer has released the loop |
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+The whole circuit at the typical corner, with its figures printed:
+
+    make tt
+
+The tests and the whole sign-off, as CI runs them:
+
+    make test
+
+`make test` synthesises the sequencer, runs the Python tests and the sequencer testbench, then
+`signoff run signoff/lirette.toml`, and prints signoff/pending. The project needs `signoff`, the sign-off command
+installed on the design machines, together with ngspice, Yosys, Icarus Verilog and the IHP SG13G2 PDK under
+`$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every
+failure on the pending list, which CI prints. `.ci/run` installs what the machine lacks and calls `make test`.
+
+## Documents
+
+- doc/design_review.rst: the faults found in the plan before design, their fixes and the runs that cover them.
+- doc/datasheet.md: operation, ports, timing and the measured figures.
+- doc/notes/: one note for each design failure met, with its cause and fix.

@@ -1,0 +1,34 @@
+# Time step of the loop bench
+
+## What failed
+
+A 43-cycle run of the whole circuit at tt took 630 time points a cycle and 6 minutes of one core, which puts a
+192-cycle run near half an hour. Faster settings gave wrong comparator decisions.
+
+| settings | points a cycle | seconds for 43 cycles | bitstream |
+|---|---|---|---|
+| gear, reltol 1e-4, step ceiling 0.2 ns | 630 | 360 | reference |
+| gear, reltol 1e-4, trtol 30, ceiling 2 ns | 261 | 246 | same as the reference |
+| gear, reltol 1e-3, ceiling 2 ns | 183 | 169 | wrong decisions from cycle 24 |
+| trapezoidal, reltol 1e-3, ceiling 2 ns | 126 | about 100 | StrongARM stuck mid-rail in some cycles, strobe ringing |
+
+## Cause
+
+The `.tran` step of 0.2 ns also set the largest step, so quiet parts of each phase cost as much as the edges.
+A looser reltol loosens Newton's convergence as well as the truncation error, and the StrongARM then resolves
+wrongly from a 200 mV input. The trapezoidal rule rings on the fast digital edges.
+
+## Fix
+
+The loop deck keeps gear and reltol 1e-4 and sets trtol 30 and a 2 ns step ceiling. The bitstream of the 43-cycle
+run is the same bit for bit as the reference, and x1 and x2 agree within about 1 mV.
+
+## Steps collapsing on the vcm pin
+
+With those settings three more runs stopped with "timestep too small, trouble with node vcm": the tt run at
+-0.5 FS in cycle 94 and the ss_hot run in cycle 84, both while the comparator decided, and two of five mismatch
+samples at tt just after enable rose. The vcm pin had no capacitance of its own, only 50 ohm to the bench and
+the junctions of the switches that return about 6 pF of plates to it every phase. An abstol of 100 pA and a vntol
+of 10 uV carried the tt run through (0.096% against the input), and 2.4 pF of cap_cmim on vcm, vrefp and vrefn
+in the top level carried the failing mismatch sample past enable. Both are kept: the decoupling is what the pins
+need anyway, since the DAC draws its reference charge in a fraction of a nanosecond.
