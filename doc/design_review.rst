@@ -44,12 +44,15 @@ First review
      - OTA1 has gm of 2.6 mS or more and 176 uA of slew current per side at ss_hot (721 uA at ss_hot, 751 uA
        at tt).
      - ``benches/i1_settle.sp`` with ud = +0.5 and v = -1, DAC driven through the comparator and latch.
-       RESULT_I1
+       0.034% at tt with an 18.6 ns window, 0.238% at ss_hot, which stands in the pending list.
    * - 5
      - A 192-cycle loop run of about 800 transistors costs about 20 minutes, and CI needs 15 of them.
      - breaks the 30-minute aim
      - The loop deck uses gear with trtol=30 and a 2 ns step ceiling, and saves eight vectors.
-     - RESULT_CPU
+     - The circuit has 781 transistors, 298 of them in the sequencer and 208 in the clock generator. The first
+       runs took 630 time points a cycle. The bench now takes about 260, and a 192-cycle run takes 19 to 21
+       minutes of one core with eight runs sharing eight cores (1162 s at tt, 1204 s at ss_cold, 1266 s at
+       ff_cold). CI_WALL
    * - 6
      - OTA1 flicker reaches the input unshaped and doubled by (Cin + Cdac)/Cin.
      - breaks sndr_model

@@ -30,5 +30,11 @@ With those settings three more runs stopped with "timestep too small, trouble wi
 samples at tt just after enable rose. The vcm pin had no capacitance of its own, only 50 ohm to the bench and
 the junctions of the switches that return about 6 pF of plates to it every phase. An abstol of 100 pA and a vntol
 of 10 uV carried the tt run through (0.096% against the input), and 2.4 pF of cap_cmim on vcm, vrefp and vrefn
-in the top level carried the failing mismatch sample past enable. Both are kept: the decoupling is what the pins
-need anyway, since the DAC draws its reference charge in a fraction of a nanosecond.
+in the top level carried the failing mismatch sample past enable. Both are kept, and the decoupling is what the
+pins need anyway, since the DAC draws its reference charge in a fraction of a nanosecond.
+
+They were not enough. In the next whole sign-off three of the first eight loop runs stopped the same way (tt at
++0.5 FS and at 0 FS, ss_hot at +0.5 FS), each exactly as the strobe began to rise. The tt run at 0 FS stopped at
+980.35 ns every time it was repeated. The same deck with the KLU solver in place of SPARSE ran through that point,
+so the fault lies in SPARSE's pivoting on this matrix rather than in the circuit. The loop deck now asks for KLU,
+which serves transient runs, while the `.noise` runs keep SPARSE because KLU breaks them.
