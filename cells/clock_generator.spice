@@ -149,9 +149,10 @@ Xchop flag2b chop vddo vss vdd vss clock_generator_inv_gated wn=2u wp=5u $ 0.2 p
 Xchopb flag2 chopb vdd vsso vdd vss clock_generator_inv_gated wn=2u wp=4u $ 0.2 pF
 
 * STROBE
-* The rppd and MIM delay holds the strobe about 3 ns after p1 and spreads less over corners than a gate chain would.
-Xrin pi1 rin vdd vss clock_generator_inv wn=0.5u wp=1u $ drives the RC only
-XRs rin rc vss rppd w=0.5u l=55u $ 29 kohm, with XCs about 2.6 ns to the NOR threshold
+* A long NMOS discharging a MIM capacitor holds the strobe about 3 ns after p1. An rppd in its place stalled
+* ngspice's time step as the strobe rose, in about one run of three.
+XMrn rc pi1 vss vss sg13_lv_nmos w=0.3u l=1.2u ng=1 as=0.1p ad=0.1p ps=1.2u pd=1.2u $ 2.7 ns to the NOR threshold at tt, 1.5 at ff_cold, 3.3 at ss_cold
+XMrp rc pi1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ recharges the capacitor well inside phi2
 XCs rc vss cap_cmim w=9.2u l=9.2u $ 127 fF
 Xsn rc n1 sn vdd vss clock_generator_nor2 wn=0.5u wp=1u $ slow input, small crowbar current
 Xs1 sn s1 vdd vss clock_generator_inv wn=0.5u wp=1u $ buffer

@@ -60,7 +60,7 @@ input of +0.5 FS. FIGURE_RUN
 | block | figure | value | run |
 |---|---|---|---|
 | clock_generator | non-overlap | 0.53 to 1.31 ns | benches/clock_generator.sp, schematic, tt, ss_cold, ss_hot, ff_cold |
-| clock_generator | strobe after p1 | 2.28 to 4.25 ns | same |
+| clock_generator | strobe after p1 | 1.49 to 4.89 ns | same |
 | comparator | decision at 10 uV | 0.44 to 1.86 ns | same |
 | comparator | behind the adder, 10 uV | right at both signs, 1.87 ns at ss_cold | benches/comparator_adder.sp, schematic |
 | switch_tg | worst on-resistance | 0.94 kohm at ss_cold | benches/tgate_sweep.sp, schematic |

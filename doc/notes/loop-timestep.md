@@ -36,5 +36,6 @@ pins need anyway, since the DAC draws its reference charge in a fraction of a na
 They were not enough. In the next whole sign-off three of the first eight loop runs stopped the same way (tt at
 +0.5 FS and at 0 FS, ss_hot at +0.5 FS), each exactly as the strobe began to rise. The tt run at 0 FS stopped at
 980.35 ns every time it was repeated. The same deck with the KLU solver in place of SPARSE ran through that point,
-so the fault lies in SPARSE's pivoting on this matrix rather than in the circuit. The loop deck now asks for KLU,
-which serves transient runs, while the `.noise` runs keep SPARSE because KLU breaks them.
+but a run on KLU then stopped the same way in cycle 144. The stalls came from the rppd resistor of the strobe
+delay, which clock_generator-strobe-rppd.md describes, and they stopped once it was replaced. The loop deck keeps
+KLU, which serves transient runs (the `.noise` runs keep SPARSE because KLU breaks them), and the tolerances above.
