@@ -60,8 +60,9 @@ Cldr lrdy 0 5f
 
 * trtol=30 and a 2 ns step ceiling cut the time points per cycle from 630 to 260 with the same bitstream.
 * A 10 Gohm shunt on every node gives the holding capacitor plates a DC path, without which the
-* operating point fails at ss_cold. It draws under 0.1 nA a node. An abstol of 100 pA and a vntol of
-* 10 uV, and the KLU solver in place of SPARSE, stop the steps from collapsing as the strobe rises.
+* operating point fails at ss_cold. It draws under 0.1 nA a node. An abstol of 100 pA, a vntol of 10 uV and
+* the KLU solver make the step collapse less often as the strobe rises, and scripts/loop_bench.py runs this deck
+* again with other solver settings when it does.
 .options method=gear reltol=1e-4 trtol=30 itl4=50 rshunt=1e10 abstol=1e-10 vntol=1e-5 klu
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bitstream) v(xdut.p2) v(xdut.p2d) v(vrefp) v(vrefn) v(vcm)
 + i(Vdd) i(Vrps) i(Vrns) i(Vcms) i(Vbm) v(ready)

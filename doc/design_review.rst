@@ -36,7 +36,7 @@ First review
      - breaks sndr at ss
      - The strobe rises about 3 ns into phi1, the StrongARM resets while it is low, and the SR latch alone drives
        the DAC selects.
-     - ``benches/clock_generator.sp``: decision 0.44 to 1.86 ns at 10 uV and latch margin 13.7 to 16.9 ns
+     - ``benches/clock_generator.sp``: decision 0.44 to 1.86 ns at 10 uV and latch margin 13.7 to 17.7 ns
        before p2d at tt, ss_cold, ss_hot and ff_cold. The loop bench prints ``latch_margin_ns``.
    * - 4
      - OTA1 at 500 uA misses 0.05% settling of the worst step in the 18.7 ns window at ss_hot.
@@ -44,7 +44,7 @@ First review
      - OTA1 has gm of 2.6 mS or more and 176 uA of slew current per side at ss_hot (721 uA at ss_hot, 751 uA
        at tt).
      - ``benches/i1_settle.sp`` with ud = +0.5 and v = -1, DAC driven through the comparator and latch.
-       0.034% at tt with an 18.6 ns window, 0.238% at ss_hot, which stands in the pending list.
+       0.038% at tt with an 18.6 ns window, 0.237% at ss_hot and 0.128% at ss_cold, which stand in the pending list.
    * - 5
      - A 192-cycle loop run of about 800 transistors costs about 20 minutes, and CI needs 15 of them.
      - breaks the 30-minute aim

@@ -1,0 +1,71 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from lirette import loop_figures
+
+ROOT = Path(__file__).resolve().parent.parent
+DECK = ROOT / "benches" / "loop.sp"
+
+# SOLVER SETTINGS
+# ngspice now and then stalls with "timestep too small" as the strobe rises, at a time point that moves with the
+# input, corner and solver. The same circuit is then run again with the other sparse solver, a slightly tighter
+# reltol or a smaller trtol, each of which moves the time points. The attempts are counted and kept in the run folder.
+ATTEMPTS = (
+    ("as written", lambda options: options),
+    ("SPARSE solver", lambda options: options.replace(" klu", "")),
+    ("reltol 8e-5", lambda options: options.replace("reltol=1e-4", "reltol=8e-5")),
+    ("SPARSE solver, reltol 8e-5", lambda options: options.replace(" klu", "").replace("reltol=1e-4", "reltol=8e-5")),
+    ("trtol 20", lambda options: options.replace("trtol=30", "trtol=20")),
+)
+STALLED = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|transient solution failed|no simulations run")
+
+
+def deck_text(header, netlist, options):
+    text = DECK.read_text().replace("../cells/", f"{ROOT}/cells/")
+    text = re.sub(r"(?m)^\.options .*$", options, text, count=1)
+    title, body = text.split("\n", 1)
+
+    # The corner's and the row's parameters must come after the deck's own defaults, since the last .param wins.
+    overrides = [line for line in header.read_text().splitlines() if line.startswith(".param")]
+    body = body.replace("\n.end\n", "\n" + "\n".join(overrides) + "\n.end\n")
+    return f"{title}\n.include {header}\n.include {netlist}\n{body}"
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    written = re.search(r"(?m)^\.options .*$", DECK.read_text())[0]
+
+    for number, (name, change) in enumerate(ATTEMPTS, start=1):
+        deck = folder / f"loop_attempt{number}.sp"
+        log = folder / f"loop_attempt{number}.log"
+        deck.write_text(deck_text(header, netlist, change(written)))
+        for stale in ("loop.txt", "loop_params.txt"):
+            (folder / stale).unlink(missing_ok=True)
+        with open(log, "w") as output:
+            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+        if done.returncode == 0 and not STALLED.search(log.read_text()):
+            break
+        print(f"loop_bench: attempt {number} ({name}) stalled, see {log}", file=sys.stderr)
+    else:
+        print("loop_bench: every attempt stalled", file=sys.stderr)
+        return 1
+
+    try:
+        parameters = loop_figures.read_parameters(folder / "loop_params.txt")
+        values = loop_figures.figures(loop_figures.read_waveforms(folder / "loop.txt"), parameters)
+    except loop_figures.FigureError as error:
+        print(f"loop_bench: {error}", file=sys.stderr)
+        return 1
+    values["solver_attempts"] = number
+    for key, value in values.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -3,7 +3,7 @@
 ## What failed
 
 The i1_settle bench (schematic, 25.6 MHz, worst -6 dBFS step ud = +0.5 with v = -1, DAC driven through the
-comparator and latch) leaves 0.240% of the 0.294 V step at ss_hot and 0.128% at ss_cold at the end of phi2,
+comparator and latch) leaves 0.237% of the 0.294 V step at ss_hot and 0.128% at ss_cold at the end of phi2,
 against 0.05%. It leaves 0.038% at tt and 0.004% at ff_cold. The window from p2d rising to p2 falling is 18.1 ns
 at ss_hot and 18.6 ns at tt.
 

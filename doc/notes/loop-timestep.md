@@ -36,6 +36,14 @@ pins need anyway, since the DAC draws its reference charge in a fraction of a na
 They were not enough. In the next whole sign-off three of the first eight loop runs stopped the same way (tt at
 +0.5 FS and at 0 FS, ss_hot at +0.5 FS), each exactly as the strobe began to rise. The tt run at 0 FS stopped at
 980.35 ns every time it was repeated. The same deck with the KLU solver in place of SPARSE ran through that point,
-but a run on KLU then stopped the same way in cycle 144. The stalls came from the rppd resistor of the strobe
-delay, which clock_generator-strobe-rppd.md describes, and they stopped once it was replaced. The loop deck keeps
-KLU, which serves transient runs (the `.noise` runs keep SPARSE because KLU breaks them), and the tolerances above.
+but a run on KLU then stopped the same way in cycle 144. Replacing the rppd of the strobe delay
+(clock_generator-strobe-rppd.md) cleared the repeatable case, and the tt run at 6.4 MHz then stopped in cycle 111.
+
+## Repeating a stalled run
+
+A stall depends on the exact time points, so a run that stalls goes through with other solver settings. The loop
+bench is therefore a short script (scripts/loop_bench.py) around the same deck. It runs the deck as written (KLU),
+and after a stall again on SPARSE, with reltol 8e-5 on each solver, and with trtol 20, and prints `solver_attempts`
+beside the figures. Every attempt's deck and log stay in the run folder, and a run whose five attempts all stall
+fails. In the whole sign-off before this change 5 of 15 loop runs stalled once. The root cause of the stalls is
+still open.
