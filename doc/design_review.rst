@@ -52,7 +52,8 @@ First review
      - The circuit has 781 transistors, 298 of them in the sequencer and 208 in the clock generator. The first
        runs took 630 time points a cycle. The bench now takes about 260, and a 192-cycle run takes 19 to 21
        minutes of one core with eight runs sharing eight cores (1162 s at tt, 1204 s at ss_cold, 1266 s at
-       ff_cold). CI_WALL
+       ff_cold). The whole CI took 44 minutes on 8 cores, 43 of them in the spec check, against the 40-minute
+       target and the 30-minute aim. That run is recorded as a miss of the aim.
    * - 6
      - OTA1 flicker reaches the input unshaped and doubled by (Cin + Cdac)/Cin.
      - breaks sndr_model

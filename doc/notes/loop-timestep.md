@@ -45,5 +45,5 @@ A stall depends on the exact time points, so a run that stalls goes through with
 bench is therefore a short script (scripts/loop_bench.py) around the same deck. It runs the deck as written (KLU),
 and after a stall again on SPARSE, with reltol 8e-5 on each solver, and with trtol 20, and prints `solver_attempts`
 beside the figures. Every attempt's deck and log stay in the run folder, and a run whose five attempts all stall
-fails. In the whole sign-off before this change 5 of 15 loop runs stalled once. The root cause of the stalls is
+fails. In the whole sign-off before this change 4 of 15 loop runs stalled. The root cause of the stalls is
 still open.
