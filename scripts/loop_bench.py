@@ -30,6 +30,8 @@ def deck_text(header, netlist, options):
 
     # The corner's and the row's parameters must come after the deck's own defaults, since the last .param wins.
     overrides = [line for line in header.read_text().splitlines() if line.startswith(".param")]
+    if "\n.end\n" not in body:
+        raise SystemExit(f"loop_bench: {DECK} has no .end line to put the corner's parameters before")
     body = body.replace("\n.end\n", "\n" + "\n".join(overrides) + "\n.end\n")
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
