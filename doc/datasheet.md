@@ -57,12 +57,12 @@ figures at 6.4 MHz come from `signoff sim` of the repeating loop bench at tt.
 | row of the specification | limit | figure | corners | bench |
 |---|---|---|---|---|
 | function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.048% at both | tt, 25.6 MHz | loop |
-| function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.096% | tt, ss_hot, ss_cold, ff_cold at 25.6 MHz; ss_hot, ss_cold at 6.4 MHz (ff_cold at 6.4 MHz stalled) | loop |
-| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 2.3 to 5.6 mV | the same runs | loop |
-| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.80 to 0.81 | the same runs | loop |
+| function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.096% | tt, ss_hot, ss_cold, ff_cold at 25.6 MHz; tt, ss_hot, ss_cold at 6.4 MHz (ff_cold at 6.4 MHz stalled) | loop |
+| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 1.7 to 5.6 mV | the same runs | loop |
+| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.80 to 0.82 | the same runs | loop |
 | startup_cm_mismatch | at most 10 mV | 3.1, 7.5 and 8.1 mV (samples 4 and 5 stalled) | tt, 25.6 MHz | loop |
 | power_fast: supply, reference and bias | at most 1.5 mW | 1.21 mW | tt, 25.6 MHz | loop |
-| power_slow | at most 0.5 mW | POWER_SLOW | tt, 6.4 MHz | loop |
+| power_slow | at most 0.5 mW | 0.32 mW | tt, 6.4 MHz | loop |
 | powerdown_current | at most 1 uA | 0.75 uA | ff, 1.32 V, 85 C | powerdown |
 | ota1_gain | at least 50 dB | 59.7 to 62.9 dB | every corner | ota1_ac |
 | ota1_pm: the worse of phi1 and phi2 | at least 60 deg | 64.9 to 74.8 deg | every corner | ota1_ac |
