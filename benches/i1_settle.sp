@@ -73,21 +73,28 @@ Xi2 vdd 0 x1p x1n vcm vcmi x2p x2n vbp vbpc vbnc vbn
 set num_threads=1
 run
 let x1 = v(x1p) - v(x1n)
+
+* x1 is taken 0.5 ns ahead of the p2 half-supply crossing. By that crossing the summing-node switches are
+* already open, and their charge moves x1 by about 0.7 mV within 0.1 ns, so a sample there reads the edge.
 meas tran fast_start find x1 when v(p2d)=$&vddv/2 rise=1 td=$&trel
-meas tran fast_end find x1 when v(p2)=$&vddv/2 fall=1 td=$&trel
 meas tran window_start when v(p2d)=$&vddv/2 rise=1 td=$&trel
 meas tran window_end when v(p2)=$&vddv/2 fall=1 td=$&trel
-let window_ns = 1e9*(window_end - window_start)
+let fast_at = window_end - 0.5e-9
+meas tran fast_end find x1 at=$&fast_at
+let window_ns = 1e9*(fast_at - window_start)
 print window_ns
 set fast_start_v = $&fast_start
 set fast_end_v = $&fast_end
 let release_slow = 10*$&trel
 set release_slow_v = $&release_slow
+
 alterparam fclk_mhz=2.56
 reset
 run
 let x1 = v(x1p) - v(x1n)
-meas tran slow_end find x1 when v(p2)=$&vddv/2 fall=1 td=$release_slow_v
+meas tran slow_edge when v(p2)=$&vddv/2 fall=1 td=$release_slow_v
+let slow_at = slow_edge - 0.5e-9
+meas tran slow_end find x1 at=$&slow_at
 let step_v = slow_end - $fast_start_v
 let error_pct = 100*abs($fast_end_v - slow_end)/abs(step_v)
 print step_v

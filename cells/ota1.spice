@@ -12,10 +12,8 @@ Xin1 f1 g1 tail tail sg13_lv_pmos w=150u l=0.26u ng=15 as=43.5p ad=43.5p ps=308.
 Xin2 f2 g2 tail tail sg13_lv_pmos w=150u l=0.26u ng=15 as=43.5p ad=43.5p ps=308.7u pd=308.7u $ same
 
 * FOLDED CASCODE
-Xsink1 f1 vbn vss vss sg13_lv_nmos w=54u l=1u ng=18 as=15.66p ad=15.66p ps=118.4u pd=118.4u $ 180 uA on vbn, bias unit fingers so the replica matches
-Xsink2 f2 vbn vss vss sg13_lv_nmos w=54u l=1u ng=18 as=15.66p ad=15.66p ps=118.4u pd=118.4u $ same
-Xsink3 f1 ctrl vss vss sg13_lv_nmos w=51u l=1u ng=17 as=14.79p ad=14.79p ps=111.9u pd=111.9u $ 170 uA under common-mode control
-Xsink4 f2 ctrl vss vss sg13_lv_nmos w=51u l=1u ng=17 as=14.79p ad=14.79p ps=111.9u pd=111.9u $ same
+Xsink1 f1 ctrl vss vss sg13_lv_nmos w=105u l=1u ng=35 as=30.45p ad=30.45p ps=230.3u pd=230.3u $ 350 uA, all of it under common-mode control, bias unit fingers so the replica matches
+Xsink2 f2 ctrl vss vss sg13_lv_nmos w=105u l=1u ng=35 as=30.45p ad=30.45p ps=230.3u pd=230.3u $ same
 Xnc1 d1 gb1 f1 vss sg13_lv_nmos w=41.4u l=0.26u ng=18 as=12.01p ad=12.01p ps=93.24u pd=93.24u $ gain-boosted, L=0.26 keeps the gate light for the booster
 Xnc2 d2 gb2 f2 vss sg13_lv_nmos w=41.4u l=0.26u ng=18 as=12.01p ad=12.01p ps=93.24u pd=93.24u $ same
 Xpc1 d1 vbpc s1 vdd sg13_lv_pmos w=96.25u l=0.26u ng=18 as=27.91p ad=27.91p ps=202.9u pd=202.9u $ bias unit density
@@ -68,7 +66,7 @@ Xs4an an p2 outn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2
 Xs4ap an p2b outn vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
 Xs3b bp p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
 Xs4b bn p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
-Xrs cmfb rstb ctrl vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ on while running, 0.15 ns with the controlled sinks
+Xrs cmfb rstb ctrl vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ on while running, 0.3 ns with the sinks' gates
 
 * RESET
 Xr1 ctrl rst vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ controlled sinks at their nominal bias

@@ -6,10 +6,8 @@ Xin1 f1 inp tail tail sg13_lv_pmos w=26u l=0.26u ng=3 as=7.54p ad=7.54p ps=53.74
 Xin2 f2 inn tail tail sg13_lv_pmos w=26u l=0.26u ng=3 as=7.54p ad=7.54p ps=53.74u pd=53.74u $ same
 
 * FOLDED CASCODE
-Xsink1 f1 vbn vss vss sg13_lv_nmos w=6u l=1u ng=2 as=1.74p ad=1.74p ps=13.16u pd=13.16u $ 20 uA on vbn, bias unit fingers so the replica matches
-Xsink2 f2 vbn vss vss sg13_lv_nmos w=6u l=1u ng=2 as=1.74p ad=1.74p ps=13.16u pd=13.16u $ same
-Xsink3 f1 ctrl vss vss sg13_lv_nmos w=6u l=1u ng=2 as=1.74p ad=1.74p ps=13.16u pd=13.16u $ 20 uA under common-mode control
-Xsink4 f2 ctrl vss vss sg13_lv_nmos w=6u l=1u ng=2 as=1.74p ad=1.74p ps=13.16u pd=13.16u $ same
+Xsink1 f1 ctrl vss vss sg13_lv_nmos w=12u l=1u ng=4 as=3.48p ad=3.48p ps=26.32u pd=26.32u $ 40 uA, all of it under common-mode control, bias unit fingers so the replica matches
+Xsink2 f2 ctrl vss vss sg13_lv_nmos w=12u l=1u ng=4 as=3.48p ad=3.48p ps=26.32u pd=26.32u $ same
 Xnc1 outn gb1 f1 vss sg13_lv_nmos w=4.6u l=0.26u ng=2 as=1.334p ad=1.334p ps=10.36u pd=10.36u $ gain-boosted, L=0.26 keeps the gate light for the booster
 Xnc2 outp gb2 f2 vss sg13_lv_nmos w=4.6u l=0.26u ng=2 as=1.334p ad=1.334p ps=10.36u pd=10.36u $ same
 Xpc1 outn vbpc s1 vdd sg13_lv_pmos w=11u l=0.26u ng=2 as=3.19p ad=3.19p ps=23.16u pd=23.16u $ bias unit density
@@ -52,7 +50,7 @@ Xs4an an p2 outn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2
 Xs4ap an p2b outn vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
 Xs3b bp p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
 Xs4b bn p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
-Xrs cmfb rstb ctrl vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ on while running, 0.15 ns with the controlled sinks
+Xrs cmfb rstb ctrl vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ on while running, 0.3 ns with the sinks' gates
 
 * RESET
 Xr1 ctrl rst vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ controlled sinks at their nominal bias

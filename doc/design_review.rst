@@ -44,7 +44,8 @@ First review
      - OTA1 has gm of 2.6 mS or more and 176 uA of slew current per side at ss_hot (721 uA at ss_hot, 751 uA
        at tt).
      - ``benches/i1_settle.sp`` with ud = +0.5 and v = -1, DAC driven through the comparator and latch.
-       0.038% at tt with an 18.6 ns window, 0.237% at ss_hot and 0.128% at ss_cold, which stand in the pending list.
+       x1 is read 0.5 ns before p2 falls. 0.044% at tt with an 18.1 ns window and 0.030% at ss_cold. 0.293% at
+       ss_hot stands in the pending list after three recorded attempts.
    * - 5
      - A 192-cycle loop run of about 800 transistors costs about 20 minutes, and CI needs 15 of them.
      - breaks the 30-minute aim

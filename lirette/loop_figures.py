@@ -185,25 +185,30 @@ def latch_margin(time, waveforms, half, falls, start, stop):
     return min(margins) if margins else None
 
 
-def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m lirette.loop_figures RUN_FOLDER", file=sys.stderr)
-        return 2
-    folder = Path(argv[1])
+def report(folder, extra=None, prefix="loop_figures"):
+    """Prints every figure of the run in folder as "name = value"; returns the exit code."""
     try:
         parameters = read_parameters(folder / "loop_params.txt")
         values = figures(read_waveforms(folder / "loop.txt"), parameters)
     except FigureError as error:
-        print(f"loop_figures: {error}", file=sys.stderr)
+        print(f"{prefix}: {error}", file=sys.stderr)
         return 1
+    values.update(extra or {})
 
     for name, value in values.items():
         if not math.isfinite(value):
-            print(f"loop_figures: {name} is not finite", file=sys.stderr)
+            print(f"{prefix}: {name} is not finite", file=sys.stderr)
             return 1
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
     return 0
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: python3 -m lirette.loop_figures RUN_FOLDER", file=sys.stderr)
+        return 2
+    return report(Path(argv[1]))
 
 
 if __name__ == "__main__":

@@ -57,16 +57,7 @@ def main():
         print("loop_bench: every attempt stalled", file=sys.stderr)
         return 1
 
-    try:
-        parameters = loop_figures.read_parameters(folder / "loop_params.txt")
-        values = loop_figures.figures(loop_figures.read_waveforms(folder / "loop.txt"), parameters)
-    except loop_figures.FigureError as error:
-        print(f"loop_bench: {error}", file=sys.stderr)
-        return 1
-    values["solver_attempts"] = number
-    for key, value in values.items():
-        print(f"{key} = {value:.6g}")
-    return 0
+    return loop_figures.report(folder, {"solver_attempts": number}, prefix="loop_bench")
 
 
 if __name__ == "__main__":

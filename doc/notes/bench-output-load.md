@@ -13,4 +13,4 @@ floating input and fought the modulator's own output inverter.
 ## Fix
 
 The load buffers take their input on the second pin in loop.sp and powerdown.sp. The power-down current fell to
-1.34 uA, and to 0.75 uA once the clock generator was gated (clock_generator-leakage.md).
+1.34 uA, and to 0.75 uA once the clock generator was gated (note "Clock generator leakage when powered down").

@@ -17,4 +17,4 @@ about 40 uA.
 No change in the clock generator can meet the budget with these loads. The options are smaller switch gates where
 the settling allows it, dropping complements that drive only the PMOS of a switch that never passes a voltage near
 vdd (summing-node switches are plain NMOS), or a larger clock share in the power budget. The 60/0.13 um gates that
-the slow corners need (see switch-resistance.md) raise the loads further.
+the slow corners need (note "Transmission-gate resistance at the slow corners") raise the loads further.

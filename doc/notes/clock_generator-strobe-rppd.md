@@ -23,4 +23,4 @@ rppd, and the latch still settles 13.7 to 17.7 ns before p2d rises.
 
 The rppd was not the whole cause. In the next whole sign-off the tt run at 6.4 MHz stopped the same way in cycle
 111, again as the strobe rose. The loop bench now repeats a stalled run with other solver settings
-(loop-timestep.md), and the root cause is still open.
+(note "Time step of the loop bench"), and the root cause is still open.

@@ -37,7 +37,7 @@ They were not enough. In the next whole sign-off three of the first eight loop r
 +0.5 FS and at 0 FS, ss_hot at +0.5 FS), each exactly as the strobe began to rise. The tt run at 0 FS stopped at
 980.35 ns every time it was repeated. The same deck with the KLU solver in place of SPARSE ran through that point,
 but a run on KLU then stopped the same way in cycle 144. Replacing the rppd of the strobe delay
-(clock_generator-strobe-rppd.md) cleared the repeatable case, and the tt run at 6.4 MHz then stopped in cycle 111.
+(note "Strobe delay on an rppd resistor") cleared the repeatable case, and the tt run at 6.4 MHz then stopped in cycle 111.
 
 ## Repeating a stalled run
 
