@@ -53,8 +53,9 @@ First review
      - The circuit has 781 transistors, 298 of them in the sequencer and 208 in the clock generator. The first
        runs took 630 time points a cycle. The bench now takes about 260, and a 192-cycle run takes 19 to 21
        minutes of one core with eight runs sharing eight cores (1162 s at tt, 1204 s at ss_cold, 1266 s at
-       ff_cold). The whole CI took 44 minutes on 8 cores, 43 of them in the spec check, against the 40-minute
-       target and the 30-minute aim. That run is recorded as a miss of the aim.
+       ff_cold). The whole CI took 73 minutes on 8 cores, 71 of them in the spec check, with five of the fifteen
+       loop runs repeated after an ngspice stall, against the 40-minute target and the 30-minute aim. That run
+       is recorded as a miss of the aim.
    * - 6
      - OTA1 flicker reaches the input unshaped and doubled by (Cin + Cdac)/Cin.
      - breaks sndr_model
@@ -102,5 +103,5 @@ Second review
      - breaks ota1_pm and ota2_pm unseen
      - The AC benches build the integrator around each OTA in both phases with that phase's switches and loads,
        and print the smaller margin.
-     - ``benches/ota1_ac.sp``: 82.9 degrees in phi2 and 74.4 in phi1 at tt, 64.9 in phi1 at ss_cold.
+     - ``benches/ota1_ac.sp``: 74.4 degrees at tt and 65.1 at ss_cold in the worse phase.
        ``benches/ota2_ac.sp``: 84.1 degrees worst at tt.

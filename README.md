@@ -56,27 +56,26 @@ a pure delay and both integrators carry only shaped quantization noise.
 ## Results
 
 Every figure is from the schematic, since no block is drawn yet. They come from one whole sign-off run
-(`signoff run signoff/lirette.toml` in a clean clone, 44 minutes on 8 cores), made just before the loop bench
-learned to repeat a stalled ngspice run. In that run four of the fifteen loop runs stalled (tt and ff_cold at
-6.4 MHz, mismatch samples 4 and 5), and the table says where a figure is missing for that reason. The tt
-figures at 6.4 MHz come from `signoff sim` of the repeating loop bench at tt.
+(`.ci/run` in a clean clone of commit 8b87980, 73 minutes on 8 cores, 71 of them in the spec check). In that run
+five of the fifteen loop runs stalled in ngspice and went through on a later attempt of the loop bench (ss_cold
+at 6.4 MHz on the third, ss_hot at 25.6 MHz, tt at 6.4 MHz, tt at 0 FS and mismatch sample 5 on the second).
 
 | row of the specification | limit | figure | corners | bench |
 |---|---|---|---|---|
-| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.048% at both | tt, 25.6 MHz | loop |
-| function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.096% | tt, ss_hot, ss_cold, ff_cold at 25.6 MHz; tt, ss_hot, ss_cold at 6.4 MHz (ff_cold at 6.4 MHz stalled) | loop |
-| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 1.7 to 5.6 mV | the same runs | loop |
-| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.80 to 0.82 | the same runs | loop |
-| startup_cm_mismatch | at most 10 mV | 3.1, 7.5 and 8.1 mV (samples 4 and 5 stalled) | tt, 25.6 MHz | loop |
-| power_fast: supply, reference and bias | at most 1.5 mW | 1.21 mW | tt, 25.6 MHz | loop |
-| power_slow | at most 0.5 mW | 0.32 mW | tt, 6.4 MHz | loop |
-| powerdown_current | at most 1 uA | 0.75 uA | ff, 1.32 V, 85 C | powerdown |
+| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.048% at -0.5 FS, 0 at 0 FS | tt, 25.6 MHz | loop |
+| function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.096% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
+| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 0.96 to 4.25 mV | the same runs | loop |
+| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.80 to 0.83 | the same runs | loop |
+| startup_cm_mismatch | at most 10 mV | 2.76, 1.93, 0.87, 2.03 and 2.90 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
+| power_fast: supply, reference and bias | at most 1.5 mW | 1.30 mW | tt, 25.6 MHz | loop |
+| power_slow | at most 0.5 mW | 0.34 mW | tt, 6.4 MHz | loop |
+| powerdown_current | at most 1 uA | 0.76 uA | ff, 1.32 V, 85 C | powerdown |
 | ota1_gain | at least 50 dB | 59.7 to 62.9 dB | every corner | ota1_ac |
-| ota1_pm: the worse of phi1 and phi2 | at least 60 deg | 64.9 to 74.8 deg | every corner | ota1_ac |
-| ota1_cm_pm | at least 45 deg | 93.2 to 96.2 deg | every corner | ota1_ac |
+| ota1_pm: the worse of phi1 and phi2 | at least 60 deg | 65.1 to 74.8 deg | every corner | ota1_ac |
+| ota1_cm_pm | at least 45 deg | 94.8 to 97.0 deg | every corner | ota1_ac |
 | ota2_pm: the worse of phi1 and phi2 | at least 60 deg | 82.7 to 86.9 deg | every corner | ota2_ac |
-| ota2_cm_pm | at least 45 deg | 88.0 to 89.1 deg | every corner | ota2_ac |
-| i1_settle: the worst -6 dBFS step | at most 0.05% | 0.038% at tt, 0.004% at ff_cold, unmet at ss_cold (0.128%) and ss_hot (0.237%) | every corner | i1_settle, on the schematic until the layout exists |
+| ota2_cm_pm | at least 45 deg | 86.8 to 87.6 deg | every corner | ota2_ac |
+| i1_settle: the worst -6 dBFS step, x1 read 0.5 ns before p2 falls | at most 0.05% | 0.044% at tt, 0.030% at ss_cold, 0.0045% at ff_cold, unmet at ss_hot (0.293%) | every corner | i1_settle, on the schematic until the layout exists |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | logic |
 | sndr_model, sndr_model_mismatch, rms_agreement | | not built yet | | |
 | flow_setup, flow_hold, flow_violations | | not built yet | | |

@@ -47,3 +47,13 @@ and after a stall again on SPARSE, with reltol 8e-5 on each solver, and with trt
 beside the figures. Every attempt's deck and log stay in the run folder, and a run whose five attempts all stall
 fails. In the whole sign-off before this change 4 of 15 loop runs stalled. The root cause of the stalls is
 still open.
+
+## State at a stall
+
+Mismatch sample 4 at tt stalled at 3.98795 us on both KLU and SPARSE. The same deck was run to that time with
+every node saved. In its last accepted step, 0.43 ns long, the output of the strobe-delay NOR rose from 0.03 V to
+0.53 V while its input, the long-NMOS ramp, fell from 0.68 V to 0.58 V. The step is accepted because trtol 30
+loosens the truncation-error test, and Newton then fails from that point. The same deck with trtol 7 and with
+trtol 15 ran through to 4.05 us, in 758 s and 651 s of CPU time for those 100 cycles (trtol 30 was not timed on
+the same stretch). That is one case each, too few to set the deck's own trtol, so the bench still repeats a
+stalled run.

@@ -1,6 +1,6 @@
 # OTA1 current over budget
 
-ota1 draws 751 uA at tt against its 700 uA budget (ota2 draws 91 uA against 100 uA, and the bias block 41 uA).
+ota1 draws 751 uA at tt against its 700 uA budget (ota2 draws 91 uA against 100 uA).
 The architecture sizes ota1 exactly at the slew requirement, 350 uA in the tail and 175 uA in each PMOS source, so
 there is no margin for the following effects.
 
@@ -13,3 +13,7 @@ there is no margin for the following effects.
 At ss_hot ota1 draws 721 uA and at ff_cold 785 uA. In slow mode it draws 192 uA against 175 uA, for the same reason
 (the tail's drain voltage is higher still at a quarter of the current). The power budget of 1.3 mW has about 15%
 margin to its 1.5 mW limit, which covers this, but the row should be rechecked with the whole circuit.
+
+The bias block now draws 113 uA against its 40 uA budget, since the vbn replica was made eight units wide to hold
+the output common mode under mismatch (note "Start-up common mode with mismatch"). With it the whole circuit takes
+1.30 mW at tt and 25.6 MHz, at the 1.3 mW budget and under the 1.5 mW limit, and 0.34 mW at 6.4 MHz.
