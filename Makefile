@@ -16,9 +16,11 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.sh scr
 gmid:
 	$(PYTHON) scripts/gmid.py build/gmid
 
-# whole circuit at the typical corner, figures printed
+# whole circuit once at the typical corner, 25.6 MHz, -6 dBFS DC input
 tt: sequencer
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt
+	@echo "tt: whole-circuit loop run at tt, 25.6 MHz, DC input at -6 dBFS (0.501 of full scale), 160 cycles"
+	@echo "tt: about 10 minutes of one core; run folder build/tt/spec/loop"
+	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --at fclk_mhz=25.6 --at vin_fs=0.501 -j 1 --out build/tt
 
 unit:
 	$(PYTHON) -m pytest -q tests

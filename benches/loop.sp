@@ -4,9 +4,10 @@ Lirette whole modulator from enable, DC input
 .include ../cells/integrator2.spice
 .include ../cells/adder.spice
 .include ../cells/lirette.spice
+.include ../benches/sequencer_logic.spice
 
 .param vdd=1.2 vcm=0.6 vrefp=1.0 vrefn=0.2 fclk_mhz=25.6 vin_fs=0.5
-.param tclk={1u/fclk_mhz} tenable={3*tclk} tstop={tenable+192.25*tclk}
+.param tclk={1u/fclk_mhz} tenable={3*tclk} tstop={tenable+160.25*tclk}
 .param slowlevel={fclk_mhz < 10 ? vdd : 0}
 .csparam fclk={fclk_mhz*1meg}
 .csparam vinfs={vin_fs}
@@ -64,12 +65,14 @@ Cldr lrdy 0 5f
 * the KLU solver make the step collapse less often as the strobe rises, and scripts/loop_bench.py runs this deck
 * again with other solver settings when it does.
 .options method=gear reltol=1e-4 trtol=30 itl4=50 rshunt=1e10 abstol=1e-10 vntol=1e-5 klu
-.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bitstream) v(xdut.p2) v(xdut.p2d) v(vrefp) v(vrefn) v(vcm)
-+ i(Vdd) i(Vrps) i(Vrns) i(Vcms) i(Vbm) v(ready)
+.save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bitstream) v(xdut.p2) v(xdut.p2d)
++ i(Vdd) i(Vrps) i(Vrns) i(Vcms) i(Vbm)
 .tran 0.2n {tstop} 0 2n
 
 .control
 set num_threads=1
+* d_cosim would otherwise take trtol down to 1 for the whole circuit
+set xtrtol=30
 run
 let x1p = v(xdut.x1p)
 let x1n = v(xdut.x1n)
@@ -88,6 +91,6 @@ echo "vdd $&vddv" >> loop_params.txt
 echo "vcm $&vcmv" >> loop_params.txt
 echo "full_scale $&fullscale" >> loop_params.txt
 echo "t_enable $&tenablev" >> loop_params.txt
-echo "cycles 192" >> loop_params.txt
+echo "cycles 160" >> loop_params.txt
 .endc
 .end

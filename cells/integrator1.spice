@@ -38,17 +38,18 @@ XSbn4 rbn sn e2 vss switch_n
 
 * DAC
 * its own pair, so a ping-pong mismatch never multiplies the shaped noise at fs/2
+* Each reference sits within 0.4 V of a rail, where one device passes it, so each select drives a single gate.
 XCdp ldp rdp cap_cmim w=25.78u l=25.78u
 XCdn ldn rdn cap_cmim w=25.78u l=25.78u
 XSdp1 ldp vcm p1d p1db vdd vss switch_tg
 XSdp2 rdp vcmi p1 vss switch_n
-XSdp3 ldp vrefn fbp fbpb vdd vss switch_tg
-XSdp4 ldp vrefp fbn fbnb vdd vss switch_tg
+XSdp3 ldp vrefn fbp vss switch_n
+XSdp4 ldp vrefp fbnb vdd switch_p
 XSdp5 rdp sp p2 vss switch_n
 XSdn1 ldn vcm p1d p1db vdd vss switch_tg
 XSdn2 rdn vcmi p1 vss switch_n
-XSdn3 ldn vrefp fbp fbpb vdd vss switch_tg
-XSdn4 ldn vrefn fbn fbnb vdd vss switch_tg
+XSdn3 ldn vrefp fbpb vdd switch_p
+XSdn4 ldn vrefn fbn vss switch_n
 XSdn5 rdn sn p2 vss switch_n
 
 * RESET

@@ -22,3 +22,8 @@ XMN a on b vss sg13_lv_nmos w=20u l=0.13u ng=1 as=6.8p ad=6.8p ps=40.7u pd=40.7u
 * adder and second-integrator plates at 0.3 V, 0.05 to 0.5 pF
 XMN a on b vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 .ends switch_n_small
+
+.subckt switch_p a b onb vdd
+* DAC plate to vrefp, 0.4 V below the supply, where a lone PMOS has 0.35 V of overdrive at ss_cold
+XMP a onb b vdd sg13_lv_pmos w=40u l=0.13u ng=4 as=7.9p ad=7.9p ps=61.6u pd=61.6u
+.ends switch_p

@@ -8,6 +8,8 @@ from lirette import loop_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "loop.sp"
+GATES = ROOT / "build" / "sequencer" / "sequencer.v"
+CELL_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 # SOLVER SETTINGS
 # ngspice now and then stalls with "timestep too small" as the strobe rises, at a time point that moves with the
@@ -24,7 +26,7 @@ STALLED = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|transient 
 
 
 def deck_text(header, netlist, options):
-    text = DECK.read_text().replace("../cells/", f"{ROOT}/cells/")
+    text = DECK.read_text().replace("../cells/", f"{ROOT}/cells/").replace("../benches/", f"{ROOT}/benches/")
     text = re.sub(r"(?m)^\.options .*$", options, text, count=1)
     title, body = text.split("\n", 1)
 
@@ -36,11 +38,25 @@ def deck_text(header, netlist, options):
     return f"{title}\n.include {header}\n.include {netlist}\n{body}"
 
 
+def compile_sequencer(folder):
+    """Builds the synthesised sequencer for d_cosim; the kit's cell models set its 1 ns timescale."""
+    if not GATES.is_file():
+        raise SystemExit(f"loop_bench: {GATES} is missing, run make sequencer first")
+    sources = [CELL_VERILOG / "sg13g2_udp.v", CELL_VERILOG / "sg13g2_stdcell.v", GATES]
+    # The cell models' specify blocks are not needed at zero delay, and Icarus reports each one it cannot use.
+    with open(folder / "sequencer_iverilog.log", "w") as log:
+        done = subprocess.run(["iverilog", "-g2012", "-gno-specify", "-s", "sequencer", "-o", "sequencer.vvp",
+                               *map(str, sources)], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if done.returncode != 0 or not (folder / "sequencer.vvp").is_file():
+        raise SystemExit(f"loop_bench: the sequencer did not compile, see {folder / 'sequencer_iverilog.log'}")
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     written = re.search(r"(?m)^\.options .*$", DECK.read_text())[0]
+    compile_sequencer(folder)
 
     for number, (name, change) in enumerate(ATTEMPTS, start=1):
         deck = folder / f"loop_attempt{number}.sp"

@@ -16,7 +16,7 @@ VCM = 0.6
 FULL_SCALE = 0.8
 T_ENABLE = 100e-9
 RELEASE = 16
-CYCLES = 192
+CYCLES = 160
 NS = 1e-9
 
 SWING1, SWING2 = ideal.steady_swing()
@@ -161,7 +161,7 @@ def test_common_mode_error_picks_worst_integrator(error1, error2, expected):
 
 
 def test_common_mode_error_written_and_read(tmp_path):
-    write_run(tmp_path, make_run(cm1=one_cycle(-4e-3, at=64), cm2=one_cycle(2.5e-3, at=191)), parameters())
+    write_run(tmp_path, make_run(cm1=one_cycle(-4e-3, at=64), cm2=one_cycle(2.5e-3, at=CYCLES - 1)), parameters())
     values = read_figures(tmp_path)
     assert values["cm_error_mv"] == pytest.approx(4.0, abs=1e-4)
     assert values["cycles_run"] == CYCLES
@@ -209,10 +209,10 @@ def test_dc_level_catches_wrong_input():
     assert loop_figures.figures(run, parameters(0.25))["dc_error_pct"] > 20
 
 
-def test_dc_level_uses_cycles_64_to_192():
+def test_dc_level_uses_cycles_64_to_160():
     falls = cycle_start(np.arange(CYCLES + 20)) + PERIOD - 0.5 * NS - T_ENABLE
-    bits = ((falls >= 64 * PERIOD) & (falls < 192 * PERIOD)).astype(float)
-    assert bits.sum() == 128
+    bits = ((falls >= 64 * PERIOD) & (falls < 160 * PERIOD)).astype(float)
+    assert bits.sum() == 96
     values = loop_figures.figures(make_run(cycles=CYCLES + 20, bits=bits), parameters(1.0))
     assert values["dc_error_pct"] == pytest.approx(0.0, abs=1e-9)
 
@@ -342,7 +342,7 @@ def test_nan_fails(good_run):
     assert_fails(good_run, "NaN")
 
 
-@pytest.mark.parametrize("cycles", [150, 191])
+@pytest.mark.parametrize("cycles", [120, CYCLES - 1])
 def test_short_run_fails(tmp_path, cycles):
     write_run(tmp_path, make_run(**ideal_run(0.0, cycles=cycles), cycles=cycles), parameters())
     assert_fails(tmp_path, "phi2 falls")
