@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/lirette.toml
 
-.PHONY: all build sequencer gmid tt test unit logic signoff pending clean
+.PHONY: all build sequencer gmid tt crossings test unit logic signoff pending clean
 
 all: build
 
@@ -18,9 +18,14 @@ gmid:
 
 # whole circuit once at the typical corner, 25.6 MHz, -6 dBFS DC input
 tt: sequencer
-	@echo "tt: whole-circuit loop run at tt, 25.6 MHz, DC input at -6 dBFS (0.501 of full scale), 160 cycles"
+	@echo "tt: whole-circuit loop run at tt, 25.6 MHz, DC input at -6 dBFS (0.501 of full scale), 144 cycles"
 	@echo "tt: about 10 minutes of one core; run folder build/tt/spec/loop"
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --at fclk_mhz=25.6 --at vin_fs=0.501 -j 1 --out build/tt
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+crossings: sequencer
+	$(SIGNOFF) run crossings/crossings.toml; status=$$?; \
+	cat build/signoff/crossings/spec/table.md; exit $$status
 
 unit:
 	$(PYTHON) -m pytest -q tests

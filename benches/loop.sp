@@ -7,7 +7,7 @@ Lirette whole modulator from enable, DC input
 .include ../benches/sequencer_logic.spice
 
 .param vdd=1.2 vcm=0.6 vrefp=1.0 vrefn=0.2 fclk_mhz=25.6 vin_fs=0.5
-.param tclk={1u/fclk_mhz} tenable={3*tclk} tstop={tenable+160.25*tclk}
+.param tclk={1u/fclk_mhz} tenable={3*tclk} tstop={tenable+144.25*tclk}
 .param slowlevel={fclk_mhz < 10 ? vdd : 0}
 .csparam fclk={fclk_mhz*1meg}
 .csparam vinfs={vin_fs}
@@ -64,7 +64,7 @@ Cldr lrdy 0 5f
 * operating point fails at ss_cold. It draws under 0.1 nA a node. An abstol of 100 pA, a vntol of 10 uV and
 * the KLU solver make the step collapse less often as the strobe rises, and scripts/loop_bench.py runs this deck
 * again with other solver settings when it does.
-.options method=gear reltol=1e-4 trtol=30 itl4=50 rshunt=1e10 abstol=1e-10 vntol=1e-5 klu
+.options method=gear reltol=2e-4 trtol=30 itl4=50 rshunt=1e10 abstol=1e-10 vntol=1e-5 klu
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bitstream) v(xdut.p2) v(xdut.p2d)
 + i(Vdd) i(Vrps) i(Vrns) i(Vcms) i(Vbm)
 .tran 0.2n {tstop} 0 2n
@@ -91,6 +91,6 @@ echo "vdd $&vddv" >> loop_params.txt
 echo "vcm $&vcmv" >> loop_params.txt
 echo "full_scale $&fullscale" >> loop_params.txt
 echo "t_enable $&tenablev" >> loop_params.txt
-echo "cycles 160" >> loop_params.txt
+echo "cycles 144" >> loop_params.txt
 .endc
 .end

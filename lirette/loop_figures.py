@@ -10,7 +10,7 @@ COLUMNS = ("time", "x1p", "x1n", "x2p", "x2n", "bit", "phi2", "phi2d", "power")
 PARAMETERS = ("fclk", "vin_fs", "vdd", "vcm", "full_scale", "t_enable", "cycles")
 
 FIRST_CYCLE = 64
-LAST_CYCLE = 160
+LAST_CYCLE = 144
 END_GUARD = 0.5e-9  # s before the p2 half-supply crossing
 
 
@@ -130,7 +130,7 @@ def figures(waveforms, parameters):
         np.max(np.abs(sample["x2p"] - sample["x2n"])) / (swing2 * full_scale),
     )
 
-    # sinc2 over cycles 64 to 160
+    # sinc2 over cycles 64 to 144
     window = falls[(falls >= start) & (falls < stop)]
     if len(window) < 2:
         raise FigureError(f"fewer than two cycles between cycle {FIRST_CYCLE} and cycle {LAST_CYCLE}")

@@ -13,13 +13,13 @@ CELL_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.r
 
 # SOLVER SETTINGS
 # ngspice now and then stalls with "timestep too small" as the strobe rises, at a time point that moves with the
-# input, corner and solver. The same circuit is then run again with the other sparse solver, a slightly tighter
-# reltol or a smaller trtol, each of which moves the time points. The attempts are counted and kept in the run folder.
+# input, corner and solver. The same circuit is then run again with the other sparse solver, a tighter reltol
+# or a smaller trtol, each of which moves the time points. The attempts are counted and kept in the run folder.
 ATTEMPTS = (
     ("as written", lambda options: options),
     ("SPARSE solver", lambda options: options.replace(" klu", "")),
-    ("reltol 8e-5", lambda options: options.replace("reltol=1e-4", "reltol=8e-5")),
-    ("SPARSE solver, reltol 8e-5", lambda options: options.replace(" klu", "").replace("reltol=1e-4", "reltol=8e-5")),
+    ("reltol 1e-4", lambda options: options.replace("reltol=2e-4", "reltol=1e-4")),
+    ("SPARSE solver, reltol 1e-4", lambda options: options.replace(" klu", "").replace("reltol=2e-4", "reltol=1e-4")),
     ("trtol 20", lambda options: options.replace("trtol=30", "trtol=20")),
 )
 STALLED = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|transient solution failed|no simulations run")

@@ -40,7 +40,7 @@ def main(folder, output, title):
     bottom.plot(cycles, waves["bit"], lw=0.6, color="k")
     bottom.set_ylabel("bitstream (V)")
     bottom.set_xlabel("clock cycles after enable")
-    bottom.set_xlim(0, 160)
+    bottom.set_xlim(0, 144)
 
     top.set_title(title, fontsize=9)
     figure.tight_layout()

@@ -16,7 +16,7 @@ VCM = 0.6
 FULL_SCALE = 0.8
 T_ENABLE = 100e-9
 RELEASE = 16
-CYCLES = 160
+CYCLES = 144
 NS = 1e-9
 
 SWING1, SWING2 = ideal.steady_swing()
@@ -155,7 +155,7 @@ def one_cycle(value, at, before=None, cycles=CYCLES):
 ])
 def test_common_mode_error_picks_worst_integrator(error1, error2, expected):
     cm1 = one_cycle(error1, at=120, before=30e-3)
-    cm2 = one_cycle(error2, at=150, before=-30e-3)
+    cm2 = one_cycle(error2, at=140, before=-30e-3)
     values = loop_figures.figures(make_run(cm1=cm1, cm2=cm2), parameters())
     assert values["cm_error_mv"] == pytest.approx(expected, abs=1e-6)
 
@@ -209,10 +209,10 @@ def test_dc_level_catches_wrong_input():
     assert loop_figures.figures(run, parameters(0.25))["dc_error_pct"] > 20
 
 
-def test_dc_level_uses_cycles_64_to_160():
+def test_dc_level_uses_cycles_64_to_144():
     falls = cycle_start(np.arange(CYCLES + 20)) + PERIOD - 0.5 * NS - T_ENABLE
-    bits = ((falls >= 64 * PERIOD) & (falls < 160 * PERIOD)).astype(float)
-    assert bits.sum() == 96
+    bits = ((falls >= 64 * PERIOD) & (falls < 144 * PERIOD)).astype(float)
+    assert bits.sum() == 80
     values = loop_figures.figures(make_run(cycles=CYCLES + 20, bits=bits), parameters(1.0))
     assert values["dc_error_pct"] == pytest.approx(0.0, abs=1e-9)
 
@@ -242,7 +242,7 @@ def test_latch_margin_known():
 def test_latch_margin_late_decision_is_negative():
     bits = np.arange(CYCLES) % 2
     decide = np.full(CYCLES, 4 * NS)
-    decide[150] = PERIOD / 2 + 2 * NS
+    decide[140] = PERIOD / 2 + 2 * NS
     values = loop_figures.figures(make_run(bits=bits, decide=decide), parameters())
     assert values["latch_margin_ns"] == pytest.approx(margin_ns(PERIOD / 2 + 2 * NS), abs=1e-6)
     assert values["latch_margin_ns"] < 0
@@ -342,7 +342,7 @@ def test_nan_fails(good_run):
     assert_fails(good_run, "NaN")
 
 
-@pytest.mark.parametrize("cycles", [120, CYCLES - 1])
+@pytest.mark.parametrize("cycles", [100, CYCLES - 1])
 def test_short_run_fails(tmp_path, cycles):
     write_run(tmp_path, make_run(**ideal_run(0.0, cycles=cycles), cycles=cycles), parameters())
     assert_fails(tmp_path, "phi2 falls")
