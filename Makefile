@@ -2,13 +2,18 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/lirette.toml
 
-.PHONY: all build sequencer gmid tt crossings test unit logic signoff pending clean
+.PHONY: all build gds sequencer gmid tt crossings test unit logic signoff pending clean
 
 all: build
 
-build: sequencer gmid
+build: sequencer gmid gds
 
 sequencer: build/sequencer/sequencer.spice
+
+gds: build/gds/integrator1.gds
+
+build/gds/integrator1.gds: layout/integrator1.py
+	$(PYTHON) layout/integrator1.py build/gds/integrator1.gds
 
 build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.sh scripts/verilog_to_spice.py
 	bash scripts/synth_sequencer.sh build/sequencer
@@ -17,13 +22,13 @@ gmid:
 	$(PYTHON) scripts/gmid.py build/gmid
 
 # whole circuit once at the typical corner, 25.6 MHz, -6 dBFS DC input
-tt: sequencer
+tt: sequencer gds
 	@echo "tt: whole-circuit loop run at tt, 25.6 MHz, DC input at -6 dBFS (0.501 of full scale), 144 cycles"
 	@echo "tt: about 10 minutes of one core; run folder build/tt/spec/loop"
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --at fclk_mhz=25.6 --at vin_fs=0.501 -j 1 --out build/tt
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
-crossings: sequencer
+crossings: sequencer gds
 	$(SIGNOFF) run crossings/crossings.toml; status=$$?; \
 	cat build/signoff/crossings/spec/table.md; exit $$status
 
@@ -33,13 +38,17 @@ unit:
 logic:
 	bash scripts/logic_bench.sh
 
+# both configurations run even when the first fails, and the pending list is printed after them
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	status=0; \
+	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	$(SIGNOFF) run signoff/integrator1.toml || status=$$?; \
+	cat signoff/pending; exit $$status
 
 pending:
 	@cat signoff/pending
 
-test: build unit logic signoff pending
+test: build unit logic signoff
 
 clean:
 	rm -rf build

@@ -4,9 +4,12 @@ Lirette first integrator settling of the worst -6 dBFS step
 .include ../cells/integrator2.spice
 
 .param vdd=1.2 vcm=0.6 vrefp=1.0 vrefn=0.2 fclk_mhz=25.6
-.param tclk={1u/fclk_mhz} trelease={20.1*tclk} tstop={22*tclk}
+.param tclk={1u/fclk_mhz} cycles=4 trelease={(cycles+0.1)*tclk} tsettled=100n
+.param tstop={(cycles+0.5)*tclk+tsettled}
 .csparam vddv={vdd}
 .csparam trel={trelease}
+.csparam tclkv={tclk}
+.csparam tstopv={tstop}
 
 * SUPPLY AND REFERENCES
 Vdd vdd 0 {vdd}
@@ -30,7 +33,9 @@ Vins vins 0 {vcm - 0.2}
 Rin vins vinn 500
 
 * CLOCK, ENABLE, RESET
-Vclk clks 0 pulse(0 {vdd} 0 200p 200p {tclk/2-200p} {tclk})
+* The clock stops low after the release cycle, so the measured phi2 runs on for tsettled and gives the settled
+* reference in the same run.
+Vclk clks 0 pulse(0 {vdd} 0 200p 200p {tclk/2-200p} {tclk} {cycles+1})
 Rclk clks clk 50
 Ven ens 0 {vdd}
 Ren ens enable 50
@@ -67,36 +72,28 @@ Xi2 vdd 0 x1p x1n vcm vcmi x2p x2n vbp vbpc vbnc vbn
 * A 10 Gohm shunt on every node gives the holding capacitor plates a DC path at ss_cold
 .options method=gear reltol=1e-4 rshunt=1e10
 .save v(x1p) v(x1n) v(p2) v(p2d)
-.tran 0.1n {tstop} 0 1n
+* A 1 ns step ceiling misses the last tens of microvolts of x1 and reads a third of the error at ss_cold.
+.tran 0.1n {tstop} 0 0.1n
 
 .control
 set num_threads=1
 run
 let x1 = v(x1p) - v(x1n)
 
-* x1 is taken 0.5 ns ahead of the p2 half-supply crossing. By that crossing the summing-node switches are
-* already open, and their charge moves x1 by about 0.7 mV within 0.1 ns, so a sample there reads the edge.
-meas tran fast_start find x1 when v(p2d)=$&vddv/2 rise=1 td=$&trel
+* The step starts from x1 as held before p2 rises, because x1 already kicks the wrong way by the time p2d rises.
+* x1 is taken 0.5 ns ahead of the time at which p2 would have fallen, one period after its last fall. By the
+* p2 half-supply crossing the summing-node switches are already open, and their charge moves x1 by about 0.7 mV
+* within 0.1 ns, so a sample there reads the edge.
+meas tran fast_start find x1 when v(p2)=$&vddv/2 rise=1 td=$&trel
 meas tran window_start when v(p2d)=$&vddv/2 rise=1 td=$&trel
-meas tran window_end when v(p2)=$&vddv/2 fall=1 td=$&trel
-let fast_at = window_end - 0.5e-9
+meas tran last_fall when v(p2)=$&vddv/2 fall=last
+let fast_at = last_fall + $&tclkv - 0.5e-9
 meas tran fast_end find x1 at=$&fast_at
+meas tran slow_end find x1 at=$&tstopv
 let window_ns = 1e9*(fast_at - window_start)
+let step_v = slow_end - fast_start
+let error_pct = 100*abs(fast_end - slow_end)/abs(step_v)
 print window_ns
-set fast_start_v = $&fast_start
-set fast_end_v = $&fast_end
-let release_slow = 10*$&trel
-set release_slow_v = $&release_slow
-
-alterparam fclk_mhz=2.56
-reset
-run
-let x1 = v(x1p) - v(x1n)
-meas tran slow_edge when v(p2)=$&vddv/2 fall=1 td=$release_slow_v
-let slow_at = slow_edge - 0.5e-9
-meas tran slow_end find x1 at=$&slow_at
-let step_v = slow_end - $fast_start_v
-let error_pct = 100*abs($fast_end_v - slow_end)/abs(step_v)
 print step_v
 print error_pct
 .endc

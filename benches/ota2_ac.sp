@@ -41,10 +41,10 @@ Xota vdd 0 ip in outp outn vcm vbp vbpc vbnc vbn p1 p1b p2 p2b rst rstb ota2
 
 * C2 AND D2 CAPACITORS
 * Their far plates sit on quiet nodes, modelled as vcm through on switches.
-XCc2p sp c2p cap_cmim w=11.55u l=11.55u
-XCc2n sn c2n cap_cmim w=11.55u l=11.55u
-XCd2p dp d2p cap_cmim w=16.33u l=16.33u
-XCd2n dn d2n cap_cmim w=16.33u l=16.33u
+XCc2p sp c2p cap_cmim w=8.13u l=8.13u
+XCc2n sn c2n cap_cmim w=8.13u l=8.13u
+XCd2p dp d2p cap_cmim w=11.51u l=11.51u
+XCd2n dn d2n cap_cmim w=11.51u l=11.51u
 XSc2pn c2p vdd vcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
 XSc2pp c2p 0 vcm vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
 XSc2nn c2n vdd vcm 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
@@ -64,8 +64,8 @@ XMrc2p sp p1 vcmi 0 sg13_lv_nmos w=5u l=0.13u ng=1 as=1.5p ad=1.5p ps=10.6u pd=1
 XMrc2n sn p1 vcmi 0 sg13_lv_nmos w=5u l=0.13u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
 XMrd2p dp p1 vcmi 0 sg13_lv_nmos w=5u l=0.13u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
 XMrd2n dn p1 vcmi 0 sg13_lv_nmos w=5u l=0.13u ng=1 as=1.5p ad=1.5p ps=10.6u pd=10.6u
-XCintp sump outn cap_cmim w=18.26u l=18.26u
-XCintn sumn outp cap_cmim w=18.26u l=18.26u
+XCintp sump outn cap_cmim w=12.87u l=12.87u
+XCintn sumn outp cap_cmim w=12.87u l=12.87u
 
 * OUTPUT LOAD
 * The adder's x2 capacitor goes to the comparator input, modelled as vcmi through an on switch.

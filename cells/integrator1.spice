@@ -57,9 +57,4 @@ XSrp sp vcmi rst vss switch_n
 XSrn sn vcmi rst vss switch_n
 XSro outp outn rst rstb vdd vss switch_tg
 
-* WIRE ESTIMATES
-Cwsp sp 0 60f
-Cwsn sn 0 60f
-Cwop outp 0 80f
-Cwon outn 0 80f
 .ends integrator1

@@ -1,19 +1,19 @@
 .subckt ota2 vdd vss inp inn outp outn vcm vbp vbpc vbnc vbn p1 p1b p2 p2b rst rstb
 
 * INPUT PAIR
-Xtail tail vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.96p ad=6.96p ps=50.32u pd=50.32u $ 40 uA, 4 bias units
-Xin1 f1 inp tail tail sg13_lv_pmos w=26u l=0.26u ng=3 as=7.54p ad=7.54p ps=53.74u pd=53.74u $ gm/ID about 17, well tied to the tail for headroom at ss_cold
-Xin2 f2 inn tail tail sg13_lv_pmos w=26u l=0.26u ng=3 as=7.54p ad=7.54p ps=53.74u pd=53.74u $ same
+Xtail tail vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=13.92p ad=13.92p ps=100.6u pd=100.6u $ 80 uA, 8 bias units, so ota2 follows the d2 step while x1 settles
+Xin1 f1 inp tail tail sg13_lv_pmos w=52u l=0.26u ng=6 as=15.08p ad=15.08p ps=107.5u pd=107.5u $ gm/ID about 17, well tied to the tail for headroom at ss_cold
+Xin2 f2 inn tail tail sg13_lv_pmos w=52u l=0.26u ng=6 as=15.08p ad=15.08p ps=107.5u pd=107.5u $ same
 
 * FOLDED CASCODE
-Xsink1 f1 ctrl vss vss sg13_lv_nmos w=12u l=1u ng=4 as=3.48p ad=3.48p ps=26.32u pd=26.32u $ 40 uA, all of it under common-mode control, bias unit fingers so the replica matches
-Xsink2 f2 ctrl vss vss sg13_lv_nmos w=12u l=1u ng=4 as=3.48p ad=3.48p ps=26.32u pd=26.32u $ same
-Xnc1 outn gb1 f1 vss sg13_lv_nmos w=4.6u l=0.26u ng=2 as=1.334p ad=1.334p ps=10.36u pd=10.36u $ gain-boosted, L=0.26 keeps the gate light for the booster
-Xnc2 outp gb2 f2 vss sg13_lv_nmos w=4.6u l=0.26u ng=2 as=1.334p ad=1.334p ps=10.36u pd=10.36u $ same
-Xpc1 outn vbpc s1 vdd sg13_lv_pmos w=11u l=0.26u ng=2 as=3.19p ad=3.19p ps=23.16u pd=23.16u $ bias unit density
-Xpc2 outp vbpc s2 vdd sg13_lv_pmos w=11u l=0.26u ng=2 as=3.19p ad=3.19p ps=23.16u pd=23.16u $ same
-Xtop1 s1 vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ 20 uA
-Xtop2 s2 vbp vdd vdd sg13_lv_pmos w=12u l=0.5u ng=2 as=3.48p ad=3.48p ps=25.16u pd=25.16u $ same
+Xsink1 f1 ctrl vss vss sg13_lv_nmos w=24u l=1u ng=8 as=6.96p ad=6.96p ps=52.64u pd=52.64u $ 80 uA, all of it under common-mode control, bias unit fingers so the replica matches
+Xsink2 f2 ctrl vss vss sg13_lv_nmos w=24u l=1u ng=8 as=6.96p ad=6.96p ps=52.64u pd=52.64u $ same
+Xnc1 outn gb1 f1 vss sg13_lv_nmos w=9.2u l=0.26u ng=4 as=2.668p ad=2.668p ps=20.72u pd=20.72u $ gain-boosted, L=0.26 keeps the gate light for the booster
+Xnc2 outp gb2 f2 vss sg13_lv_nmos w=9.2u l=0.26u ng=4 as=2.668p ad=2.668p ps=20.72u pd=20.72u $ same
+Xpc1 outn vbpc s1 vdd sg13_lv_pmos w=22u l=0.26u ng=4 as=6.38p ad=6.38p ps=46.32u pd=46.32u $ bias unit density
+Xpc2 outp vbpc s2 vdd sg13_lv_pmos w=22u l=0.26u ng=4 as=6.38p ad=6.38p ps=46.32u pd=46.32u $ same
+Xtop1 s1 vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.96p ad=6.96p ps=50.32u pd=50.32u $ 40 uA
+Xtop2 s2 vbp vdd vdd sg13_lv_pmos w=24u l=0.5u ng=4 as=6.96p ad=6.96p ps=50.32u pd=50.32u $ same
 
 * CASCODE BOOSTERS
 Xbt1 bs1 vbp vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.18p ad=0.18p ps=1.8u pd=1.8u $ 1 uA tail
@@ -50,7 +50,7 @@ Xs4an an p2 outn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2
 Xs4ap an p2b outn vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
 Xs3b bp p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
 Xs4b bn p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
-Xrs cmfb rstb ctrl vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ on while running, 0.3 ns with the sinks' gates
+Xrs cmfb rstb ctrl vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ on while running, 0.3 ns with the sinks' gates
 
 * RESET
 Xr1 ctrl rst vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ controlled sinks at their nominal bias

@@ -105,3 +105,51 @@ Second review
        and print the smaller margin.
      - ``benches/ota1_ac.sp``: 74.4 degrees at tt and 65.1 at ss_cold in the worse phase.
        ``benches/ota2_ac.sp``: 84.1 degrees worst at tt.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit was read again with its clean-clone sign-off, and diagnostic copies of its benches were run
+outside the product. Figures are from the schematic unless a row says extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 9
+     - i1_settle read 0.29% at ss_hot. In phi2 d2 ties the second summing node to x1, and ota2 (20 uA a side)
+       recovered slowly from the d2 step, so x1 waited for it. With integrator2 replaced by 0.4 pF to a fixed
+       voltage the same deck read 0.018%.
+     - breaks i1_settle at ss_hot, and the layout makes it worse
+     - integrator2's capacitors halved at the same ratios (c2 0.1 pF, d2 0.2 pF, 0.25 pF integrating), ota2 at
+       twice the current (80 uA tail). ota1 unchanged.
+     - ``benches/i1_settle.sp``, note "First-integrator settling at the slow corners": schematic 0.016% at ss_hot,
+       0.009% at ss_cold. Extracted (note "First integrator layout"): 0.049% at tt, 0.013% at ff_cold, and unmet at
+       ss_hot (0.086%) and ss_cold (0.078%) after two recorded attempts, so the row stays in the pending list.
+   * - 10
+     - The strobe delay drove a NOR input with a slow ramp, and the loop runs stalled on that edge, the same five
+       of fifteen in two clean-clone CIs.
+     - breaks the CI budget and makes CI depend on luck
+     - A delay whose every gate input has logic-speed edges (note "Strobe delay on an rppd resistor").
+     - ``benches/clock_generator.sp`` prints the slowest edge inside the delay. The loop bench prints
+       ``solver_attempts`` for every run, 1 in the last clean-clone CI (README).
+   * - 11
+     - A loop run cost 20 to 28 core-minutes and CI 67 to 95 minutes before the rest of the specification existed.
+     - breaks CI once the specification is built
+     - The sequencer runs as its synthesised gates in Icarus through d_cosim, reltol 2e-4, 144 cycles after enable,
+       fewer saved nodes. Each change was measured against a tight reference run.
+     - Note "Time step of the loop bench": 498 s for a whole run at tt on one core, against about 1700 s before,
+       with the same decimated level and power within 0.3% of the reference. .ci/run prints its wall and CPU time.
+   * - 12
+     - The clock generator seemed to draw 268 to 280 uA against its 150 uA share.
+     - leaves no power for the ota2 fix
+     - The bench's load estimates were three to four times the real switch gates. With the real gates the old cell
+       drew 126 uA at tt, and with drivers sized to their loads and the DAC reference switches as single devices
+       it draws 112 uA.
+     - ``benches/clock_generator.sp`` with the switch gates of every cell as its loads (note "Clock generator
+       supply current"), and power_fast in the loop bench.

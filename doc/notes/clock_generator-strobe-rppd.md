@@ -2,25 +2,53 @@
 
 ## What failed
 
-Whole-circuit runs stopped with "timestep too small, trouble with node vcm" in about one run of three, always
-in the cycle's first few nanoseconds, just as the strobe began to rise. The cycle varied with the input, the
-corner, the mismatch sample and the solver, and a given deck stopped at the same time point every time. Tighter
-abstol and vntol, on-chip decoupling of vcm and the references, and the KLU solver each moved or cleared one
-failure while another run failed elsewhere.
+Whole-circuit runs stopped with "timestep too small, trouble with node vcm" in about one run of three, always in
+the cycle's first few nanoseconds, just as the strobe began to rise. The cycle varied with the input, the corner,
+the mismatch sample and the solver, and a given deck stopped at the same time point every time. Tighter abstol and
+vntol, on-chip decoupling of vcm and the references, and the KLU solver each moved or cleared one failure while
+another run failed elsewhere. In two clean-clone sign-offs the same five of fifteen loop runs stalled on their
+first attempt (ss_cold at 6.4 MHz, ss_hot at 25.6 MHz, tt at 6.4 MHz, tt at 0 FS and mismatch sample 5).
 
 ## Cause
 
-The strobe was delayed by an rppd resistor (29 kohm) charging a 127 fF MIM capacitor into a NOR input. With that
-rppd replaced by an ideal resistor, purely as a diagnosis, the deck that always stopped at 980.35 ns ran through.
-The rppd looked like the part that ngspice failed to converge on while the RC node swung rail to rail.
+The strobe was held about 3 ns after p1 by a slow ramp into one input of a NOR. First an rppd resistor (29 kohm)
+charged a 127 fF MIM capacitor, and then a long NMOS (0.3/1.2 um) discharged it. Replacing the rppd cleared the one
+deck that always stopped, but the next whole sign-off stalled the same way. The state at a stall (note "Time step
+of the loop bench") shows why. The ramp moves slowly, so the step control takes steps of about 0.4 ns, and in one
+of them the NOR output rose from 0.03 to 0.53 V while its input fell by only 0.1 V. Newton then fails from that
+point. The resistor was never the cause. Any input that crosses a fast gate's threshold over nanoseconds allows
+such a step.
 
 ## Fix
 
-The capacitor is now discharged by a long NMOS (0.3/1.2 um) and recharged by a PMOS, so the clock generator uses
-no resistor. The same deck then ran through 980.35 ns. The clock generator bench gives a strobe delay of 2.66 ns
-at tt, 3.79 ns at ss_cold, 4.89 ns at ss_hot and 1.49 ns at ff_cold, against 2.92, 4.25, 3.80 and 2.28 ns with the
-rppd, and the latch still settles 13.7 to 17.7 ns before p2d rises.
+The delay is now a chain of eleven long-channel inverters (0.3 um NMOS, 1.1 um PMOS, L = 0.68 um) from the phase 1
+bus, ending in the same NOR with n1. Each stage drives only the next stage's gate, so every edge in the chain is
+about as fast as the stage delay itself and every gate input sees a logic edge. The strobe still falls with n1,
+before p1 falls, so the StrongARM resets while the strobe is low through the whole of phi2. The chain has no
+capacitor and draws 4.3 uA at tt and 25.6 MHz, about what the capacitor took. It adds 20 transistors, and with the
+latch clear of note "Comparator latch balanced while powered down" the clock generator has 229.
 
-The rppd was not the whole cause. In the next whole sign-off the tt run at 6.4 MHz stopped the same way in cycle
-111, again as the strobe rose. The loop bench now repeats a stalled run with other solver settings
-(note "Time step of the loop bench"), and the root cause is still open.
+## Results
+
+benches/clock_generator.sp, schematic, 25.6 MHz, with the switch loads of note "Clock generator supply current".
+The edge is the slowest 10 to 90% edge of the last two stages, which drive the last inverter and the NOR.
+
+| corner | strobe after p1 (ns) | slowest edge in the delay (ns) | decision at 10 uV (ns) | latch settled before p2d (ns) |
+|---|---|---|---|---|
+| tt | 2.89 | 0.40 | 0.76 | 16.1 |
+| ss_hot | 4.27 | 0.57 | 1.36 | 14.2 |
+| ss_cold | 3.14 | 0.37 | 1.90 | 14.7 |
+| ff_cold | 1.98 | 0.30 | 0.46 | 17.2 |
+
+The long NMOS gave 2.66, 4.89, 3.79 and 1.49 ns at those corners. The outputs at their loads have edges of 0.06 to 0.42 ns,
+so the delay's own edges are of the same order.
+
+The two loop cases that stalled on their first attempt most often both went through on their first attempt (loop
+bench, schematic, 160 cycles).
+
+| run | solver_attempts | latch_margin_ns | power_mw | dc_error_pct |
+|---|---|---|---|---|
+| ss_cold, 6.4 MHz, +0.5 FS | 1 | 74.1 | 0.289 | 0.085 |
+| tt, 6.4 MHz, +0.5 FS | 1 | 74.9 | 0.334 | 0.085 |
+
+Two runs are not a proof. The remaining thirteen loop runs and the mismatch samples were not run with this delay.

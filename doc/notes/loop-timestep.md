@@ -57,3 +57,59 @@ loosens the truncation-error test, and Newton then fails from that point. The sa
 trtol 15 ran through to 4.05 us, in 758 s and 651 s of CPU time for those 100 cycles (trtol 30 was not timed on
 the same stretch). That is one case each, too few to set the deck's own trtol, so the bench still repeats a
 stalled run.
+
+## Cost of a loop run
+
+A clean-clone sign-off spent 492 core-minutes on its 15 loop runs, 125 of them repeated after stalls, so a run had
+to come down toward 7 core-minutes. ngspice spent 92% of each run loading devices, so the cost is the number of
+Newton iterations times the transistor count. We measured each change on 40 cycles after enable at tt, +0.5 FS and
+25.6 MHz, and compared the bits and the integrator states at the end of every phi2 with a tight reference run
+(reltol 1e-5, trtol 7, abstol 1 pA, vntol 1 uV, 0.2 ns step ceiling), all on one core.
+
+| run | transistors | iterations | accepted, rejected points | CPU | against the reference |
+|---|---|---|---|---|---|
+| tight reference | 775 | 196464 | 47468, 15233 | 1002 s | |
+| deck as it was (reltol 1e-4, trtol 30) | 775 | 68250 | 12045, 4845 | 378 s | same bits, x1 within 0.18 mV, x2 within 1.7 mV |
+| sequencer in d_cosim | 483 | 68708 | 12118, 4838 | 182 to 209 s | same bits, x1 within 0.15 mV, x2 within 6.6 mV |
+| the same, reltol 2e-4 | 483 | 53755 | 8971, 3455 | 136 s | same bits, x1 within 0.10 mV, x2 within 7.0 mV |
+| the same, reltol 2e-4 and trtol 50 | 483 | 41929 | 7060, 2456 | 118 s | bits differ from the first cycle |
+| transistor sequencer, trtol 100 | 775 | 41901 | 6980, 2451 | 236 s | wrong decisions during reset |
+| transistor sequencer, vntol 100 uV | 775 | 66561 | 12060, 4858 | 351 s | no saving |
+
+The x2 difference of the d_cosim runs is the same at either reltol, so it comes with the sequencer's model and not
+with the step.
+
+The points sit at the clock edges. In each 39 ns cycle about 110 points fall in the 2 ns after each clock edge,
+where the clock generator's chain switches, and one or two a nanosecond elsewhere.
+
+The changes kept:
+
+- The sequencer runs as its synthesised gate netlist in Icarus through d_cosim (benches/sequencer_logic.spice),
+  with the kit's own inverter and buffer cells driving rst and ready. Its 298 transistors were 38% of the circuit
+  and did nothing after release. Its bridges use one threshold at half the supply, since a band between two
+  thresholds passes an unknown level on every clock edge, which the kit's flip-flop models turn into an unknown
+  state. d_cosim lowers trtol to 1 for the whole circuit unless `xtrtol` is set, so the deck sets it to 30.
+  The transistor netlist of the sequencer still runs in the powerdown bench.
+- reltol 2e-4 in place of 1e-4 (reltol 1e-3 had given wrong decisions).
+- 144 cycles after enable in place of 192. cm_error_mv and swing_ratio need cycle 64 onwards, and dc_error_pct a
+  sinc2 window from cycle 64. The ideal loop equations give a sinc2 error of at most 0.29% of full scale over every
+  DC input within 0.51 FS for the window 64 to 144 (0.27% for 64 to 160, 0.45% for 64 to 128), and at most 0.10%
+  within 2 mV of +/-0.5 FS.
+- Only the nodes the figures use are saved.
+
+The whole 144-cycle run, at tt, +0.5 FS and 25.6 MHz on the same circuit, took 498 s of one core, against 1704 s
+for the 192-cycle deck as it was (from its 40-cycle time) and 4024 s for the tight reference with the transistor
+sequencer over 192 cycles. Its figures against the reference's, with dc_error_pct and power_mw over cycles 64 to
+144 in both:
+
+| figure | reference | trimmed run |
+|---|---|---|
+| dc_error_pct | 0 | 0 |
+| power_mw | 1.2936 | 1.2901 |
+| cm_error_mv | 1.23 | 0.97 |
+| swing_ratio | 0.738 | 0.795 |
+| latch_margin_ns | 16.42 | 16.53 |
+
+Both runs take the same decisions up to cycle 93. After one decision whose comparator input sat within a few
+microvolts of zero, the two limit cycles run apart, which moves the peak state and the common-mode samples but
+not the decimated level or the power.
