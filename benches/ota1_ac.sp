@@ -70,10 +70,10 @@ XCintn sumn outp cap_cmim w=51.64u l=51.64u
 * OUTPUT LOAD
 * d2 goes to the second summing node, modelled as vcmi through an on switch, and c2 samples x1 in phi1 only.
 * Wiring is 0.2 pF per output.
-XCd2p outp d2p cap_cmim w=16.33u l=16.33u
-XCd2n outn d2n cap_cmim w=16.33u l=16.33u
-XSd2p d2p vdd vcmi 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
-XSd2n d2n vdd vcmi 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+XCd2p outp d2p cap_cmim w=11.51u l=11.51u
+XCd2n outn d2n cap_cmim w=11.51u l=11.51u
+XSd2p d2p vdd vcmi 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XSd2n d2n vdd vcmi 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XSc2pn outp p1 c2p 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
 XSc2pp outp p1b c2p vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
 XSc2nn outn p1 c2n 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
@@ -81,10 +81,10 @@ XSc2np outn p1b c2n vdd sg13_lv_pmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=
 * The c2 plates float in phi2 as in the circuit. 1 Gohm gives them a DC level so the operating point converges.
 Rc2p c2p vcm 1g
 Rc2n c2n vcm 1g
-XCc2p c2p c2pq cap_cmim w=11.55u l=11.55u
-XCc2n c2n c2nq cap_cmim w=11.55u l=11.55u
-XSc2qp c2pq vdd vcmi 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
-XSc2qn c2nq vdd vcmi 0 sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u
+XCc2p c2p c2pq cap_cmim w=8.13u l=8.13u
+XCc2n c2n c2nq cap_cmim w=8.13u l=8.13u
+XSc2qp c2pq vdd vcmi 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
+XSc2qn c2nq vdd vcmi 0 sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u
 XCwp outp 0 cap_cmim w=11.55u l=11.55u
 XCwn outn 0 cap_cmim w=11.55u l=11.55u
 

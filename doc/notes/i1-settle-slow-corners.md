@@ -72,21 +72,30 @@ capacitors 63.3 degrees and 0.031%.
 
 ## Figures
 
-Schematic, the bench as it now stands, with the clock generator of the working tree at the time of the runs.
+Schematic, with the bench as it now stands. integrator1 lost its wire estimates when its layout was added, and the
+clock generator was being reworked during these runs, so two sets are given. The first set was run while
+integrator1 still carried its wire estimates, and took the step from x1 at the p2d edge, which was then within
+9 mV of the held value.
 
-| corner | i1_settle | ota2_pm | ota2_cm_pm |
-|---|---|---|---|
-| tt | 0.0001% | 81.2 deg | 86.8 deg |
-| ss_hot | 0.022% | 84.3 deg | 86.9 deg |
-| ss_cold | 0.014% | 84.9 deg | 85.3 deg |
-| ff_cold | 0.0014% | 78.7 deg | 86.6 deg |
+| corner | i1_settle, integrator1 with wire estimates | i1_settle, working tree at the end | ota2_pm | ota2_cm_pm |
+|---|---|---|---|---|
+| tt | 0.0001% | 0.0010% | 81.2 deg | 86.8 deg |
+| ss_hot | 0.022% | 0.014% | 84.3 deg | 86.9 deg |
+| ss_cold | 0.014% | 0.0097% | 84.9 deg | 85.3 deg |
+| ff_cold | 0.0014% | 0.0014% | 78.7 deg | 86.6 deg |
 
 At tt x1 approaches its final value from below (0.36 mV short 12 ns into the window, 0.007 mV at 17 ns) and
 overshoots by 3 uV later, so the near-zero figure is not a chance zero crossing.
 
+The extracted integrator1 of the working tree at the end, which is not final, reads 0.056% at tt, 0.103% at
+ss_hot, 0.093% at ss_cold and 0.014% at ff_cold with this integrator2. With integrator2 replaced by an ideal
+0.2 pF load it still reads 0.095% at ss_hot, so the extracted first integrator misses on its own and the
+second integrator is no longer what it waits for.
+
 ota2 and the bias draw 309.5 uA at tt and 25.6 MHz against 224.5 uA before (ota2_ac operating point), 85 uA or
-0.10 mW more, and 94.1 uA against 72.4 uA in slow mode, 21.7 uA or 0.026 mW more. Added to the last loop figures
-this puts power_fast near 1.40 mW and power_slow near 0.37 mW. The loop was not rerun.
+0.10 mW more, and 94.1 uA against 72.4 uA in slow mode, 21.7 uA or 0.026 mW more. Added to the figures of the
+last whole sign-off (1.30 mW and 0.34 mW) this gives 1.40 mW and 0.37 mW before the clock generator's saving.
+The loop was not rerun.
 
 ## Bench
 
@@ -97,6 +106,10 @@ reference run did not start its step from the state of the fast run. At ss_cold 
 fast step and at 0.00004 mV before the slow one, which is 0.045% of the step, and at ss_hot the settled values
 still differed by 10 uV (0.004%) with equal starting points. The two structures therefore disagree even with tight
 tolerances, and the new one is the measure of what the step leaves at the end of phi2.
+
+The step is now taken from x1 as held just before p2 rises. With the clock generator of the working tree at the
+end, x1 had already kicked 26 to 86 mV the wrong way by the time p2d rose, which enlarged the step and shrank the
+figure by up to 22%.
 
 The step ceiling had to come down. With a 1 ns ceiling and reltol 1e-4 the step control accepts errors of a few
 tenths of a millivolt on nodes near 0.6 V, and x1's last tens of microvolts were lost: the bench read 0.0035% at
