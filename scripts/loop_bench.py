@@ -12,15 +12,15 @@ GATES = ROOT / "build" / "sequencer" / "sequencer.v"
 CELL_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
 
 # SOLVER SETTINGS
-# ngspice now and then stalls with "timestep too small" as the strobe rises, at a time point that moves with the
-# input, corner and solver. The same circuit is then run again with the other sparse solver, a tighter reltol
-# or a smaller trtol, each of which moves the time points. The attempts are counted and kept in the run folder.
+# ngspice now and then stalls with "timestep too small" at a time point that moves with the input, corner and
+# solver. The same circuit is then run again with a smaller trtol, a tighter reltol or the other sparse solver,
+# each of which moves the time points. The attempts are counted and kept in the run folder.
 ATTEMPTS = (
     ("as written", lambda options: options),
-    ("SPARSE solver", lambda options: options.replace(" klu", "")),
-    ("reltol 1e-4", lambda options: options.replace("reltol=2e-4", "reltol=1e-4")),
-    ("SPARSE solver, reltol 1e-4", lambda options: options.replace(" klu", "").replace("reltol=2e-4", "reltol=1e-4")),
     ("trtol 20", lambda options: options.replace("trtol=30", "trtol=20")),
+    ("reltol 1e-4", lambda options: options.replace("reltol=2e-4", "reltol=1e-4")),
+    ("SPARSE solver", lambda options: options.replace(" klu", "")),
+    ("SPARSE solver, reltol 1e-4", lambda options: options.replace(" klu", "").replace("reltol=2e-4", "reltol=1e-4")),
 )
 STALLED = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|transient solution failed|no simulations run")
 
@@ -28,6 +28,10 @@ STALLED = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|transient 
 def deck_text(header, netlist, options):
     text = DECK.read_text().replace("../cells/", f"{ROOT}/cells/").replace("../benches/", f"{ROOT}/benches/")
     text = re.sub(r"(?m)^\.options .*$", options, text, count=1)
+
+    # d_cosim replaces trtol with xtrtol for the whole circuit, so the control block takes the attempt's trtol
+    trtol = re.search(r"trtol=(\d+)", options)[1]
+    text = re.sub(r"(?m)^set xtrtol=\d+$", f"set xtrtol={trtol}", text, count=1)
     title, body = text.split("\n", 1)
 
     # The corner's and the row's parameters must come after the deck's own defaults, since the last .param wins.

@@ -28,15 +28,15 @@ a pure delay and both integrators carry only shaped quantization noise.
 
 | block | file | content |
 |---|---|---|
-| integrator1 | cells/integrator1.spice | ota1, ping-pong input pairs of 1 pF, DAC pair of 1 pF, 4 pF integrating capacitors, reset |
+| integrator1 | cells/integrator1.spice, layout/integrator1.py | ota1, ping-pong input pairs of 1 pF, DAC pair of 1 pF, 4 pF integrating capacitors, reset; drawn and extracted |
 | ota1 | cells/ota1.spice | folded cascode, PMOS input, gain-boosted NMOS cascodes, chopped at fs/2, SC common-mode feedback |
-| integrator2 | cells/integrator2.spice | ota2, c2 = 0.2 pF, d2 = 0.4 pF, 0.5 pF integrating capacitors, reset |
-| ota2 | cells/ota2.spice | ota1 scaled down, not chopped |
+| integrator2 | cells/integrator2.spice | ota2, c2 = 0.1 pF, d2 = 0.2 pF, 0.25 pF integrating capacitors, reset |
+| ota2 | cells/ota2.spice | ota1 scaled down to 80 uA in the tail, not chopped |
 | adder | cells/adder.spice | passive charge-sharing adder, 0.5 pF from x2 and 50 fF feedforward pairs, reset to vcmi |
 | comparator | cells/comparator.spice | StrongARM with PMOS input pair, two buffer stages, NOR SR latch |
 | clock_generator | cells/clock_generator.spice | non-overlapping phases, delayed copies, even/odd selects, strobe, DAC selects, power gating |
 | bias | cells/bias.spice | reference mirror, cascode and fold-node references, vcmi, slow and enable |
-| sequencer | rtl/sequencer.sv | 6 flip-flops, synthesised to sg13g2 cells by scripts/synth_sequencer.sh |
+| sequencer | rtl/sequencer.sv | 6 flip-flops, synthesised to sg13g2 cells by scripts/synth_sequencer.sh; the loop bench runs these gates in Icarus through d_cosim |
 | switches | cells/switches.spice | transmission gates and NMOS switches shared by the integrators and the adder |
 | top level | cells/lirette.spice | the modulator with the ports below |
 
@@ -86,7 +86,8 @@ built stands in signoff/pending.
 
 ## Commands
 
-The whole circuit at the typical corner, with its figures printed:
+One whole-circuit run at the typical corner (25.6 MHz, a -6 dBFS DC input), with its figures printed, in about
+ten minutes of one core:
 
     make tt
 
@@ -94,11 +95,17 @@ The tests and the whole sign-off, as CI runs them:
 
     make test
 
-`make test` synthesises the sequencer, runs the Python tests and the sequencer testbench, then
-`signoff run signoff/lirette.toml`, and prints signoff/pending. The project needs `signoff`, the sign-off command
-installed on the design machines, together with ngspice, Yosys, Icarus Verilog and the IHP SG13G2 PDK under
-`$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every
-failure on the pending list, which CI prints. `.ci/run` installs what the machine lacks and calls `make test`.
+`make test` synthesises the sequencer, draws the first integrator (build/gds/integrator1.gds), runs the Python
+tests and the sequencer testbench, then `signoff run` on signoff/lirette.toml and signoff/integrator1.toml, and
+prints signoff/pending. The project needs `signoff`, the sign-off command installed on the design machines,
+together with ngspice, Yosys, Icarus Verilog, KLayout, Magic, netgen and the IHP SG13G2 PDK under `$PDK_ROOT`.
+Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the
+pending list, which CI prints. `.ci/run` installs what the machine lacks (numpy, pytest, gdstk and klayout from
+PyPI), calls `make test`, and prints its wall time and CPU time.
+
+Each block's shortest bench at the crossings of the specification's ranges, outside CI (note "Corner crossings"):
+
+    make crossings
 
 ## Documents
 

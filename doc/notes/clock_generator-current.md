@@ -42,7 +42,8 @@ The same bench run showed two timing faults that the estimates had hidden.
   sees 0.06 pF, so p2d fell well ahead of the other delayed lines.
 - chop crossed mid-supply 0.27 ns after p1 rose, since its driver was sized for 0.2 pF and sees 0.44 pF.
 
-Without any load the old cell drew 42 uA at tt, most of it in drivers four times wider than the loads need.
+Without any load the old cell drew 42 uA at tt, most of it in drivers two to ten times wider than the loads
+need.
 
 ## Fix
 
@@ -54,10 +55,11 @@ Without any load the old cell drew 42 uA at tt, most of it in drivers four times
 - The slow stages of the delayed phases have L = 0.4 um (was 0.22 um), since the smaller buses that follow them
   load them less.
 - The DAC selects, and e2d, o2d and their complements, switch faster than their loads alone would need. With them
-  at 0.4 ns the first integrator at ss_hot (i1_settle, schematic) left 0.297% of its step. With the DAC selects at
-  0.13 ns it leaves 0.225%, against 0.291% with the old cell in the same deck. The error fell from 0.297% through
-  0.280, 0.260, 0.244 and 0.232% as the DAC drivers grew by 1.5, 2.3, 3.5 and 5 times, so it is the reference
-  switches' edge that counts. The present sizes cost about 3 uA at tt.
+  at 0.4 ns the first integrator at ss_hot (i1_settle, schematic, with the OTAs of that time) left 0.297% of its
+  step. With the DAC selects at 0.13 ns it left 0.225%, against 0.291% with the old cell in the same deck. The
+  error fell from 0.297% through 0.280, 0.260, 0.244 and 0.232% as the DAC drivers grew by 1.5, 2.3, 3.5 and 5
+  times, so it is the reference switches' edge that counts. With the present OTAs the same bench reads 0.086%,
+  against 0.104% with the old cell. These sizes cost about 3 uA at tt.
 - The chop and chopb drivers are 4.4 um NMOS (were 2 um) for their 0.44 pF.
 - The header is 200 um (was 400 um) and the driver footer 30 um (was 60 um). With a header twice as wide the
   rising edges are 5 to 11% faster at ss_cold.
@@ -80,7 +82,11 @@ phases and non-overlap over corners"). chop toggles in the gap before p1 rises. 
 flag that drives it is written only once p2 and p2d are both low, and a toggle early in phi1 is harmless while both
 integrators hold. The selects alternate, and nothing rises while disabled.
 
-IN_CIRCUIT
+In the whole circuit at tt and 25.6 MHz the clock generator draws 84 uA. This is a 40-cycle copy of the loop deck
+with the clock generator on its own supply source, averaged over cycles 20 to 40 after enable. On the previous loop
+deck (reltol 1e-4) the old cell drew 97 uA in the same measurement, on the SPARSE solver because its operating point
+failed on KLU, and an earlier sizing of the new cell with slower DAC selects drew 80 uA. The top level carries no wire estimate on the clock lines, which the bench
+puts at about 34 uA at tt.
 
 Powered down at ff, 85 C and 1.32 V the whole circuit draws 0.73 uA (powerdown bench, ff_cold with 85 C), against
 0.76 uA before.

@@ -40,15 +40,17 @@ The edge is the slowest 10 to 90% edge of the last two stages, which drive the l
 | ss_cold | 3.14 | 0.37 | 1.90 | 14.7 |
 | ff_cold | 1.98 | 0.30 | 0.46 | 17.2 |
 
-The long NMOS gave 2.66, 4.89, 3.79 and 1.49 ns at those corners. The outputs at their loads have edges of 0.06 to 0.42 ns,
-so the delay's own edges are of the same order.
+The long NMOS gave 2.66, 4.89, 3.79 and 1.49 ns at those corners. The outputs at their loads have edges of 0.06 to
+0.42 ns, so the delay's own edges are of the same order.
 
-The two loop cases that stalled on their first attempt most often both went through on their first attempt (loop
-bench, schematic, 160 cycles).
+The two loop cases that stalled on their first attempt most often both went through on their first attempt
+(loop bench, schematic, 144 cycles at reltol 2e-4).
 
 | run | solver_attempts | latch_margin_ns | power_mw | dc_error_pct |
 |---|---|---|---|---|
-| ss_cold, 6.4 MHz, +0.5 FS | 1 | 74.1 | 0.289 | 0.085 |
-| tt, 6.4 MHz, +0.5 FS | 1 | 74.9 | 0.334 | 0.085 |
+| ss_cold, 6.4 MHz, +0.5 FS | 1 | 74.2 | 0.312 | 0 |
+| tt, 6.4 MHz, +0.5 FS | 1 | 74.8 | 0.361 | 0.122 |
 
-Two runs are not a proof. The remaining thirteen loop runs and the mismatch samples were not run with this delay.
+An earlier sizing of the drivers with the same delay also ran both cases through on the first attempt, on the
+160-cycle deck at reltol 1e-4. Two cases are not a proof. The remaining loop runs and the mismatch samples were not
+run with this delay.
