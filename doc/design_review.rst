@@ -129,15 +129,16 @@ outside the product. Figures are from the schematic unless a row says extracted.
      - integrator2's capacitors halved at the same ratios (c2 0.1 pF, d2 0.2 pF, 0.25 pF integrating), ota2 at
        twice the current (80 uA tail). ota1 unchanged.
      - ``benches/i1_settle.sp``, note "First-integrator settling at the slow corners": schematic 0.016% at ss_hot,
-       0.009% at ss_cold. Extracted (note "First integrator layout"): 0.049% at tt, 0.013% at ff_cold, and unmet at
-       ss_hot (0.086%) and ss_cold (0.078%) after two recorded attempts, so the row stays in the pending list.
+       0.010% at ss_cold. Extracted (note "First integrator layout"): 0.014% at ff_cold, and unmet at tt (0.056%),
+       ss_hot (0.103%) and ss_cold (0.093%) after two recorded attempts, so the row stays in the pending list.
    * - 10
      - The strobe delay drove a NOR input with a slow ramp, and the loop runs stalled on that edge, the same five
        of fifteen in two clean-clone CIs.
      - breaks the CI budget and makes CI depend on luck
      - A delay whose every gate input has logic-speed edges (note "Strobe delay on an rppd resistor").
      - ``benches/clock_generator.sp`` prints the slowest edge inside the delay. The loop bench prints
-       ``solver_attempts`` for every run, 1 in the last clean-clone CI (README).
+       ``solver_attempts`` for every run. In the last clean-clone CI 14 of 15 runs went through on their first
+       attempt, and ff_cold at 25.6 MHz stalled twice at a clock edge (note "Time step of the loop bench").
    * - 11
      - A loop run cost 20 to 28 core-minutes and CI 67 to 95 minutes before the rest of the specification existed.
      - breaks CI once the specification is built

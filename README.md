@@ -55,34 +55,39 @@ a pure delay and both integrators carry only shaped quantization noise.
 
 ## Results
 
-Every figure is from the schematic, since no block is drawn yet. They come from one whole sign-off run
-(`.ci/run` in a clean clone of commit 8b87980, 73 minutes on 8 cores, 71 of them in the spec check). In that run
-five of the fifteen loop runs stalled in ngspice and went through on a later attempt of the loop bench (ss_cold
-at 6.4 MHz on the third, ss_hot at 25.6 MHz, tt at 6.4 MHz, tt at 0 FS and mismatch sample 5 on the second).
+Every figure below comes from one clean-clone run of `.ci/run` on commit 419200e (exit 0, SIGNOFF OPEN for both
+configurations, every failure on the pending list): 29 minutes of wall time on 8 cores (1744 s, with the crossing
+runs sharing two of the cores) and 137 core-minutes of CPU time, children included. 14 of the 15 loop runs went
+through on their first attempt, and ff_cold at 25.6 MHz on its third. The first integrator is its extracted layout
+in i1_settle, powerdown and integrator1's own configuration; the loop bench still runs its schematic (pending list).
+Every other block is its schematic. ota1_ac's load was brought to integrator2's halved capacitors after that run,
+which puts ota1's worse-phase margin at 62.0 degrees at ss_cold and 71.2 to 72.7 elsewhere (hand runs of
+`signoff sim` on commit bcad30a).
 
 | row of the specification | limit | figure | corners | bench |
 |---|---|---|---|---|
-| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.048% at -0.5 FS, 0 at 0 FS | tt, 25.6 MHz | loop |
-| function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.096% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
-| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 0.96 to 4.25 mV | the same runs | loop |
-| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.80 to 0.83 | the same runs | loop |
-| startup_cm_mismatch | at most 10 mV | 2.76, 1.93, 0.87, 2.03 and 2.90 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
-| power_fast: supply, reference and bias | at most 1.5 mW | 1.30 mW | tt, 25.6 MHz | loop |
-| power_slow | at most 0.5 mW | 0.34 mW | tt, 6.4 MHz | loop |
-| powerdown_current | at most 1 uA | 0.76 uA | ff, 1.32 V, 85 C | powerdown |
+| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.12% at both | tt, 25.6 MHz | loop |
+| function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.12% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
+| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 0.94 to 4.23 mV | the same runs | loop |
+| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.54 to 0.80 | the same runs | loop |
+| startup_cm_mismatch | at most 10 mV | 2.46, 2.96, 1.38, 1.89 and 2.70 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
+| power_fast: supply, reference and bias | at most 1.5 mW | 1.38 mW | tt, 25.6 MHz | loop |
+| power_slow | at most 0.5 mW | 0.36 mW | tt, 6.4 MHz | loop |
+| powerdown_current | at most 1 uA | 0.72 uA | ff, 1.32 V, 85 C | powerdown |
 | ota1_gain | at least 50 dB | 59.7 to 62.9 dB | every corner | ota1_ac |
 | ota1_pm: the worse of phi1 and phi2 | at least 60 deg | 65.1 to 74.8 deg | every corner | ota1_ac |
 | ota1_cm_pm | at least 45 deg | 94.8 to 97.0 deg | every corner | ota1_ac |
-| ota2_pm: the worse of phi1 and phi2 | at least 60 deg | 82.7 to 86.9 deg | every corner | ota2_ac |
-| ota2_cm_pm | at least 45 deg | 86.8 to 87.6 deg | every corner | ota2_ac |
-| i1_settle: the worst -6 dBFS step, x1 read 0.5 ns before p2 falls | at most 0.05% | 0.044% at tt, 0.030% at ss_cold, 0.0045% at ff_cold, unmet at ss_hot (0.293%) | every corner | i1_settle, on the schematic until the layout exists |
+| ota2_pm: the worse of phi1 and phi2 | at least 60 deg | 78.7 to 84.9 deg | every corner | ota2_ac |
+| ota2_cm_pm | at least 45 deg | 85.3 to 86.9 deg | every corner | ota2_ac |
+| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.014% at ff_cold, unmet at tt (0.056%), ss_hot (0.103%) and ss_cold (0.093%) | every corner | i1_settle |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | logic |
 | sndr_model, sndr_model_mismatch, rms_agreement | | not built yet | | |
 | flow_setup, flow_hold, flow_violations | | not built yet | | |
 
-The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with
-passives at their worst case on the slow corners and best case on the fast one. Everything that is unmet or not
-built stands in signoff/pending.
+DRC has no error and LVS matches on the drawn first integrator, and the planted layout fault (one integrating unit
+swapped to the other side) fails LVS. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
+-40 C) and ff_cold (1.32 V, -40 C), with passives at their worst case on the slow corners and best case on the fast
+one. Everything that is unmet or not built stands in signoff/pending.
 
 ## Commands
 

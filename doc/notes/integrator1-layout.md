@@ -97,7 +97,9 @@ loads.
 | ss_cold | 0.0092% | 0.0780% | 0.05% |
 | ff_cold | 0.0012% | 0.0131% | 0.05% |
 
-The extracted integrator misses the row at ss_hot and ss_cold, and meets it at tt with almost no margin.
+The extracted integrator misses the row at ss_hot and ss_cold, and meets it at tt with almost no margin. The bench
+then took the start of the step at p2d. Taken from x1 as held before p2 rises, as the bench now does, the same
+layout reads 0.056% at tt, 0.103% at ss_hot, 0.093% at ss_cold and 0.014% at ff_cold in the clean-clone sign-off.
 
 ## Booster compensation node
 

@@ -113,3 +113,15 @@ sequencer over 192 cycles. Its figures against the reference's, with dc_error_pc
 Both runs take the same decisions up to cycle 93. After one decision whose comparator input sat within a few
 microvolts of zero, the two limit cycles run apart, which moves the peak state and the common-mode samples but
 not the decimated level or the power.
+
+## Stall at a clock edge at ff_cold
+
+With the stepped strobe delay (note "Strobe delay on an rppd resistor") 14 of the 15 loop runs of the clean-clone
+sign-off went through on their first attempt, among them the five that used to stall. The run at ff_cold and
+25.6 MHz stalled on its first two attempts (as written, then SPARSE) at exactly 27 clock periods, a clock edge,
+with "trouble with node vcm", and went through on the third (reltol 1e-4). Copies of its deck run to 29 periods
+stalled at the same time point with a 0.1 ns first step and with the default abstol and vntol, and ran through it
+with xtrtol 20. d_cosim takes xtrtol in place of trtol for the whole circuit, so the earlier "trtol 20" attempt
+changed nothing once the sequencer ran in d_cosim. The bench now passes each attempt's trtol to xtrtol and tries
+trtol 20 second. The cause inside ngspice is not found, and the deck keeps trtol 30, because trtol 20 was tried on
+this one case only.
