@@ -58,7 +58,9 @@ a pure delay and both integrators carry only shaped quantization noise.
 Every figure below comes from one clean-clone run of `.ci/run` on commit 419200e (exit 0, SIGNOFF OPEN for both
 configurations, every failure on the pending list): 29 minutes of wall time on 8 cores (1744 s, with the crossing
 runs sharing two of the cores) and 137 core-minutes of CPU time, children included. 14 of the 15 loop runs went
-through on their first attempt, and ff_cold at 25.6 MHz on its third. The first integrator is its extracted layout
+through on their first attempt, and ff_cold at 25.6 MHz on its third. A second clean-clone run on commit b094cd3 (the same circuit, with the
+stall retry trying trtol 20 first and the settled documents) took 21 minutes (1268 s) on a quiet machine and 139
+core-minutes, exit 0 with SIGNOFF OPEN; ff_cold at 25.6 MHz went through on its second attempt there. The first integrator is its extracted layout
 in i1_settle, powerdown and integrator1's own configuration; the loop bench still runs its schematic (pending list).
 Every other block is its schematic. ota1_ac's load was brought to integrator2's halved capacitors after that run,
 which puts ota1's worse-phase margin at 62.0 degrees at ss_cold and 71.2 to 72.7 elsewhere (hand runs of
