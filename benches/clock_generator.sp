@@ -46,8 +46,8 @@ XLp1a lcmi p1 lcmi 0 sg13_lv_nmos w=60u l=0.13u ng=6 as=18p ad=18p ps=72u pd=72u
 XLp1b lcm p1 lcm 0 sg13_lv_nmos w=24u l=0.13u ng=4 as=7.2p ad=7.2p ps=30u pd=30u $ adder XSxp1, XSxn1, ota1 and ota2 Xs1an, Xs2an
 XLp1bp lcm p1b lcm vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=7.2p ad=7.2p ps=30u pd=30u $ adder XSxp1, XSxn1, ota1 and ota2 Xs1ap, Xs2ap
 XLp2a lcmi p2 lcmi 0 sg13_lv_nmos w=68u l=0.13u ng=7 as=20.4p ad=20.4p ps=81.6u pd=81.6u $ integrator1 XSdp5, XSdn5, integrator2 XScp4, XScn4, XSdp2, XSdn2, adder XSqp, XSqn, ota1 and ota2 Xs3b, Xs4b
-XLp2b lcm p2 lcm 0 sg13_lv_nmos w=24u l=0.13u ng=4 as=7.2p ad=7.2p ps=30u pd=30u $ adder XSxp2, XSxn2, ota1 and ota2 Xs3an, Xs4an
-XLp2bp lcm p2b lcm vdd sg13_lv_pmos w=24u l=0.13u ng=4 as=7.2p ad=7.2p ps=30u pd=30u $ adder XSxp2, XSxn2, ota1 and ota2 Xs3ap, Xs4ap
+XLp2b lcm p2 lcm 0 sg13_lv_nmos w=30u l=0.13u ng=5 as=9p ad=9p ps=36u pd=36u $ adder XSxp2, XSxn2, ota1 and ota2 Xs3an, Xs4an
+XLp2bp lcm p2b lcm vdd sg13_lv_pmos w=30u l=0.13u ng=5 as=9p ad=9p ps=36u pd=36u $ adder XSxp2, XSxn2, ota1 and ota2 Xs3ap, Xs4ap
 XLp1d lcm p1d lcm 0 sg13_lv_nmos w=140u l=0.13u ng=7 as=42p ad=42p ps=168u pd=168u $ integrator1 XSdp1, XSdn1, integrator2 XScp1, XScn1
 XLp1db lcm p1db lcm vdd sg13_lv_pmos w=140u l=0.13u ng=14 as=42p ad=42p ps=168u pd=168u $ same switches
 XLp2d lcm p2d lcm 0 sg13_lv_nmos w=20u l=0.13u ng=2 as=6p ad=6p ps=24u pd=24u $ integrator2 XScp3, XScn3

@@ -7,7 +7,9 @@ Lirette whole modulator from enable, DC input
 .include ../benches/sequencer_logic.spice
 
 .param vdd=1.2 vcm=0.6 vrefp=1.0 vrefn=0.2 fclk_mhz=25.6 vin_fs=0.5
-.param tclk={1u/fclk_mhz} tenable={3*tclk} tstop={tenable+144.25*tclk}
+* cycles after enable: the loop figures read cycles 64 to 144
+.param cycles=144
+.param tclk={1u/fclk_mhz} tenable={3*tclk} tstop={tenable+(cycles+0.25)*tclk}
 .param slowlevel={fclk_mhz < 10 ? vdd : 0}
 .csparam fclk={fclk_mhz*1meg}
 .csparam vinfs={vin_fs}
@@ -15,6 +17,7 @@ Lirette whole modulator from enable, DC input
 .csparam vcmv={vcm}
 .csparam tenablev={tenable}
 .csparam tstopv={tstop}
+.csparam cyclesv={cycles}
 .csparam vrefpv={vrefp}
 .csparam vrefnv={vrefn}
 .csparam fullscale={vrefp-vrefn}
@@ -91,6 +94,6 @@ echo "vdd $&vddv" >> loop_params.txt
 echo "vcm $&vcmv" >> loop_params.txt
 echo "full_scale $&fullscale" >> loop_params.txt
 echo "t_enable $&tenablev" >> loop_params.txt
-echo "cycles 144" >> loop_params.txt
+echo "cycles $&cyclesv" >> loop_params.txt
 .endc
 .end

@@ -29,7 +29,7 @@ Xbn1 bm1 bm1 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xbo1 bq1 bm1 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
 Xsf1 vss bq1 gb1 gb1 sg13_lv_pmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ level shift up to the cascode gate, low VSG
 Xcb1 bq1 vss cap_cmim w=5.77u l=5.77u $ sets the booster unity gain near 60 MHz, under the main loop's
-Xsi1 gb1 vbp vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=1 as=0.54p ad=0.54p ps=4.2u pd=4.2u $ 3 uA, follower pole well above the booster's unity gain
+Xsi1 gb1 vbp vdd vdd sg13_lv_pmos w=3.6u l=0.5u ng=1 as=1.08p ad=1.08p ps=7.8u pd=7.8u $ 6 uA, keeps the follower pole above the booster's unity gain with the drawn gate wiring
 Xbt2 bs2 vbp vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=1 as=0.54p ad=0.54p ps=4.2u pd=4.2u $ same
 Xba2 bq2 f2 bs2 bs2 sg13_lv_pmos w=4u l=0.26u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ same
 Xbb2 bm2 vbnc bs2 bs2 sg13_lv_pmos w=4u l=0.26u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ same
@@ -37,7 +37,7 @@ Xbn2 bm2 bm2 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
 Xbo2 bq2 bm2 vss vss sg13_lv_nmos w=1u l=1u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
 Xsf2 vss bq2 gb2 gb2 sg13_lv_pmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ same
 Xcb2 bq2 vss cap_cmim w=5.77u l=5.77u $ same
-Xsi2 gb2 vbp vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=1 as=0.54p ad=0.54p ps=4.2u pd=4.2u $ same
+Xsi2 gb2 vbp vdd vdd sg13_lv_pmos w=3.6u l=0.5u ng=1 as=1.08p ad=1.08p ps=7.8u pd=7.8u $ same
 
 * OUTPUT CHOPPER
 Xco1n d2 chop outp vss sg13_lv_nmos w=80u l=0.13u ng=4 as=23.2p ad=23.2p ps=162.3u pd=162.3u $ 20 um NMOS and 10 um PMOS fingers, the low-resistance choice at ss_cold
@@ -60,11 +60,11 @@ Xs2an an p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.
 Xs2ap an p1b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
 Xs1b bp p1 vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ plate near 0.4 V, NMOS is enough
 Xs2b bn p1 vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
-Xs3an ap p2 outp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same as the phi1 switches
-Xs3ap ap p2b outp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
-Xs4an an p2 outn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
-Xs4ap an p2b outn vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
-Xs3b bp p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
+Xs3an ap p2 outp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ in the output's settling path, fast against the plates' drawn wiring
+Xs3ap ap p2b outp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ pair of the above
+Xs4an an p2 outn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ same
+Xs4ap an p2b outn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ pair of the above
+Xs3b bp p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same as the phi1 switches: its charge stays on cmfb and sets the output common mode
 Xs4b bn p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
 Xrs cmfb rstb ctrl vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ on while running, 0.3 ns with the sinks' gates
 

@@ -129,8 +129,7 @@ outside the product. Figures are from the schematic unless a row says extracted.
      - integrator2's capacitors halved at the same ratios (c2 0.1 pF, d2 0.2 pF, 0.25 pF integrating), ota2 at
        twice the current (80 uA tail). ota1 unchanged.
      - ``benches/i1_settle.sp``, note "First-integrator settling at the slow corners": schematic 0.016% at ss_hot,
-       0.010% at ss_cold. Extracted (note "First integrator layout"): 0.014% at ff_cold, and unmet at tt (0.056%),
-       ss_hot (0.103%) and ss_cold (0.093%) after two recorded attempts, so the row stays in the pending list.
+       0.010% at ss_cold. On the extracted first integrator the row then missed at tt, ss_hot and ss_cold; row 13.
    * - 10
      - The strobe delay drove a NOR input with a slow ramp, and the loop runs stalled on that edge, the same five
        of fifteen in two clean-clone CIs.
@@ -154,3 +153,24 @@ outside the product. Figures are from the schematic unless a row says extracted.
        it draws 112 uA.
      - ``benches/clock_generator.sp`` with the switch gates of every cell as its loads (note "Clock generator
        supply current"), and power_fast in the loop bench.
+   * - 13
+     - On the extracted first integrator i1_settle read 0.056% at tt, 0.103% at ss_hot and 0.093% at ss_cold.
+       Copies of the deck with parts of the wiring removed put it on two mechanisms: the refresh capacitors of
+       ota1's common-mode feedback, whose plates carry 38 to 57 fF of wiring behind 1 um phi2 switches (ss_cold),
+       and the cascode boosters, whose loop the wiring on gb, bq, bm and bs leaves ringing (tt, ss_hot).
+     - breaks i1_settle on the drawn circuit, and the crossings
+     - ota1's booster followers at 6 uA instead of 3 uA, and its four output-side phi2 refresh switches at 4 um,
+       in the schematic and the layout (the cmfb-side pair stays at 1 um, row 14).
+     - ``signoff/integrator1.toml``, extracted: 0.0120% at tt, 0.0234% at ss_hot, 0.0155% at ss_cold, 0.0026% at
+       ff_cold, and 0.0001 to 0.0090% at the three crossings where it had missed, now corners of that
+       configuration. Note "First integrator layout", section "Third attempt".
+   * - 14
+     - With the extracted integrator in the loop, x1's common mode stood 9.2 mV from its target at tt and
+       alternated by about 8 mV from cycle to cycle. Charge left on ota1's floating cmfb node sets the common
+       mode: a switch's channel charge each cycle (q over the 100 fF of refresh capacitance), and a line that
+       toggles every cycle (chopb ran beside cmfb, 2.56 fF; q over the 300 fF of sense capacitance).
+     - breaks startup_cm on the drawn circuit, and more with wider cmfb-side switches (20 mV at 4 um)
+     - The cmfb-side phi2 switches stay at 1 um, and cmfb, ctrl and the refresh capacitors' plates are quiet nets
+       in the layout, with a spare track on each side: chopb to cmfb is now 0.23 fF.
+     - The loop bench runs the extracted first integrator: startup_cm 5.5 mV at tt and 2.6 mV at ss_hot at 25.6
+       MHz in hand runs. Note "First integrator layout", section "Common mode in the loop".

@@ -59,14 +59,14 @@ DEVICES = {
     "bn1": ("n", 1, 1.0, 1, "bm1", "bm1", "vss", "vss"),
     "bo1": ("n", 1, 1.0, 1, "bq1", "bm1", "vss", "vss"),
     "sf1": ("p", 10, 0.13, 1, "vss", "bq1", "gb1", "gb1"),
-    "si1": ("p", 1.8, 0.5, 1, "gb1", "vbp", "vdd", "vdd"),
+    "si1": ("p", 3.6, 0.5, 1, "gb1", "vbp", "vdd", "vdd"),
     "bt2": ("p", 1.8, 0.5, 1, "bs2", "vbp", "vdd", "vdd"),
     "ba2": ("p", 4, 0.26, 1, "bq2", "f2", "bs2", "bs2"),
     "bb2": ("p", 4, 0.26, 1, "bm2", "vbnc", "bs2", "bs2"),
     "bn2": ("n", 1, 1.0, 1, "bm2", "bm2", "vss", "vss"),
     "bo2": ("n", 1, 1.0, 1, "bq2", "bm2", "vss", "vss"),
     "sf2": ("p", 10, 0.13, 1, "vss", "bq2", "gb2", "gb2"),
-    "si2": ("p", 1.8, 0.5, 1, "gb2", "vbp", "vdd", "vdd"),
+    "si2": ("p", 3.6, 0.5, 1, "gb2", "vbp", "vdd", "vdd"),
     # output chopper
     "co1n": ("n", 20, 0.13, 4, "d2", "chop", "outp", "vss"),
     "co1p": ("p", 10, 0.13, 8, "d2", "chopb", "outp", "vdd"),
@@ -83,10 +83,10 @@ DEVICES = {
     "s2ap": ("p", 1, 0.13, 1, "an", "p1b", "vcm", "vdd"),
     "s1b": ("n", 1, 0.13, 1, "bp", "p1", "vbn", "vss"),
     "s2b": ("n", 1, 0.13, 1, "bn", "p1", "vbn", "vss"),
-    "s3an": ("n", 1, 0.13, 1, "ap", "p2", "outp", "vss"),
-    "s3ap": ("p", 1, 0.13, 1, "ap", "p2b", "outp", "vdd"),
-    "s4an": ("n", 1, 0.13, 1, "an", "p2", "outn", "vss"),
-    "s4ap": ("p", 1, 0.13, 1, "an", "p2b", "outn", "vdd"),
+    "s3an": ("n", 4, 0.13, 1, "ap", "p2", "outp", "vss"),
+    "s3ap": ("p", 4, 0.13, 1, "ap", "p2b", "outp", "vdd"),
+    "s4an": ("n", 4, 0.13, 1, "an", "p2", "outn", "vss"),
+    "s4ap": ("p", 4, 0.13, 1, "an", "p2b", "outn", "vdd"),
     "s3b": ("n", 1, 0.13, 1, "bp", "p2", "cmfb", "vss"),
     "s4b": ("n", 1, 0.13, 1, "bn", "p2", "cmfb", "vss"),
     "rs": ("n", 10, 0.13, 1, "cmfb", "rstb", "ctrl", "vss"),
@@ -188,8 +188,10 @@ STUB = 0.6  # Metal2 stubs from device bars to their net's track
 TRACK = 0.9  # Metal3 tracks, one per net in each channel
 SPINE = 1.2  # Metal4 spines, one per net that reaches two channels
 # nets that keep a wider space to other tracks and spines: the summing nodes and outputs, the OTA's inner signal
-# nodes, and the cascode boosters, whose compensation and mirror nodes are only tens of fF
-QUIET = ("sp", "sn", "outp", "outn", "g1", "g2", "f1", "f2", "d1", "d2", "bq1", "bq2", "gb1", "gb2", "bm1", "bm2")
+# nodes, the cascode boosters, whose compensation and mirror nodes are only tens of fF, and the common-mode
+# feedback's held nodes, where charge from a neighbouring clock line stays and shifts the output common mode
+QUIET = ("sp", "sn", "outp", "outn", "g1", "g2", "f1", "f2", "d1", "d2", "bq1", "bq2", "gb1", "gb2", "bm1", "bm2",
+         "cmfb", "ctrl", "ap", "an", "bp", "bn")
 SLOT_MARGIN = 0.4
 WELL_GAP = 2.0  # NWell space between different bodies is 1.8 um
 

@@ -26,7 +26,13 @@ STALLED = re.compile(r"(?i)timestep too small|simulation\(s\) aborted|transient 
 
 
 def deck_text(header, netlist, options):
-    text = DECK.read_text().replace("../cells/", f"{ROOT}/cells/").replace("../benches/", f"{ROOT}/benches/")
+    # A cell that the sign-off hands over in its netlist (the extracted first integrator) replaces the deck's
+    # include of its schematic, as signoff does for a deck bench. ngspice would keep the first definition and
+    # only warn about the second.
+    handed = set(re.findall(r"(?im)^\.subckt\s+(\S+)", netlist.read_text()))
+    lines = [line for line in DECK.read_text().splitlines(keepends=True)
+             if not (m := re.match(r"\.include \.\./cells/(\w+)\.spice\s*$", line)) or m[1] not in handed]
+    text = "".join(lines).replace("../cells/", f"{ROOT}/cells/").replace("../benches/", f"{ROOT}/benches/")
     text = re.sub(r"(?m)^\.options .*$", options, text, count=1)
 
     # d_cosim replaces trtol with xtrtol for the whole circuit, so the control block takes the attempt's trtol

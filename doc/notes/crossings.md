@@ -43,3 +43,25 @@ targets elsewhere.
 - ota1's phase margin at ss_cold_bcs is 60.5 degrees, met with little margin. Its cause was not looked into.
 
 Everything else holds at every crossing.
+
+## After the third settling attempt
+
+ota1's phi2 refresh switches and booster followers were then changed (note "First integrator layout", section
+"Third attempt"). Only these benches were run again, with `signoff sim crossings/crossings.toml`:
+
+| row | limit | ss_cold_bcs | ff_hot_low | tt_bcs | tt_wcs |
+|---|---|---|---|---|---|
+| i1_settle, extracted (%) | at most 0.05 | 0.0032 | 0.0021 | 0.0091 | 0.0099 |
+| ota1 gain (dB) | at least 50 | 60.4 | not run | not run | not run |
+| ota1 phase margin (deg) | at least 60 | 61.4 | not run | not run | not run |
+| ota1 common-mode margin (deg) | at least 45 | 96.0 | not run | not run | not run |
+
+i1_settle now holds at every crossing. ff_hot_low, ss_cold_bcs and tt_wcs, where it had missed, are corners of
+signoff/integrator1.toml, so CI runs the extracted integrator there.
+
+The powerdown bench was tried again at ss_cold_bcs. Its operating point fails at -40 C for ss and tt transistors
+and for bcs and wcs passives alike, and also fails at -30 C. A 1 Tohm shunt on every node and the KLU solver did
+not help. Starting the transient from zero (uic) gives 0.0032 uA at ss_cold_bcs, but the same start fails at the
+specification's corner (ff, 85 C, 1.32 V), so the deck keeps its operating point. The cold case stays open in
+signoff/pending as crossing-powerdown-cold.
+

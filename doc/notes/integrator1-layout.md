@@ -7,7 +7,7 @@ doc/figures/integrator1_layout.png from it with KLayout's layout view.
 
 ![integrator1](../figures/integrator1_layout.png)
 
-The cell is 294 x 487 um. The capacitor array is at the bottom, and the device rows sit above it inside the guard
+The cell is 294 x 512 um. The capacitor array is at the bottom, and the device rows sit above it inside the guard
 rings. The rows nearest the array hold the switches and the output chopper, so the summing nodes and outputs reach
 the array over the shortest distance.
 
@@ -45,8 +45,8 @@ The matched devices are interdigitated:
 | PMOS sources top1, top2 | 3 x 6 fingers each | ABA BAB, with both PMOS cascodes in the middle |
 
 The sinks, the input pair and the PMOS sources and cascodes have their drains on the bar below the unit, since
-the bar above crosses the gate fingers. The summing nodes, outputs, inner OTA nodes and booster nodes keep a
-spare track on each side and twice the spine pitch. The OTA and all switches lie inside a substrate ring tied to
+the bar above crosses the gate fingers. The summing nodes, outputs, inner OTA nodes, booster nodes and the
+common-mode feedback's held nodes keep a spare track on each side and twice the spine pitch. The OTA and all switches lie inside a substrate ring tied to
 vss, which lies inside an NWell ring tied to vdd. Every port of the .subckt line is labelled on its Metal4 spine
 in the top cell. p2d and p2db, which no device of integrator1 uses, get a labelled piece of Metal4 of their own.
 
@@ -56,7 +56,7 @@ in the top cell. p2d and p2db, which no device of integrator1 uses, get a labell
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
 | LVS | 110 devices and 42 ports match |
-| extraction (capacitance only) | 3017 fF of wiring |
+| extraction (capacitance only) | 3211 fF of wiring |
 
 The planted layout fault (tests/faults/integrator1_array_unit.patch) names one cip unit cin, which gives 3 pF and
 5 pF. LVS refuses it.
@@ -68,17 +68,20 @@ the schematic carried before the layout existed.
 
 | net | estimate (fF) | extracted (fF) |
 |---|---|---|
-| sp | 60 | 111 |
-| sn | 60 | 106 |
-| outp | 80 | 193 |
-| outn | 80 | 181 |
-| g1, g2 (OTA inputs after the chopper) | none | 42, 47 |
-| f1, f2 (fold nodes) | none | 72, 79 |
-| d1, d2 (OTA outputs before the chopper) | none | 83, 89 |
+| sp | 60 | 139 |
+| sn | 60 | 134 |
+| outp | 80 | 220 |
+| outn | 80 | 205 |
+| g1, g2 (OTA inputs after the chopper) | none | 49, 53 |
+| f1, f2 (fold nodes) | none | 74, 81 |
+| d1, d2 (OTA outputs before the chopper) | none | 98, 103 |
 | bq1, bq2 (booster compensation, 50 fF cap_cmim) | none | 17, 20 |
 | gb1, gb2 (cascode gates) | none | 30, 33 |
 | tail | none | 116 |
-| ctrl (sink gates) | none | 142 |
+| ctrl (sink gates) | none | 122 |
+| cmfb (sense capacitors' common plate) | none | 59 |
+| ap, an (refresh capacitors' output-side plates) | none | 40, 33 |
+| bp, bn (refresh capacitors' cmfb-side plates) | none | 30, 28 |
 
 The summing nodes' wiring is mostly their Metal4 spine from the array up to the switch row (about 210 um) and
 their tracks across the array's channels (about 150 um). The outputs also reach the chopper, the reset switch and
@@ -97,9 +100,23 @@ loads.
 | ss_cold | 0.0092% | 0.0780% | 0.05% |
 | ff_cold | 0.0012% | 0.0131% | 0.05% |
 
-The extracted integrator misses the row at ss_hot and ss_cold, and meets it at tt with almost no margin. The bench
+The extracted integrator missed the row at ss_hot and ss_cold, and met it at tt with almost no margin. The bench
 then took the start of the step at p2d. Taken from x1 as held before p2 rises, as the bench now does, the same
-layout reads 0.056% at tt, 0.103% at ss_hot, 0.093% at ss_cold and 0.014% at ff_cold in the clean-clone sign-off.
+layout read 0.056% at tt, 0.103% at ss_hot, 0.093% at ss_cold and 0.014% at ff_cold in the clean-clone sign-off.
+
+With the third attempt below (ota1's phi2 common-mode switches at 4 um and its booster followers at 6 uA, in the
+schematic and the layout), `signoff run signoff/integrator1.toml` and `signoff sim signoff/lirette.toml i1_settle
+--schematic` read:
+
+| corner | schematic | extracted | limit |
+|---|---|---|---|
+| tt | 0.0014% | 0.0128% | 0.05% |
+| ss_hot | 0.0172% | 0.0239% | 0.05% |
+| ss_cold | 0.0011% | 0.0048% | 0.05% |
+| ff_cold | 0.0022% | 0.0013% | 0.05% |
+
+The corner crossings (`signoff sim crossings/crossings.toml i1_settle`, extracted) read 0.0032% at ss_cold_bcs,
+0.0021% at ff_hot_low, 0.0091% at tt_bcs and 0.0099% at tt_wcs.
 
 ## Booster compensation node
 
@@ -146,15 +163,14 @@ Each layout at tt on its extracted netlist. The wiring capacitances are those of
 The schematic read 0.0465% at tt with the OTAs of layouts 2 and 3, and 0.0063% with those of layouts 4 and 5.
 Layout 1 was not compared with a schematic run of its own time.
 
-### Fix
+### Fix of the first two attempts
 
-Not fixed. Shorter wiring has taken bq from 160 fF to 17 to 20 fF. What is left is the booster's own bars and
+Not fixed by them. Shorter wiring has taken bq from 160 fF to 17 to 20 fF. What is left is the booster's own bars and
 stubs, its capacitor's plate connection and the Metal4 spine across three rows. Removing the wiring capacitance
 of bq alone takes layout 4 from 0.159% to 0.016%, and a smaller booster capacitor that keeps the node at about
 50 fF recovers half of the loss of layout 5. The rest comes from coupling of bq to f1, bm and bs, which a booster
-drawn as one compact cell with its own short wires, and its capacitor over it, would cut further. ota1's booster
-capacitors and the booster layout are the next step, and the row stays unmet on the extracted netlist at ss_hot
-and ss_cold until then.
+drawn as one compact cell with its own short wires, and its capacitor over it, would cut further. The booster capacitor
+was tried next (below), and the third attempt found the remaining causes.
 
 ### Attempts on the booster capacitor, present bench
 
@@ -172,3 +188,137 @@ ss_cold not at all and only moves ss_hot from falling short to overshooting. So 
 holds ss_cold, and tuning the capacitor for ss_hot alone would not fix the row. Both attempts were reverted. ota1's
 phase margin in its schematic bench stayed met with 31 fF (62.2 degrees at ss_cold, 71.9 at tt). The row stays
 unmet on the extracted netlist, at 0.086% at ss_hot and 0.078% at ss_cold.
+
+## Third attempt: common-mode refresh switches and booster followers
+
+### Cause
+
+Copies of the extracted i1_settle deck of layout 5, each with the wiring capacitance of some of ota1's inner nets
+removed (every wiring capacitor that touches them, coupling included), run outside the product:
+
+| wiring removed | tt | ss_hot | ss_cold |
+|---|---|---|---|
+| none, as extracted | 0.0556% | 0.1034% | 0.0935% |
+| all of the integrator | | | 0.0079% |
+| every inner ota1 net | 0.0011% | 0.0209% | 0.0123% |
+| common-mode feedback: ctrl, cmfb, ap, an, bp, bn | 0.0547% | 0.0599% | 0.0246% |
+| refresh capacitor plates ap, an, bp, bn | | | 0.0288% |
+| ctrl and cmfb | | | 0.0563% |
+| boosters: bq, gb, bm, bs, and the cascode sources s1, s2 | 0.0014% | 0.0557% | 0.0875% |
+| bq1, bq2 | 0.0243% | | 0.0817% |
+| gb1, gb2 | 0.0116% | | |
+| bm1, bm2, bs1, bs2 | 0.0127% | | |
+| s1, s2 | 0.0551% | | |
+| d1, d2 | 0.0370% | | 0.0850% |
+| f1, f2 | 0.0540% | | 0.0930% |
+| g1, g2 (and tail at tt) | 0.0588% | | 0.0923% |
+
+Two mechanisms, each shown by the nodes that are still moving at the reading point:
+
+- Common-mode feedback, worst at ss_cold. In phi2 each 50 fF refresh capacitor sits between an output and cmfb
+  through two 1 um switches. Its plates carry 38 to 57 fF of wiring, much of it coupling to the p1 and p2 lines
+  (about 7 fF each). At ss_cold the plates bp and bn were still 6 mV apart at the reading point and x1 was still
+  moving by 0.34 mV in the last 2 ns; both had settled 10 ns later. The slow plates hand charge to the outputs
+  late. With the wiring kept and the six phi2 switches of the refresh branch at 4 um, the ss_cold copy reads
+  0.0188% (0.0567% at tt and 0.0829% at ss_hot, where it is not the main cause).
+- Booster stability, worst at tt. The wiring on the cascode gates gb (30 fF on top of the cascodes' gates), on the
+  compensation node bq and on the booster's mirror and tail nodes lowers the booster loop's phase margin. Removing
+  any one of them brings tt to 0.012 to 0.024%. x1 then rings: with the phi2 switches fixed, its error at tt
+  swings from +0.24% to -0.18% in the last 7 ns, a period of about 10 ns. The gate node gb is driven by a 3 uA PMOS
+  follower, whose output pole sits near the booster's unity gain.
+
+### Attempts, all with the phi2 refresh switches at 4 um
+
+Each on the extracted netlist of layout 5 with the devices changed in the copy, error of x1 at the reading point.
+The figures in brackets are read from the saved waveform against the settled value at the end of the run.
+
+| variant | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| switches only | 0.0567% | 0.0829% | 0.0188% | |
+| followers at 6 uA | 0.0128% | 0.0242% | 0.0048% | 0.0011% |
+| followers at 9 uA | (0.004%) | (0.051%) | | |
+| followers at 6 uA, booster capacitor 40 fF | (0.008%) | (0.053%) | | |
+| booster tails at 6 uA, booster capacitor 100 fF | 0.0316% | 0.0017% | 0.0093% | |
+| both of the above | 0.0036% | 0.0745% | | |
+| booster capacitor 63 fF | 0.0671% | 0.1150% | | |
+
+The error of x1 against its settled value over the last 7 ns, in steps of 1 ns, the last column at the reading
+point:
+
+| deck | -6 ns | -5 | -4 | -3 | -2 | -1 | 0 |
+|---|---|---|---|---|---|---|---|
+| schematic, tt | -0.091 | -0.056 | -0.030 | -0.013 | -0.004 | -0.000 | +0.001 |
+| switches only, tt | +0.028 | -0.120 | -0.183 | -0.183 | -0.146 | -0.099 | -0.057 |
+| followers at 6 uA, tt | +0.043 | +0.008 | -0.016 | -0.025 | -0.024 | -0.019 | -0.013 |
+| schematic, ss_hot | -0.300 | -0.160 | -0.094 | -0.059 | -0.038 | -0.024 | -0.014 |
+| switches only, ss_hot | +0.098 | +0.246 | +0.214 | +0.120 | +0.024 | -0.046 | -0.084 |
+| followers at 6 uA, ss_hot | -0.352 | -0.067 | +0.042 | +0.067 | +0.058 | +0.040 | +0.024 |
+
+The 6 uA followers take the ringing at tt from 0.18% to 0.025% peak, and at ss_hot leave a tail of 0.067% peak that
+decays to 0.024% at the reading point. A faster follower (9 uA) or a smaller booster capacitor speeds the booster
+past the main loop and makes ss_hot worse again, and a slower booster (tails and capacitor doubled) trades tt for
+ss_hot. The 6 uA followers are the one variant that meets the row at every corner with at least twice the margin.
+
+### Fix
+
+- ota1's booster followers at 6 uA (Xsi1, Xsi2 at 3.6 um), 6 uA more from the supply in all.
+- ota1's phi2 refresh switches on the output side (the transmission gates Xs3an, Xs3ap, Xs4an, Xs4ap) at 4 um
+  instead of 1 um, in the schematic and the layout. The clock generator's bench loads p2 and p2b with the added
+  width. The phi2 switches on the cmfb side (Xs3b, Xs4b) were at 4 um too at first, and are back at 1 um for the
+  common mode in the loop (next section). The phi1 switches stay at 1 um, since the refresh charge they set is not
+  on the settling path.
+- The common-mode feedback's held nodes (cmfb, ctrl, ap, an, bp, bn) are quiet nets in the layout, with a spare
+  track on each side (next section).
+
+With the cmfb-side switches back at 1 um and the other two changes, the copies of the extracted deck of layout 5
+read 0.0113% at tt, 0.0254% at ss_hot and 0.0168% at ss_cold. The final figures, on the layout as now drawn, are in
+the section "Settling on the extracted netlist" above.
+
+## Common mode in the loop
+
+### What failed
+
+With the extracted integrator in the loop bench, x1's output common mode at the end of phi2 stood 9.2 mV from its
+target at tt with the layout and OTA of the clean-clone sign-off, against 1.5 mV with the schematic, and it
+alternated from cycle to cycle by about 8 mV. With all six phi2 refresh switches at 4 um it read 20.4 mV at tt,
+22.7 mV at ss_hot, 15.1 mV at ff_cold and 19.2 mV on mismatch sample 1 (startup_cm, at most 10 mV). The schematic
+with those switches read 42.0 mV at tt.
+
+### Cause
+
+Charge left on the cmfb node. That node floats between the sense capacitors (150 fF each), the sink gates and the
+refresh capacitors. A charge q placed on it every cycle, such as the channel charge that the cmfb-side switch Xs3b
+injects as it opens, is only removed by the refresh capacitors (50 fF each), so the output common mode settles
+q / 100 fF away from its target: about 1.5 fC and 15 to 27 mV for two 4 um NMOS switches. A charge that changes
+sign every cycle, from a line that toggles every cycle, moves the common mode by q / 300 fF through the sense
+capacitors instead. In the drawn layout the chopper line chopb ran beside the cmfb track (2.56 fF, and chop only
+0.08 fF), and e1 beside ctrl and cmfb (1.3 fF each).
+
+Copies of the loop bench of mismatch sample 1 at tt, run over 72 cycles, with the layout of the clean-clone
+sign-off and ota1's phi2 refresh switches at 4 um, give x1's common mode over the last eight cycles:
+
+| copy | x1 common mode (mV) |
+|---|---|
+| as extracted | -17.4, -9.5, -19.1, -10.0, -16.8, -9.2, -19.0, -9.8 |
+| without the wiring of cmfb, ctrl, ap, an, bp and bn | -26.7 to -27.5 |
+| without only their coupling to clock lines | -30.6 to -33.6 |
+| without the wiring of every inner ota1 net | -26.7 to -27.4 |
+| all six phi2 switches at 2 um | -0.9 to +9.0, alternating |
+| refresh capacitors at 150 fF | -1.3 to -9.3, alternating |
+| a 4 um dummy NMOS on cmfb clocked by p2b | -6.1 to -16.0, alternating |
+| cmfb-side switches at 1 um, output side at 4 um (trtol 20) | +9.9 to +19.8, alternating |
+
+Without the clock coupling the alternation goes, and what is left is the switches' charge (-27 mV at 4 um). The
+coupling of the layout offsets part of it and adds the alternation. x2's common mode stays at 5 to 6 mV in every
+copy.
+
+### Fix
+
+- The cmfb-side phi2 switches back at 1 um, so that their charge is a quarter.
+- cmfb, ctrl, ap, an, bp and bn are quiet nets in layout/integrator1.py: each keeps a spare track on each side in
+  its channel and twice the spine pitch. chopb to cmfb falls from 2.56 fF to 0.23 fF, and e1 to ctrl and cmfb below
+  0.1 fF. What is left is p1 and p2 on bp and bn (4.2 to 4.8 fF), from the switches' own gate tracks.
+
+The loop bench with the extracted integrator then reads startup_cm 5.5 mV at tt and 2.6 mV at ss_hot, both at
+25.6 MHz (hand runs of `signoff sim signoff/lirette.toml loop`).
+
