@@ -24,7 +24,7 @@ gmid:
 # whole circuit once at the typical corner, 25.6 MHz, -6 dBFS DC input
 tt: sequencer gds
 	@echo "tt: whole-circuit loop run at tt, 25.6 MHz, DC input at -6 dBFS (0.501 of full scale), 144 cycles"
-	@echo "tt: about 15 minutes of one core; run folder build/tt/spec/loop"
+	@echo "tt: about 10 minutes of one core; run folder build/tt/spec/loop"
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --at fclk_mhz=25.6 --at vin_fs=0.501 -j 1 --out build/tt
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI

@@ -47,7 +47,8 @@ Everything else holds at every crossing.
 ## After the third settling attempt
 
 ota1's phi2 refresh switches and booster followers were then changed (note "First integrator layout", section
-"Third attempt"). Only these benches were run again, with `signoff sim crossings/crossings.toml`:
+"Third attempt"). Only these benches were run again, with `signoff sim crossings/crossings.toml`, on the first
+version of that fix (all six phi2 refresh switches at 4 um, the common-mode nets not yet quiet in the layout):
 
 | row | limit | ss_cold_bcs | ff_hot_low | tt_bcs | tt_wcs |
 |---|---|---|---|---|---|
@@ -56,8 +57,10 @@ ota1's phi2 refresh switches and booster followers were then changed (note "Firs
 | ota1 phase margin (deg) | at least 60 | 61.4 | not run | not run | not run |
 | ota1 common-mode margin (deg) | at least 45 | 96.0 | not run | not run | not run |
 
-i1_settle now holds at every crossing. ff_hot_low, ss_cold_bcs and tt_wcs, where it had missed, are corners of
-signoff/integrator1.toml, so CI runs the extracted integrator there.
+i1_settle then held at every crossing. ff_hot_low, ss_cold_bcs and tt_wcs, where it had missed, are now corners of
+signoff/integrator1.toml, so CI runs the extracted integrator there. With the final fix (cmfb-side switches back at
+1 um, quiet common-mode nets) `signoff run signoff/integrator1.toml` read 0.0001% at ff_hot_low, 0.0040% at
+ss_cold_bcs and 0.0090% at tt_wcs; tt_bcs and ota1's bench at the crossings were not run again on it.
 
 The powerdown bench was tried again at ss_cold_bcs. Its operating point fails at -40 C for ss and tt transistors
 and for bcs and wcs passives alike, and also fails at -30 C. A 1 Tohm shunt on every node and the KLU solver did

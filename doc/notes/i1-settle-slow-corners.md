@@ -91,6 +91,9 @@ The extracted integrator1 of the working tree at the end, which is not final, re
 ss_hot, 0.093% at ss_cold and 0.014% at ff_cold with this integrator2. With integrator2 replaced by an ideal
 0.2 pF load it still reads 0.095% at ss_hot, so the extracted first integrator misses on its own and the
 second integrator is no longer what it waits for.
+That miss had its own causes in ota1's layout (its common-mode refresh switches and its booster followers), found
+and fixed in the note "First integrator layout", section "Third attempt". With that fix the schematic reads
+0.0015% at tt, 0.0188% at ss_hot, 0.0024% at ss_cold and 0.0015% at ff_cold.
 
 ota2 and the bias draw 309.5 uA at tt and 25.6 MHz against 224.5 uA before (ota2_ac operating point), 85 uA or
 0.10 mW more, and 94.1 uA against 72.4 uA in slow mode, 21.7 uA or 0.026 mW more. Added to the figures of the

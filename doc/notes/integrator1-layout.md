@@ -104,19 +104,22 @@ The extracted integrator missed the row at ss_hot and ss_cold, and met it at tt 
 then took the start of the step at p2d. Taken from x1 as held before p2 rises, as the bench now does, the same
 layout read 0.056% at tt, 0.103% at ss_hot, 0.093% at ss_cold and 0.014% at ff_cold in the clean-clone sign-off.
 
-With the third attempt below (ota1's phi2 common-mode switches at 4 um and its booster followers at 6 uA, in the
-schematic and the layout), `signoff run signoff/integrator1.toml` and `signoff sim signoff/lirette.toml i1_settle
---schematic` read:
+With the third attempt below (ota1's booster followers at 6 uA, its output-side phi2 refresh switches at 4 um and
+the common-mode feedback's nets quiet in the layout), `signoff run signoff/integrator1.toml` (SIGNOFF PASS, with
+three crossings as corners of its own) and `signoff sim signoff/lirette.toml i1_settle --schematic` read:
 
 | corner | schematic | extracted | limit |
 |---|---|---|---|
-| tt | 0.0014% | 0.0128% | 0.05% |
-| ss_hot | 0.0172% | 0.0239% | 0.05% |
-| ss_cold | 0.0011% | 0.0048% | 0.05% |
-| ff_cold | 0.0022% | 0.0013% | 0.05% |
+| tt | 0.0015% | 0.0120% | 0.05% |
+| ss_hot | 0.0188% | 0.0234% | 0.05% |
+| ss_cold | 0.0024% | 0.0155% | 0.05% |
+| ff_cold | 0.0015% | 0.0026% | 0.05% |
+| ff_hot_low (crossing) | not run | 0.0001% | 0.05% |
+| ss_cold_bcs (crossing) | not run | 0.0040% | 0.05% |
+| tt_wcs (crossing) | not run | 0.0090% | 0.05% |
 
-The corner crossings (`signoff sim crossings/crossings.toml i1_settle`, extracted) read 0.0032% at ss_cold_bcs,
-0.0021% at ff_hot_low, 0.0091% at tt_bcs and 0.0099% at tt_wcs.
+The fourth crossing, tt_bcs, was run only on the layout of the first version of this fix (all six phi2 switches
+at 4 um, no quiet common-mode nets), where it read 0.0091%.
 
 ## Booster compensation node
 

@@ -125,3 +125,17 @@ with xtrtol 20. d_cosim takes xtrtol in place of trtol for the whole circuit, so
 changed nothing once the sequencer ran in d_cosim. The bench now passes each attempt's trtol to xtrtol and tries
 trtol 20 second. The cause inside ngspice is not found, and the deck keeps trtol 30, because trtol 20 was tried on
 this one case only.
+
+## Extracted first integrator in the loop
+
+The loop bench now runs the extracted first integrator. Magic extracts every gate finger as a device of its own, so
+the integrator brings 450 transistors instead of the schematic's 110 multi-finger devices, and the loop's count
+rises from 477 to about 820. Hand runs of `signoff sim signoff/lirette.toml loop` at tt, 25.6 MHz, on a machine
+busy with seven other ngspice runs, took 955 s with the extracted integrator and 555 s with its schematic, 1.7
+times as long. Removing the 470 wiring capacitors of ota1's inner nets from a copy did not make it faster (490 s
+against 473 s over 72 cycles), so the cost is in the transistors.
+
+A copy of the extracted netlist with the parallel fingers of each transistor merged into one device of ng fingers
+(summed width, and summed junction areas and perimeters on each net) would bring the count back near the
+schematic's, but it does not simulate the same: i1_settle at ss_hot reads 0.0379% on it against 0.0233% on
+Magic's netlist, both unchanged with reltol 1e-5. The merge was not taken into the project.
