@@ -136,8 +136,10 @@ outside the product. Figures are from the schematic unless a row says extracted.
      - breaks the CI budget and makes CI depend on luck
      - A delay whose every gate input has logic-speed edges (note "Strobe delay on an rppd resistor").
      - ``benches/clock_generator.sp`` prints the slowest edge inside the delay. The loop bench prints
-       ``solver_attempts`` for every run. In the last clean-clone CI 14 of 15 runs went through on their first
-       attempt, and ff_cold at 25.6 MHz stalled twice at a clock edge (note "Time step of the loop bench").
+       ``solver_attempts`` for every run. In the clean-clone CI of commit 419200e 14 of 15 runs went through on
+       their first attempt, and ff_cold at 25.6 MHz stalled twice at a clock edge (note "Time step of the loop bench"). In the
+       clean-clone run of commit fb9d659, 13 of 15 went through on their first attempt, and tt at 0 FS (3.598 us)
+       and ff_cold at 25.6 MHz (exactly 125 periods, "trouble with node vcm") on their second.
    * - 11
      - A loop run cost 20 to 28 core-minutes and CI 67 to 95 minutes before the rest of the specification existed.
      - breaks CI once the specification is built
@@ -172,5 +174,7 @@ outside the product. Figures are from the schematic unless a row says extracted.
      - breaks startup_cm on the drawn circuit, and more with wider cmfb-side switches (20 mV at 4 um)
      - The cmfb-side phi2 switches stay at 1 um, and cmfb, ctrl and the refresh capacitors' plates are quiet nets
        in the layout, with a spare track on each side: chopb to cmfb is now 0.23 fF.
-     - The loop bench runs the extracted first integrator: startup_cm 5.5 mV at tt and 2.6 mV at ss_hot at 25.6
-       MHz in hand runs. Note "First integrator layout", section "Common mode in the loop".
+     - The clean-clone run of commit 093a354 ran every loop run on the extracted first integrator: startup_cm 2.6 to
+       8.8 mV and 3.2 to 7.4 mV for the mismatch samples, but 10.25 mV at ff_cold and 6.4 MHz, which stays open.
+       That run took 279 core-minutes, so CI's loop bench runs the schematic (pending list,
+       loop-extracted-integrator1). Note "First integrator layout", section "Common mode in the loop".

@@ -5,8 +5,8 @@ converts a differential input of up to 0.8 V peak into a bitstream at 25.6 MHz (
 band, `slow` high), both oversampled 128 times. The decimation filter is not part of the block.
 
 Every figure below names the run that made it and says whether it comes from the schematic, an extracted layout or
-the model. At this stage every figure is from the schematic: no block is drawn yet and the behavioural model is
-not built.
+the model. The first integrator is drawn and its extracted layout is simulated where a figure says so; every other
+block is its schematic, and the behavioural model is not built yet.
 
 ## Operation
 
@@ -18,7 +18,7 @@ We use delayed input feedforward with NTF = (1 - z^-1)^2 and STF = z^-1. In norm
 | delayed input | ud[n] = u[n-1] | |
 | quantizer | v[n] = sign(s x2[n] + ud[n]) | s = 10 (0.5 pF : 50 fF) |
 | first integrator | x1[n+1] = x1[n] + a1 (ud[n] - v[n]) | a1 = 1 pF / 4 pF |
-| second integrator | x2[n+1] = x2[n] + c2 x1[n] + d2 (x1[n+1] - x1[n]) | c2 = 0.2 / 0.5, d2 = 0.4 / 0.5 |
+| second integrator | x2[n+1] = x2[n] + c2 x1[n] + d2 (x1[n+1] - x1[n]) | c2 = 0.1 / 0.25, d2 = 0.2 / 0.25 |
 
 Two non-overlapping phases with delayed copies drive every switch, and the signal-side switches open on the
 delayed phase. In phi1 the first integrator holds, one input pair and one feedforward pair sample the input, the
@@ -48,33 +48,32 @@ ready. Enable low stops every switch and the bias asynchronously. `slow` is read
 
 ## Measured figures
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 419200e (exit 0, SIGNOFF OPEN for both
-configurations, every failure on the pending list): 29 minutes of wall time on 8 cores (1744 s, with the crossing
-runs sharing two of the cores) and 137 core-minutes of CPU time, children included. 14 of the 15 loop runs went
-through on their first attempt, and ff_cold at 25.6 MHz on its third. A second clean-clone run on commit b094cd3 (the same circuit, with the
-stall retry trying trtol 20 first and the settled documents) took 21 minutes (1268 s) on a quiet machine and 139
-core-minutes, exit 0 with SIGNOFF OPEN; ff_cold at 25.6 MHz went through on its second attempt there. The first integrator is its extracted layout
-in i1_settle, powerdown and integrator1's own configuration; the loop bench still runs its schematic (see signoff/pending).
-Every other block is its schematic. ota1_ac's load was brought to integrator2's halved capacitors after that run,
-which puts ota1's worse-phase margin at 62.0 degrees at ss_cold and 71.2 to 72.7 elsewhere (hand runs of
-`signoff sim` on commit bcad30a).
+Every figure below comes from one clean-clone run of `.ci/run` on commit fb9d659 (exit 0, SIGNOFF OPEN for
+signoff/lirette.toml with every failure on the pending list, SIGNOFF PASS for signoff/integrator1.toml): 31 minutes
+of wall time on 8 cores (1875 s) and 182 core-minutes of CPU time, children included. 13 of the 15 loop runs went
+through on their first attempt; tt at 0 FS and ff_cold at 25.6 MHz stalled once each and went through on their
+second (trtol 20). The first integrator is its extracted layout in i1_settle, powerdown and integrator1's own
+configuration. The loop bench runs its schematic, because the extracted integrator made a clean-clone run of commit
+093a354 take 2480 s and 279 core-minutes; that run's loop figures on the extracted integrator, with startup_cm
+missed at ff_cold and 6.4 MHz (10.25 mV), are in the pending list under loop-extracted-integrator1. Every other
+block is its schematic.
 
 | row of the specification | limit | figure | corners | bench |
 |---|---|---|---|---|
-| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.12% at both | tt, 25.6 MHz | loop |
+| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.12% at -0.5 FS, 0.24% at 0 | tt, 25.6 MHz | loop |
 | function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.12% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
-| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 0.94 to 4.23 mV | the same runs | loop |
-| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.54 to 0.80 | the same runs | loop |
-| startup_cm_mismatch | at most 10 mV | 2.46, 2.96, 1.38, 1.89 and 2.70 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
+| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 3.23 to 5.49 mV | the same runs | loop |
+| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.53 to 0.81 | the same runs | loop |
+| startup_cm_mismatch | at most 10 mV | 4.12, 4.92, 5.43, 3.20 and 4.55 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
 | power_fast: supply, reference and bias | at most 1.5 mW | 1.38 mW | tt, 25.6 MHz | loop |
 | power_slow | at most 0.5 mW | 0.36 mW | tt, 6.4 MHz | loop |
-| powerdown_current | at most 1 uA | 0.72 uA | ff, 1.32 V, 85 C | powerdown |
+| powerdown_current | at most 1 uA | 0.73 uA | ff, 1.32 V, 85 C | powerdown |
 | ota1_gain | at least 50 dB | 59.7 to 62.9 dB | every corner | ota1_ac |
-| ota1_pm: the worse of phi1 and phi2 | at least 60 deg | 65.1 to 74.8 deg | every corner | ota1_ac |
-| ota1_cm_pm | at least 45 deg | 94.8 to 97.0 deg | every corner | ota1_ac |
+| ota1_pm: the worse of phi1 and phi2 | at least 60 deg | 63.0 to 73.3 deg | every corner | ota1_ac |
+| ota1_cm_pm | at least 45 deg | 94.3 to 98.0 deg | every corner | ota1_ac |
 | ota2_pm: the worse of phi1 and phi2 | at least 60 deg | 78.7 to 84.9 deg | every corner | ota2_ac |
 | ota2_cm_pm | at least 45 deg | 85.3 to 86.9 deg | every corner | ota2_ac |
-| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.014% at ff_cold, unmet at tt (0.056%), ss_hot (0.103%) and ss_cold (0.093%) | every corner | i1_settle |
+| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0026 to 0.023% (worst at ss_hot); 0.0001 to 0.009% at three crossings in integrator1's configuration | every corner | i1_settle |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | logic |
 | sndr_model, sndr_model_mismatch, rms_agreement | | not built yet | | |
 | flow_setup, flow_hold, flow_violations | | not built yet | | |

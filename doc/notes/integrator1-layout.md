@@ -325,3 +325,33 @@ copy.
 The loop bench with the extracted integrator then reads startup_cm 5.5 mV at tt and 2.6 mV at ss_hot, both at
 25.6 MHz (hand runs of `signoff sim signoff/lirette.toml loop`).
 
+### All loop rows with the extracted integrator
+
+The clean-clone run of commit 093a354 ran every loop run of signoff/lirette.toml with the extracted integrator:
+
+| run | startup_cm (mV) | swing ratio | DC error (% FS) | power (mW) |
+|---|---|---|---|---|
+| tt, 25.6 MHz, +0.5 FS | 5.51 | 0.813 | 0 | 1.399 |
+| tt, 25.6 MHz, -0.5 FS | 5.50 | 0.718 | 0.244 | 1.399 |
+| tt, 25.6 MHz, 0 FS | 4.39 | 0.577 | 0 | 1.399 |
+| tt, 6.4 MHz | 7.24 | 0.822 | 0 | 0.367 |
+| ss_hot, 25.6 MHz | 2.60 | 0.818 | 0.122 | 1.198 |
+| ss_hot, 6.4 MHz | 5.04 | 0.744 | 0 | 0.318 |
+| ss_cold, 25.6 MHz | no value: stalled once, past the bench's 30 minutes | | | |
+| ss_cold, 6.4 MHz | 5.97 | 0.818 | 0 | 0.318 |
+| ff_cold, 25.6 MHz | 8.79 | 0.744 | 0.122 | 1.623 |
+| ff_cold, 6.4 MHz | **10.25** | 0.723 | 0 | 0.424 |
+| tt, 25.6 MHz, mismatch samples 1 to 5 | 6.20, 7.08, 3.23, 5.51, 7.41 | 0.55 to 0.85 | 0 to 0.122 | 1.363 to 1.439 |
+
+startup_cm misses at ff_cold and 6.4 MHz: x1's common mode stands 6.9 to 10.3 mV above its target from cycle 64,
+with an alternation of about 3 mV left, and x2's at 2.8 to 3.3 mV. This is the first recorded attempt on that row
+with the extracted integrator. The charge on cmfb that is left comes mostly from p1 and p2 on the refresh capacitors'
+plates (4.2 to 4.8 fF), and larger refresh capacitors divide it down. A copy of that run's deck with 100 fF refresh
+capacitors (cs1, cs2 at 8.16 um, in the extracted netlist only), run over 104 cycles, gives x1's common mode over
+cycles 96 to 103 as 5.84, 4.75, 4.16, 5.37, 5.90, 4.79, 6.53 and 3.73 mV, against 9.24, 8.07, 7.28, 8.62, 9.37,
+8.18, 10.24 and 7.05 mV in the run itself. Its effect on i1_settle and on ota1's common-mode loop has not been run,
+so it is the candidate for the second attempt and not yet a fix. The run took 2480 s and 279 core-minutes, against the 40 minutes and 200
+core-minutes that CI may take, so CI's loop bench runs the integrator's schematic again (note "Time step of the
+loop bench", section "Extracted first integrator in the loop"), and the extracted case stays open in
+signoff/pending.
+

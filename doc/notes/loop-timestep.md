@@ -128,8 +128,8 @@ this one case only.
 
 ## Extracted first integrator in the loop
 
-The loop bench now runs the extracted first integrator. Magic extracts every gate finger as a device of its own, so
-the integrator brings 450 transistors instead of the schematic's 110 multi-finger devices, and the loop's count
+The loop bench was run with the extracted first integrator. Magic extracts every gate finger as a device of its own,
+so the integrator brings 450 transistors instead of the schematic's 110 multi-finger devices, and the loop's count
 rises from 477 to about 820. Hand runs of `signoff sim signoff/lirette.toml loop` at tt, 25.6 MHz, on a machine
 busy with seven other ngspice runs, took 955 s with the extracted integrator and 555 s with its schematic, 1.7
 times as long. Removing the 470 wiring capacitors of ota1's inner nets from a copy did not make it faster (490 s
@@ -139,3 +139,28 @@ A copy of the extracted netlist with the parallel fingers of each transistor mer
 (summed width, and summed junction areas and perimeters on each net) would bring the count back near the
 schematic's, but it does not simulate the same: i1_settle at ss_hot reads 0.0379% on it against 0.0233% on
 Magic's netlist, both unchanged with reltol 1e-5. The merge was not taken into the project.
+
+The clean-clone run of commit 093a354, with all 15 loop runs on the extracted integrator, took 2480 s of wall time
+and 279 core-minutes on 8 cores, against 1268 s and 139 core-minutes for the run of commit b094cd3 with the
+schematic. Its ss_cold 25.6 MHz run stalled at 4.07 us on its first attempt and ran past the bench's 30 minutes on
+its second. CI's loop bench therefore runs the integrator's schematic again, and the extracted integrator's loop
+figures stand in the pending list (note "First integrator layout", section "All loop rows with the extracted
+integrator"). Bringing the extracted integrator into CI needs a cheaper loop run or fewer transistors in the drawn
+integrator.
+
+
+## Stalls in the clean-clone run of commit fb9d659
+
+13 of the 15 loop runs went through on their first attempt. Two stalled once and went through on the second
+attempt (trtol 20):
+
+| run | stalled at | ngspice's reason | first attempt | second attempt |
+|---|---|---|---|---|
+| tt, 0 FS, 25.6 MHz | 3.598 us, 92.1 periods | cause unrecorded | 403 s to the stall | 710 s |
+| ff_cold, 25.6 MHz | 4.883 us, exactly 125 periods | trouble with node vcm | 533 s to the stall | 553 s |
+
+The other runs took 525 to 718 s on their first attempt, so the second attempts with trtol 20 cost about as much
+as a first attempt with trtol 30. In the run of commit 093a354 (extracted integrator in the loop), ss_cold at 25.6 MHz stalled
+at 4.068 us, 104.1 periods, cause unrecorded. The stalls still fall at or just after clock edges, at points that
+move with the circuit and the corner, and their cause inside ngspice is not found. Every loop run going through on
+its first attempt is therefore not reached yet.
