@@ -349,8 +349,12 @@ with the extracted integrator. The charge on cmfb that is left comes mostly from
 plates (4.2 to 4.8 fF), and larger refresh capacitors divide it down. A copy of that run's deck with 100 fF refresh
 capacitors (cs1, cs2 at 8.16 um, in the extracted netlist only), run over 104 cycles, gives x1's common mode over
 cycles 96 to 103 as 5.84, 4.75, 4.16, 5.37, 5.90, 4.79, 6.53 and 3.73 mV, against 9.24, 8.07, 7.28, 8.62, 9.37,
-8.18, 10.24 and 7.05 mV in the run itself. Its effect on i1_settle and on ota1's common-mode loop has not been run,
-so it is the candidate for the second attempt and not yet a fix. The run took 2480 s and 279 core-minutes, against the 40 minutes and 200
+8.18, 10.24 and 7.05 mV in the run itself. Copies of the extracted i1_settle deck of commit fb9d659 with the same 100 fF refresh
+capacitors read 0.0122% at tt and 0.0100% at ss_hot, but 0.115% at ss_cold, where the larger capacitors behind
+the 1 um cmfb-side switches are the slow branch of the first section again; ota1's common-mode margin at ss_cold
+falls from 94.3 to 89.2 degrees. Larger refresh capacitors alone are therefore no fix: they need faster cmfb-side
+switches, whose charge is what they were meant to divide down. A cmfb-side switch whose channel charge is
+cancelled (a dummy or a complementary pair) with larger refresh capacitors is the next step, not yet tried. The run took 2480 s and 279 core-minutes, against the 40 minutes and 200
 core-minutes that CI may take, so CI's loop bench runs the integrator's schematic again (note "Time step of the
 loop bench", section "Extracted first integrator in the loop"), and the extracted case stays open in
 signoff/pending.
