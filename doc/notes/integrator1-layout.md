@@ -354,7 +354,29 @@ capacitors read 0.0122% at tt and 0.0100% at ss_hot, but 0.115% at ss_cold, wher
 the 1 um cmfb-side switches are the slow branch of the first section again; ota1's common-mode margin at ss_cold
 falls from 94.3 to 89.2 degrees. Larger refresh capacitors alone are therefore no fix: they need faster cmfb-side
 switches, whose charge is what they were meant to divide down. A cmfb-side switch whose channel charge is
-cancelled (a dummy or a complementary pair) with larger refresh capacitors is the next step, not yet tried. The run took 2480 s and 279 core-minutes, against the 40 minutes and 200
+cancelled, with larger refresh capacitors, was tried next.
+
+### Second attempt on startup_cm with the extracted integrator: a dummy on cmfb
+
+Copies first, on the extracted netlist of commit fb9d659, with 100 fF refresh capacitors, the two cmfb-side phi2
+switches at the width given, and an NMOS dummy of the width given with drain and source on cmfb and its gate on p2b:
+
+| copy | i1_settle tt | ss_hot | ss_cold | x1 common mode at ff_cold, 6.4 MHz, cycles 96 to 103 |
+|---|---|---|---|---|
+| switches 2 um, dummy 2 um | 0.0124% | 0.0210% | 0.0134% | -0.1 to +2.7 mV |
+| switches 4 um, dummy 4 um | 0.0123% | 0.0221% | 0.0068% | -6.7 to -3.9 mV |
+
+The first was then drawn (ota1's Xcs1 and Xcs2 at 8.16 um, Xs3b and Xs4b at 2 um, a dummy Xdm of 2 um on p2b, the
+dummy placed beside Xs4b), and run by hand: DRC and LVS clean, and `signoff run signoff/integrator1.toml` passed
+with i1_settle 0.0119% at tt, 0.0217% at ss_hot, 0.0132% at ss_cold, 0.0029% at ff_cold and 0.0022 to 0.0084% at
+the three crossings. ota1's common-mode margin fell to 88.7 degrees at ss_cold. With the extracted integrator in
+the loop, ff_cold at 6.4 MHz read startup_cm 7.0 mV (x1 4.7 to 6.9 mV, x2 6.5 to 7.0 mV), against 10.25 mV before.
+But the schematic loop at tt, 25.6 MHz, read 8.7 mV, where x1's common mode stood at -8.0 to -8.7 mV against -2.9
+to -3.7 mV with the present circuit. The change moves x1's common mode down by about 5 to 7 mV on the schematic and
+on the drawn layout alike: it offsets the layout's upward shift instead of removing the charge that causes it, and
+it would take the schematic loop, which CI runs, close to the limit. It was reverted, and the row stays open after
+two recorded attempts.
+ The run took 2480 s and 279 core-minutes, against the 40 minutes and 200
 core-minutes that CI may take, so CI's loop bench runs the integrator's schematic again (note "Time step of the
 loop bench", section "Extracted first integrator in the loop"), and the extracted case stays open in
 signoff/pending.
