@@ -343,15 +343,19 @@ The clean-clone run of commit 093a354 ran every loop run of signoff/lirette.toml
 | ff_cold, 6.4 MHz | **10.25** | 0.723 | 0 | 0.424 |
 | tt, 25.6 MHz, mismatch samples 1 to 5 | 6.20, 7.08, 3.23, 5.51, 7.41 | 0.55 to 0.85 | 0 to 0.122 | 1.363 to 1.439 |
 
+The run took 2480 s and 279 core-minutes, against the 40 minutes and 200 core-minutes that CI may take, so CI's
+loop bench runs the integrator's schematic again (note "Time step of the loop bench", section "Extracted first
+integrator in the loop"), and the extracted case stays open in signoff/pending.
+
 startup_cm misses at ff_cold and 6.4 MHz: x1's common mode stands 6.9 to 10.3 mV above its target from cycle 64,
 with an alternation of about 3 mV left, and x2's at 2.8 to 3.3 mV. This is the first recorded attempt on that row
 with the extracted integrator. The charge on cmfb that is left comes mostly from p1 and p2 on the refresh capacitors'
 plates (4.2 to 4.8 fF), and larger refresh capacitors divide it down. A copy of that run's deck with 100 fF refresh
 capacitors (cs1, cs2 at 8.16 um, in the extracted netlist only), run over 104 cycles, gives x1's common mode over
 cycles 96 to 103 as 5.84, 4.75, 4.16, 5.37, 5.90, 4.79, 6.53 and 3.73 mV, against 9.24, 8.07, 7.28, 8.62, 9.37,
-8.18, 10.24 and 7.05 mV in the run itself. Copies of the extracted i1_settle deck of commit fb9d659 with the same 100 fF refresh
-capacitors read 0.0122% at tt and 0.0100% at ss_hot, but 0.115% at ss_cold, where the larger capacitors behind
-the 1 um cmfb-side switches are the slow branch of the first section again; ota1's common-mode margin at ss_cold
+8.18, 10.24 and 7.05 mV in the run itself. Copies of the extracted i1_settle deck of commit fb9d659 with the
+same 100 fF refresh capacitors read 0.0122% at tt and 0.0100% at ss_hot, but 0.115% at ss_cold, where the larger capacitors behind
+the 1 um cmfb-side switches are again the slow branch found in the section "Third attempt"; ota1's common-mode margin at ss_cold
 falls from 94.3 to 89.2 degrees. Larger refresh capacitors alone are therefore no fix: they need faster cmfb-side
 switches, whose charge is what they were meant to divide down. A cmfb-side switch whose channel charge is
 cancelled, with larger refresh capacitors, was tried next.
@@ -376,8 +380,4 @@ to -3.7 mV with the present circuit. The change moves x1's common mode down by a
 on the drawn layout alike: it offsets the layout's upward shift instead of removing the charge that causes it, and
 it would take the schematic loop, which CI runs, close to the limit. It was reverted, and the row stays open after
 two recorded attempts.
- The run took 2480 s and 279 core-minutes, against the 40 minutes and 200
-core-minutes that CI may take, so CI's loop bench runs the integrator's schematic again (note "Time step of the
-loop bench", section "Extracted first integrator in the loop"), and the extracted case stays open in
-signoff/pending.
 
