@@ -62,12 +62,14 @@ Xldr lrdy ready vdd 0 sg13g2_buf_1
 Cldb lbit 0 5f
 Cldr lrdy 0 5f
 
-* trtol=30 and a 2 ns step ceiling cut the time points per cycle from 630 to 260 with the same bitstream.
+* A loose trtol and a 2 ns step ceiling cut the time points per cycle from 630 to 260 with the same bitstream.
+* trtol=20 rather than 30: three runs that stalled near a clock edge with 30 went through with 20, and so did all
+* fifteen runs of the sign-off, at the same cost (note "Time step of the loop bench").
 * A 10 Gohm shunt on every node gives the holding capacitor plates a DC path, without which the
 * operating point fails at ss_cold. It draws under 0.1 nA a node. An abstol of 100 pA, a vntol of 10 uV and
 * the KLU solver make the step collapse less often as the strobe rises, and scripts/loop_bench.py runs this deck
 * again with other solver settings when it does.
-.options method=gear reltol=2e-4 trtol=30 itl4=50 rshunt=1e10 abstol=1e-10 vntol=1e-5 klu
+.options method=gear reltol=2e-4 trtol=20 itl4=50 rshunt=1e10 abstol=1e-10 vntol=1e-5 klu
 .save v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n) v(bitstream) v(xdut.p2) v(xdut.p2d)
 + i(Vdd) i(Vrps) i(Vrns) i(Vcms) i(Vbm)
 .tran 0.2n {tstop} 0 2n
@@ -75,7 +77,7 @@ Cldr lrdy 0 5f
 .control
 set num_threads=1
 * d_cosim would otherwise take trtol down to 1 for the whole circuit
-set xtrtol=30
+set xtrtol=20
 run
 let x1p = v(xdut.x1p)
 let x1n = v(xdut.x1n)

@@ -13,11 +13,11 @@ CELL_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.r
 
 # SOLVER SETTINGS
 # ngspice now and then stalls with "timestep too small" at a time point that moves with the input, corner and
-# solver. The same circuit is then run again with a smaller trtol, a tighter reltol or the other sparse solver,
+# solver. The same circuit is then run again with another trtol, a tighter reltol or the other sparse solver,
 # each of which moves the time points. The attempts are counted and kept in the run folder.
 ATTEMPTS = (
     ("as written", lambda options: options),
-    ("trtol 20", lambda options: options.replace("trtol=30", "trtol=20")),
+    ("trtol 30", lambda options: options.replace("trtol=20", "trtol=30")),
     ("reltol 1e-4", lambda options: options.replace("reltol=2e-4", "reltol=1e-4")),
     ("SPARSE solver", lambda options: options.replace(" klu", "")),
     ("SPARSE solver, reltol 1e-4", lambda options: options.replace(" klu", "").replace("reltol=2e-4", "reltol=1e-4")),

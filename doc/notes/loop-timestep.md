@@ -164,3 +164,13 @@ as a first attempt with trtol 30. In the run of commit 093a354 (extracted integr
 at 4.068 us, 104.1 periods, cause unrecorded. The stalls still fall at or just after clock edges, at points that
 move with the circuit and the corner, and their cause inside ngspice is not found. Every loop run going through on
 its first attempt is therefore not reached yet.
+
+## trtol 20 as written
+
+Three runs that stalled with trtol 30 went through with trtol 20 on their second attempt: ff_cold at 25.6 MHz in
+the run of commit b094cd3, and tt at 0 FS and ff_cold at 25.6 MHz in the run of commit fb9d659. All fifteen loop
+runs of signoff/lirette.toml were then run with trtol 20 as written (`signoff sim signoff/lirette.toml loop -j 8`
+on a clone of commit afe1467 with only that change, 8 cores and nothing else running). Every run went through on
+its first attempt, in 489 to 573 s, and the figures matched the runs of commit fb9d659 where those had gone
+through at trtol 20 (startup_cm 3.29655 mV at tt and 0 FS in both, 3.99605 mV at ff_cold and 25.6 MHz in both).
+The deck now has trtol 20, and the bench's second attempt is trtol 30.
