@@ -140,6 +140,7 @@ outside the product. Figures are from the schematic unless a row says extracted.
        their first attempt, and ff_cold at 25.6 MHz stalled twice at a clock edge (note "Time step of the loop bench"). In the
        clean-clone run of commit fb9d659, 13 of 15 went through on their first attempt, and tt at 0 FS (3.598 us)
        and ff_cold at 25.6 MHz (exactly 125 periods, "trouble with node vcm") on their second.
+       With trtol 20 as written, all 15 went through on their first attempt in the run of commit fdc1b3c.
    * - 11
      - A loop run cost 20 to 28 core-minutes and CI 67 to 95 minutes before the rest of the specification existed.
      - breaks CI once the specification is built

@@ -55,11 +55,10 @@ a pure delay and both integrators carry only shaped quantization noise.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit fb9d659 (exit 0, SIGNOFF OPEN for
-signoff/lirette.toml with every failure on the pending list, SIGNOFF PASS for signoff/integrator1.toml): 31 minutes
-of wall time on 8 cores (1875 s) and 182 core-minutes of CPU time, children included. 13 of the 15 loop runs went
-through on their first attempt; tt at 0 FS and ff_cold at 25.6 MHz stalled once each and went through on their
-second (trtol 20). The first integrator is its extracted layout in i1_settle, powerdown and integrator1's own
+Every figure below comes from one clean-clone run of `.ci/run` on commit fdc1b3c (exit 0, SIGNOFF OPEN for
+signoff/lirette.toml with every failure on the pending list, SIGNOFF PASS for signoff/integrator1.toml): 20 minutes
+of wall time on 8 cores (1177 s) and 136 core-minutes of CPU time, children included. All 15 loop runs went
+through on their first attempt. The first integrator is its extracted layout in i1_settle, powerdown and integrator1's own
 configuration. The loop bench runs its schematic, because the extracted integrator made a clean-clone run of commit
 093a354 take 2480 s and 279 core-minutes; that run's loop figures on the extracted integrator, with startup_cm
 missed at ff_cold and 6.4 MHz (10.25 mV), are in the pending list under loop-extracted-integrator1. Every other
@@ -69,9 +68,9 @@ block is its schematic.
 |---|---|---|---|---|
 | function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.12% at -0.5 FS, 0.24% at 0 | tt, 25.6 MHz | loop |
 | function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.12% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
-| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 3.23 to 5.49 mV | the same runs | loop |
-| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.53 to 0.81 | the same runs | loop |
-| startup_cm_mismatch | at most 10 mV | 4.12, 4.92, 5.43, 3.20 and 4.55 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
+| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 3.03 to 5.58 mV | the same runs | loop |
+| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.54 to 0.80 | the same runs | loop |
+| startup_cm_mismatch | at most 10 mV | 3.95, 4.48, 5.55, 3.36 and 4.21 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
 | power_fast: supply, reference and bias | at most 1.5 mW | 1.38 mW | tt, 25.6 MHz | loop |
 | power_slow | at most 0.5 mW | 0.36 mW | tt, 6.4 MHz | loop |
 | powerdown_current | at most 1 uA | 0.73 uA | ff, 1.32 V, 85 C | powerdown |

@@ -163,7 +163,7 @@ The other runs took 525 to 718 s on their first attempt, so the second attempts 
 as a first attempt with trtol 30. In the run of commit 093a354 (extracted integrator in the loop), ss_cold at 25.6 MHz stalled
 at 4.068 us, 104.1 periods, cause unrecorded. The stalls still fall at or just after clock edges, at points that
 move with the circuit and the corner, and their cause inside ngspice is not found. Every loop run going through on
-its first attempt is therefore not reached yet.
+its first attempt was therefore not reached with trtol 30.
 
 ## trtol 20 as written
 
@@ -173,4 +173,6 @@ runs of signoff/lirette.toml were then run with trtol 20 as written (`signoff si
 on a clone of commit afe1467 with only that change, 8 cores and nothing else running). Every run went through on
 its first attempt, in 489 to 573 s, and the figures matched the runs of commit fb9d659 where those had gone
 through at trtol 20 (startup_cm 3.29655 mV at tt and 0 FS in both, 3.99605 mV at ff_cold and 25.6 MHz in both).
-The deck now has trtol 20, and the bench's second attempt is trtol 30.
+The deck now has trtol 20, and the bench's second attempt is trtol 30. The clean-clone run of commit fdc1b3c
+took all fifteen loop runs through on their first attempt (1177 s of wall time and 136 core-minutes for the whole
+CI).
