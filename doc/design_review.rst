@@ -179,5 +179,6 @@ outside the product. Figures are from the schematic unless a row says extracted.
        8.8 mV and 3.2 to 7.4 mV for the mismatch samples, but 10.25 mV at ff_cold and 6.4 MHz, which stays open.
        That run took 279 core-minutes, so CI's loop bench runs the schematic (pending list,
        loop-extracted-integrator1). A second attempt (a dummy on cmfb, 100 fF refresh capacitors) read 7.0 mV
-       there but moved the schematic loop to 8.7 mV at tt, and was reverted. Note "First integrator layout",
-       section "Common mode in the loop".
+       there but moved the schematic loop to 8.7 mV at tt, and was reverted. A third (switch gate stubs kept away
+       from the held nodes) read 15.0 mV and was reverted, so the row stands unmet at 10.25 mV. Note "First
+       integrator layout", section "Common mode in the loop".

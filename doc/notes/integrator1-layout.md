@@ -381,3 +381,37 @@ on the drawn layout alike: it offsets the layout's upward shift instead of remov
 it would take the schematic loop, which CI runs, close to the limit. It was reverted, and the row stays open after
 two recorded attempts.
 
+
+### Third attempt on startup_cm with the extracted integrator: gate stubs away from the held nodes
+
+A dump of the drawn switch row shows where the clock coupling on the held nodes comes from. In the NMOS switch row
+the channel tracks of p1 and p2 lie about 50 um above the devices and the tracks of ap, an, bp, bn and cmfb about
+20 um above them, so the Metal2 gate stubs of the common-mode switches run about 29 um beside the stubs of the held
+nodes at 0.6 um pitch. Each pair couples 4 to 5 fF, and the clock lines reach bp with 9.4 fF, bn with 8.5 fF, ap
+with 11.5 fF, an with 10.3 fF and cmfb with 2.5 fF.
+
+Copies of the extracted loop deck at ff_cold and 6.4 MHz, run over 104 cycles, give x1's common mode over cycles 96
+to 103:
+
+| copy | x1 common mode (mV) |
+|---|---|
+| as extracted (the whole 144-cycle run reads startup_cm 10.51 mV) | +7.3 to +10.5 |
+| clock coupling to bp and bn removed | +5.9 to +9.2 |
+| clock coupling to bp, bn, ap, an, cmfb and ctrl removed | +3.4 to +6.6 |
+
+x2's common mode stays at 2.6 to 3.8 mV. Without the coupling, x1 would meet the row with about 3 mV to spare.
+
+layout/integrator1.py was then changed so that every switch unit orders its stubs (source, drain, gate) to keep
+the gate stub away from the held node's stub, with a grounded Metal2 shield between them where the order alone
+cannot. DRC and LVS were clean, the clock coupling on each held node fell below 0.3 fF, and
+`signoff run signoff/integrator1.toml` passed with i1_settle 0.0118% at tt, 0.0228% at ss_hot, 0.0140% at ss_cold,
+0.0027% at ff_cold and 0.0009 to 0.0085% at the three crossings. With that integrator in the loop at ff_cold and
+6.4 MHz, startup_cm rose to 15.42 mV (x1 +11.6 to +15.4 mV, x2 +7.0 to +7.5 mV). The new stub order had put the
+output stubs beside p2 and p2b (outp to p2 from 3.15 to 9.34 fF, outn to p2 from 1.55 to 7.93 fF) and cmfb beside
+more ground (14.3 to 24.0 fF). A second version with shields between the outputs and p2 and p2b took the output
+coupling back to about 2 fF, at 7 fF more to ground and 3.7 fF more to vdd on each output, and read 14.96 mV
+(x1 +11.5 to +15.0 mV, x2 +7.9 to +8.4 mV).
+
+The copies show that the clock coupling on the held nodes adds to x1's common mode, but the redrawn wiring moved
+it up further by an amount that was not traced to one net, so the redraw was reverted. The row stays open after
+three recorded attempts, with its best figure 10.25 mV from the clean-clone run of commit 093a354.
