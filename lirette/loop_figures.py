@@ -26,7 +26,7 @@ def column_name(name):
     return name
 
 
-def read_waveforms(path):
+def read_waveforms(path, columns=COLUMNS):
     if not path.is_file():
         raise FigureError(f"{path}: missing")
     lines = [line for line in path.read_text().splitlines() if line.strip()]
@@ -34,7 +34,7 @@ def read_waveforms(path):
         raise FigureError(f"{path}: empty")
 
     names = [column_name(name) for name in lines[0].split()]
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise FigureError(f"{path}: missing column {', '.join(missing)}")
 
@@ -53,7 +53,7 @@ def read_waveforms(path):
     data = np.array(rows)
     if not np.all(np.isfinite(data)):
         raise FigureError(f"{path}: NaN or infinite value")
-    waveforms = {name: data[:, names.index(name)] for name in COLUMNS}
+    waveforms = {name: data[:, names.index(name)] for name in columns}
     if np.any(np.diff(waveforms["time"]) < 0):
         raise FigureError(f"{path}: time runs backwards")
     return waveforms

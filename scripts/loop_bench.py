@@ -61,28 +61,31 @@ def compile_sequencer(folder):
         raise SystemExit(f"loop_bench: the sequencer did not compile, see {folder / 'sequencer_iverilog.log'}")
 
 
-def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"])
-    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+def simulate(folder, header, netlist, edit=lambda text: text):
+    """Runs the loop deck in folder until an attempt goes through; returns its number, or None."""
     written = re.search(r"(?m)^\.options .*$", DECK.read_text())[0]
     compile_sequencer(folder)
 
     for number, (name, change) in enumerate(ATTEMPTS, start=1):
         deck = folder / f"loop_attempt{number}.sp"
         log = folder / f"loop_attempt{number}.log"
-        deck.write_text(deck_text(header, netlist, change(written)))
+        deck.write_text(edit(deck_text(header, netlist, change(written))))
         for stale in ("loop.txt", "loop_params.txt"):
             (folder / stale).unlink(missing_ok=True)
         with open(log, "w") as output:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
         if done.returncode == 0 and not STALLED.search(log.read_text()):
-            break
+            return number
         print(f"loop_bench: attempt {number} ({name}) stalled, see {log}", file=sys.stderr)
-    else:
-        print("loop_bench: every attempt stalled", file=sys.stderr)
-        return 1
+    print("loop_bench: every attempt stalled", file=sys.stderr)
+    return None
 
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    number = simulate(folder, Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]))
+    if number is None:
+        return 1
     return loop_figures.report(folder, {"solver_attempts": number}, prefix="loop_bench")
 
 
