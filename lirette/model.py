@@ -164,23 +164,33 @@ def variances(parameters, fclk_hz):
     """Per-sample variances in loop units squared, every source referred to its own input.
 
     Each capacitor pair gives 4kT/C, which is kT/C for both sides in both phases
-    (Malcovati et al., section on switch thermal noise). A white density S becomes a
-    per-sample variance S*fclk/2, its power spread up to fclk/2.
+    (Malcovati et al., section on switch thermal noise). An OTA's white density S is
+    sampled at the end of phi2 through its closed loop, a single pole of time constant
+    tau, whose noise bandwidth 1/(4 tau) sets the per-sample variance S/(4 tau).
     """
     kt = BOLTZMANN * (parameters["temp_c"] + 273.15)
     scale = parameters["cap_scale"]
     input_c = INPUT_C * scale
     dac_c = DAC_C * scale
-    nyquist = fclk_hz / 2
     volts = FULL_SCALE ** 2
     return {
         # the DAC charge is referred to the input through C_dac/C_in
-        "first": (4 * kt / input_c + 4 * kt * dac_c / input_c ** 2 + parameters["ota1_white_v2_hz"] * nyquist) / volts,
+        "first": (4 * kt / input_c + 4 * kt * dac_c / input_c ** 2 + sampled(parameters, "ota1")) / volts,
         "feedforward": 4 * kt / (FEEDFORWARD_C * scale) / volts,
-        "c2": (4 * kt / (C2_C * scale) + parameters["ota2_white_v2_hz"] * nyquist) / volts,
+        "c2": (4 * kt / (C2_C * scale) + sampled(parameters, "ota2")) / volts,
         "d2": 4 * kt / (D2_C * scale) / volts,
         "comparator": (parameters["comparator_noise_v_rms"] / FULL_SCALE) ** 2,
     }
+
+
+def sampled(parameters, ota):
+    density = parameters[f"{ota}_white_v2_hz"]
+    tau = parameters[f"{ota}_tau_s"]
+    if density == 0.0:
+        return 0.0
+    if tau == 0.0:
+        raise ModelError(f"{ota}_white_v2_hz needs a settling time constant, {ota}_tau_s is zero")
+    return density / (4 * tau)
 
 
 def _noise(parameters, fclk_hz, cycles, seed, enabled):
@@ -217,7 +227,8 @@ def _loop(parameters, ud, sources):
     settle2 = _settler(parameters["ota2_tau_s"], parameters["ota2_slew_v_per_s"], window)
 
     # offsets in loop units
-    offset1 = parameters["ota1_offset_v"] * parameters["chopper_unchopped_fraction"] / FULL_SCALE
+    # ota1_offset_v is what the chopper leaves of the first integrator's offset, referred to the input
+    offset1 = parameters["ota1_offset_v"] / FULL_SCALE
     comparator_offset = parameters["comparator_offset_v"] / FULL_SCALE
     # the hysteresis is the full width, so the threshold moves by half of it against the last decision
     hysteresis = s * parameters["comparator_hysteresis_v"] / FULL_SCALE / 2
@@ -330,7 +341,7 @@ def replay(parameters, bits, u, x1_start, a1=ideal.A1):
     pole, factor = leak(parameters["ota1_gain_db"], 2 * a1)
     gain, leakage = a1 * factor, pole - 1
     settler = _settler(parameters["ota1_tau_s"], parameters["ota1_slew_v_per_s"], parameters["window_s"])
-    offset = parameters["ota1_offset_v"] * parameters["chopper_unchopped_fraction"] / FULL_SCALE
+    offset = parameters["ota1_offset_v"] / FULL_SCALE
 
     trajectory = []
     state = x1_start

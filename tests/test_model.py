@@ -151,10 +151,12 @@ def test_ktc_follows_temperature():
     assert hot / cold == pytest.approx(358.15 / 233.15)
 
 
-def test_white_density_becomes_variance_over_half_the_clock():
+def test_white_density_is_sampled_over_the_noise_bandwidth():
     quiet = model.variances(model.DEFAULTS, FCLK)["first"]
-    noisy = model.variances(parameters(ota1_white_v2_hz=1e-15), FCLK)["first"]
-    assert (noisy - quiet) * model.FULL_SCALE ** 2 == pytest.approx(1e-15 * FCLK / 2)
+    noisy = model.variances(parameters(ota1_white_v2_hz=1e-15, ota1_tau_s=2e-9), FCLK)["first"]
+    assert (noisy - quiet) * model.FULL_SCALE ** 2 == pytest.approx(1e-15 / 8e-9)
+    with pytest.raises(model.ModelError, match="tau"):
+        model.variances(parameters(ota2_white_v2_hz=1e-15), FCLK)
 
 
 def test_flicker_density():

@@ -1,0 +1,87 @@
+# Model parameters from block simulations
+
+The behavioural model takes its parameters from the command bench `model` (scripts/model_bench.py). At each corner,
+clock rate and mismatch sample it fills the decks benches/model_*.sp with the sign-off's header and cells, and runs
+them in the run folder. It then fits and prints each parameter with its source, writes parameters.json and prints
+the model's SNDR. The first integrator is its extracted layout whenever the configuration hands that netlist over.
+Every other block is its schematic. At 6.4 MHz every deck drives the bias block's slow pin high.
+
+## Sources
+
+| parameter | deck | how it is taken |
+|---|---|---|
+| cap_scale | model_cap.sp | the 4 pF integrating capacitor from its AC current at 1 MHz, over 1.5 fF/um2 of area plus 40 aF/um of perimeter (cap_typ) |
+| window_s | model_clock.sp | clock_generator transient with its gate loads, p2d rising to p2 falling in cycle 1 |
+| ota1_gain_db, ota1_tau_s | model_ota1.sp | first integrator in phi2 with its switched load, .ac gain at 10 Hz, and 1/(2 pi f) at the crossover of the double-injection loop gain |
+| ota1_slew_v_per_s | model_ota1.sp | transient, steepest differential output slope towards the final value after a 0.8 V differential step on the input and DAC plates |
+| ota1_white_v2_hz, ota1_flicker_v2 | model_ota1_noise.sp | .noise at the OTA input in phi2, times 2 to the modulator input, fitted to white + flicker/f from 10 Hz to 10 MHz in relative error |
+| ota1_offset_v, chopper_unchopped_fraction | model_i1_offset.sp | first integrator, zero input, x1 drift over two cycles with the chopper held high and then low |
+| ota2_gain_db, ota2_tau_s, ota2_slew_v_per_s | model_ota2.sp | as for ota1, with a 0.3 V step on the c2 and d2 plates |
+| ota2_white_v2_hz | model_ota2_noise.sp | .noise at the OTA input in phi2, times (c2 + d2)/c2 to x1, white term of the same fit |
+| comparator_offset_v, comparator_hysteresis_v | model_comparator.sp | comparator behind the adder's x2 branch, x2 stepped up and then down, first over +/-20 mV in 2 mV steps and then over +/-1.2 mV in 60 uV steps about the threshold |
+| comparator_noise_v_rms | model_comparator.sp | kT/C of both comparator nodes, referred to x2 through the attenuation of the x2 branch read from the same run |
+
+Thresholds are read halfway between the last two inputs on either side of the change of decision, so offset and
+hysteresis are known to within one fine step (60 uV).
+
+## Estimates
+
+- Transient devices are silent in ngspice, so the noise of the clocked circuit is an estimate from .noise. The OTA
+  sits in its phi2 state with the chopper held, and noiseless resistors of 1/(fs C) stand in for the switched
+  capacitors on the summing nodes. The densities are continuous-time densities at the OTA input. Folding by the
+  sampling is left to the model.
+- ota2's noise is referred to x1 through c2, which is the path by which x1 reaches x2 at low frequency.
+- The comparator's noise is the kT/C left on its input nodes by the phi2 reset, referred to x2. The StrongARM's own
+  noise is not in it.
+- The offset run holds the DAC selects open, so the DAC moves no differential charge. With v alternating, the
+  unequal settling of the up and down steps drifts x1 by about 0.3 mV a cycle at tt in both chopper states and
+  hides the offset. The charge of the chopper's own switching is read in neither state, although at tt a chopper
+  turn moves x1 by about 0.23 mV.
+- The offset and comparator decks drive the switches from ideal-edged phases through 50 ohm (gap 0.8 ns, delayed
+  copies 1 ns behind, strobe 3 ns into phi1) rather than from the clock generator, whose cost would dominate the
+  bench.
+- Without mismatch the OTA has almost no offset of its own, so the chopped drift is a few microvolts a cycle and
+  the unchopped fraction comes out at or near 1 (1 at tt, both rates). The model scales ota1's flicker by that
+  fraction, so at the nominal corners it places most of the flicker in the band.
+
+## Figures
+
+| parameter | tt, 25.6 MHz | ss_hot, 25.6 MHz | tt, 6.4 MHz | tt, 25.6 MHz, samples 1 and 2 |
+|---|---|---|---|---|
+| cap_scale | 1.000 | 1.100 | 1.000 | 0.9998 to 0.9999 |
+| window_s | 18.44 ns | 17.84 ns | 77.04 ns | 18.44 ns |
+| ota1_gain_db | 61.86 | 59.74 | 67.43 | 61.79 to 62.02 |
+| ota1_tau_s | 1.53 ns | 1.87 ns | 4.21 ns | 1.56 ns |
+| ota1_slew_v_per_s | 134 V/us | 116 V/us | 35.8 V/us | 131 V/us |
+| ota1_white_v2_hz | 2.97e-16 | 4.23e-16 | 7.84e-16 | 3.0e-16 to 3.1e-16 |
+| ota1_flicker_v2 | 2.58e-10 | 3.39e-10 | 2.54e-10 | 2.56e-10 to 2.62e-10 |
+| ota1_offset_v | 0.140 mV | 0.074 mV | 0.152 mV | -1.23 to 0.71 mV |
+| chopper_unchopped_fraction | 1 | 0.13 | 1 | 0.25 to 0.39 |
+| ota2_gain_db | 63.08 | 60.72 | 68.13 | 62.96 to 63.15 |
+| ota2_tau_s | 3.13 ns | 3.94 ns | 8.92 ns | 3.14 to 3.22 ns |
+| ota2_slew_v_per_s | 95 V/us | 86 V/us | 48 V/us | 91 V/us |
+| ota2_white_v2_hz | 2.21e-15 | 3.11e-15 | 7.21e-15 | 2.21e-15 to 2.28e-15 |
+| comparator_offset_v | -15 uV | -15 uV | -15 uV | -11.6 to 14.4 mV |
+| comparator_hysteresis_v | 0 | 0 | 0 | 0 |
+| comparator_noise_v_rms | 138 uV | 144 uV | 138 uV | 138 uV |
+| sndr_db | 76.84 | 81.56 | 76.98 | 80.88 to 81.31 |
+
+The runs are `signoff sim` on the configuration with the model bench added, in build/params/tt (with two
+mismatch samples), build/params/ss_hot and build/params/tt_slow. tt misses 78 dB at both rates because its
+unchopped fraction is 1 (see Estimates). Within the 60 uV step the comparator shows no hysteresis.
+
+## Cost
+
+One run of the bench takes about 55 s of one core at 25.6 MHz and 63 s at 6.4 MHz:
+
+| deck | core-s at tt |
+|---|---|
+| model_cap.sp | 0.2 |
+| model_clock.sp | 9.6 |
+| model_ota1.sp | 2.2 |
+| model_ota1_noise.sp | 0.5 |
+| model_i1_offset.sp (extracted integrator, 500 transistors) | 16.6 |
+| model_ota2.sp | 1.9 |
+| model_ota2_noise.sp | 0.5 |
+| model_comparator.sp, coarse and fine staircases | 7.9 and 15.6 |
+| lirette.model.sndr_point, 65536 cycles | under 1 |
