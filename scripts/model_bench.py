@@ -44,6 +44,16 @@ def typical_farad(side_um):
     return AREA_F_PER_UM2 * side_um ** 2 + PERIMETER_F_PER_UM * 4 * side_um
 
 
+# A singular matrix at an operating point that ngspice then finds by dynamic gmin stepping is not a failure. The
+# ties of the loop decks make one now and then under mismatch.
+RECOVERED = re.compile(r"Warning: singular matrix:[^\n]*\n\s*Note: Starting dynamic gmin stepping\s*\n"
+                       r"\s*Note: Dynamic gmin stepping completed\s*\n")
+
+
+def recovered(text):
+    return RECOVERED.sub("", text)
+
+
 class Bench:
     def __init__(self, fclk_mhz=None):
         self.folder = Path(os.environ["SIGNOFF_DIR"])
@@ -89,7 +99,7 @@ class Bench:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.costs[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         text = log.read_text()
-        trouble = [line for line in text.splitlines() if FAILED.search(line)]
+        trouble = [line for line in recovered(text).splitlines() if FAILED.search(line)]
         if done.returncode != 0 or trouble:
             raise BenchFailure(f"{deck.name} failed (exit {done.returncode}): {'; '.join(trouble[:3])}, see {log}")
         return text

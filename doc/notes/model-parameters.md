@@ -15,7 +15,7 @@ Every other block is its schematic. At 6.4 MHz every deck drives the bias block'
 | ota1_gain_db, ota1_tau_s | model_ota1.sp | first integrator in phi2 with its switched load, .ac gain at 10 Hz, and 1/(2 pi f) at the crossover of the double-injection loop gain |
 | ota1_slew_v_per_s | model_ota1.sp | transient, steepest differential output slope towards the final value after a 0.8 V differential step on the input and DAC plates |
 | ota1_white_v2_hz, ota1_flicker_v2 | model_ota1_noise.sp | .noise at the OTA input in phi2, times 2 to the modulator input, fitted to white + flicker/f from 10 Hz to 10 MHz in relative error |
-| ota1_offset_v, chopper_unchopped_fraction | model_i1_offset.sp | first integrator, zero input, x1 drift over two cycles with the chopper held high and then low |
+| ota1_offset_v, chopper_unchopped_fraction | model_i1_offset.sp | first integrator, zero input, x1 drift over two cycles with the chopper held high and then low; the half sum of the two drifts is the part that the chopper leaves |
 | ota2_gain_db, ota2_tau_s, ota2_slew_v_per_s | model_ota2.sp | as for ota1, with a 0.3 V step on the c2 and d2 plates |
 | ota2_white_v2_hz | model_ota2_noise.sp | .noise at the OTA input in phi2, times (c2 + d2)/c2 to x1, white term of the same fit |
 | comparator_offset_v, comparator_hysteresis_v | model_comparator.sp | comparator behind the adder's x2 branch, x2 stepped up and then down, first over +/-20 mV in 2 mV steps and then over +/-1.2 mV in 60 uV steps about the threshold |
@@ -40,35 +40,40 @@ hysteresis are known to within one fine step (60 uV).
 - The offset and comparator decks drive the switches from ideal-edged phases through 50 ohm (gap 0.8 ns, delayed
   copies 1 ns behind, strobe 3 ns into phi1) rather than from the clock generator, whose cost would dominate the
   bench.
-- Without mismatch the OTA has almost no offset of its own, so the chopped drift is a few microvolts a cycle and
-  the unchopped fraction comes out at or near 1 (1 at tt, both rates). The model scales ota1's flicker by that
-  fraction, so at the nominal corners it places most of the flicker in the band.
+- The part of the drift that does not change sign with the chopper is the offset that the chopper leaves, and the
+  model takes it, referred to the input, as ota1_offset_v. The unchopped fraction of ota1's flicker is that part
+  over the larger of the chopped part and the drift of a typical OTA offset (1 mV at the input, the spread of the
+  chopped offset over the mismatch samples). Without mismatch the OTA has almost no offset of its own, and the
+  sum over the chopped part alone reads 1 from the switches' own charge, which carries none of the OTA's flicker
+  (every differential device of ota1 sits between its input and output choppers). The fraction is therefore an
+  upper bound.
+- The OTA densities are continuous-time densities at the OTA input. The model samples them through the closed
+  loop's noise bandwidth, 1/(4 tau), at the end of phi2.
 
 ## Figures
 
-| parameter | tt, 25.6 MHz | ss_hot, 25.6 MHz | tt, 6.4 MHz | tt, 25.6 MHz, samples 1 and 2 |
-|---|---|---|---|---|
-| cap_scale | 1.000 | 1.100 | 1.000 | 0.9998 to 0.9999 |
-| window_s | 18.44 ns | 17.84 ns | 77.04 ns | 18.44 ns |
-| ota1_gain_db | 61.86 | 59.74 | 67.43 | 61.79 to 62.02 |
-| ota1_tau_s | 1.53 ns | 1.87 ns | 4.21 ns | 1.56 ns |
-| ota1_slew_v_per_s | 134 V/us | 116 V/us | 35.8 V/us | 131 V/us |
-| ota1_white_v2_hz | 2.97e-16 | 4.23e-16 | 7.84e-16 | 3.0e-16 to 3.1e-16 |
-| ota1_flicker_v2 | 2.58e-10 | 3.39e-10 | 2.54e-10 | 2.56e-10 to 2.62e-10 |
-| ota1_offset_v | 0.140 mV | 0.074 mV | 0.152 mV | -1.23 to 0.71 mV |
-| chopper_unchopped_fraction | 1 | 0.13 | 1 | 0.25 to 0.39 |
-| ota2_gain_db | 63.08 | 60.72 | 68.13 | 62.96 to 63.15 |
-| ota2_tau_s | 3.13 ns | 3.94 ns | 8.92 ns | 3.14 to 3.22 ns |
-| ota2_slew_v_per_s | 95 V/us | 86 V/us | 48 V/us | 91 V/us |
-| ota2_white_v2_hz | 2.21e-15 | 3.11e-15 | 7.21e-15 | 2.21e-15 to 2.28e-15 |
-| comparator_offset_v | -15 uV | -15 uV | -15 uV | -11.6 to 14.4 mV |
-| comparator_hysteresis_v | 0 | 0 | 0 | 0 |
-| comparator_noise_v_rms | 138 uV | 144 uV | 138 uV | 138 uV |
-| sndr_db | 76.84 | 81.56 | 76.98 | 80.88 to 81.31 |
+`signoff sim signoff/lirette.toml model --samples 0 --at fclk_mhz=25.6,6.4` on commit 1c54fec, with the extracted
+first integrator in the offset run and the schematic cells elsewhere:
 
-The runs are `signoff sim` on the configuration with the model bench added, in build/params/tt (with two
-mismatch samples), build/params/ss_hot and build/params/tt_slow. tt misses 78 dB at both rates because its
-unchopped fraction is 1 (see Estimates). Within the 60 uV step the comparator shows no hysteresis.
+| parameter | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| cap_scale | 1.000 | 1.100 | 1.100 | 0.900 |
+| window_s at 25.6 / 6.4 MHz | 18.44 / 77.0 ns | 17.84 / 76.4 ns | 18.03 / 76.6 ns | 18.80 / 77.4 ns |
+| ota1_gain_db at 25.6 / 6.4 MHz | 61.9 / 67.4 | 59.7 / 64.7 | 60.4 / 67.6 | 62.9 / 69.6 |
+| ota1_tau_s at 25.6 / 6.4 MHz | 1.53 / 4.21 ns | 1.87 / 5.31 ns | 1.18 / 3.49 ns | 1.18 / 3.12 ns |
+| ota1_slew_v_per_s at 25.6 MHz | 134 V/us | 116 V/us | 126 V/us | 152 V/us |
+| ota1_white_v2_hz at 25.6 MHz | 2.97e-16 | 4.23e-16 | 2.03e-16 | 1.89e-16 |
+| ota1_flicker_v2 at 25.6 MHz | 2.58e-10 | 3.39e-10 | 1.97e-10 | 1.78e-10 |
+| ota1_offset_v at 25.6 MHz | -0.29 mV | -0.01 mV | -0.04 mV | -0.20 mV |
+| chopper_unchopped_fraction at 25.6 / 6.4 MHz | 0.29 / 0.34 | 0.010 / 0.002 | 0.04 / 0.08 | 0.20 / 0.27 |
+| ota2_tau_s at 25.6 MHz | 3.13 ns | 3.94 ns | 2.68 ns | 2.36 ns |
+| ota2_white_v2_hz at 25.6 MHz | 2.21e-15 | 3.11e-15 | 1.48e-15 | 1.41e-15 |
+| comparator_offset_v, hysteresis | -15 uV, 0 | -15 uV, 0 | -15 uV, 0 | -15 uV, 0 |
+| comparator_noise_v_rms | 138 uV | 144 uV | 116 uV | 129 uV |
+| sndr_db at 25.6 / 6.4 MHz | 79.63 / 79.63 | 79.24 / 79.71 | 81.00 / 80.97 | 80.56 / 80.67 |
+
+Within the 60 uV step the comparator shows no hysteresis. The model's own seed moves a point by up to about 0.8 dB
+(seeds 1 to 8 on one parameter set), so the bench keeps seed 1.
 
 ## Cost
 
