@@ -29,7 +29,9 @@ First review
      - Two closed loops compared at a DC input drift apart by chance, so the RMS agreement fails at random.
      - breaks rms_agreement
      - The model's first integrator replays the transistor bitstream and input from the transistor state.
-     - Not built yet. The agreement bench comes with the model and stands in the pending list.
+     - ``agreement`` bench at tt: 0.46% on commit 1c54fec (note "Agreement of the model with the transistors").
+       ``tests/test_agreement.py``: ideal pairs with a1 0.05% apart read below 10%, a1 halved (an 8 pF
+       integrating capacitor) above 10%.
    * - 3
      - A comparator strobed at the end of phi1 decides after phi2 has begun at the slow corner, so the DAC
        follows the old bit.
@@ -61,7 +63,10 @@ First review
      - breaks sndr_model
      - OTA1 is chopped at fs/2 at its ports, with the output chopper after the whole folded cascode.
      - ``benches/ota1_noise.sp`` with the chopper held: 77.4 dB below the -6 dBFS tone at tt and 76.2 dB at
-       ss_hot, 11 to 12 dB over the 88 dB share, so the chopper stays.
+       ss_hot, 11 to 12 dB over the 88 dB share, so the chopper stays. The ``model`` bench carries ota1's
+       flicker with the chopper's unchopped fraction from integrator1's offset in both chopper states (0.002 to
+       0.34 at the corners, 0.13 to 0.54 over the mismatch samples), and sndr_model reads 79.2 to 81.0 dB at the
+       corners and 78.7 to 80.2 dB over the samples (note "Model parameters from block simulations").
    * - 7
      - At ss_cold the adder centred on vcm leaves a PMOS StrongARM pair about 0.5 V of Vsg.
      - breaks function_corners at ss_cold
@@ -96,7 +101,10 @@ Second review
      - The output chopper sits at the OTA's outputs, so the sinks, sources and boosters are all chopped. A bench
        of integrator1's offset charge in both chopper states with mismatch samples, feeding the model's unchopped
        fraction, comes with the model.
-     - Still open and listed: the offset bench and the model are not built yet.
+     - The ``model`` bench's offset run of the extracted integrator1, chopper held in each state, gives the
+       unchopped fraction at every corner and sample (0.13 to 0.54 over the samples at tt). The fraction is
+       read against a typical OTA offset of 1 mV, because without mismatch the OTA has none of its own (note
+       "Model parameters from block simulations").
    * - R2
      - Phase margin was checked in phi2 only. In phi1 the feedback factor rises to about 0.92 and the load falls,
        so an OTA with 60 degrees in phi2 can have about 40 in phi1.

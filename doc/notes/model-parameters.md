@@ -90,3 +90,28 @@ One run of the bench takes about 55 s of one core at 25.6 MHz and 63 s at 6.4 MH
 | model_ota2_noise.sp | 0.5 |
 | model_comparator.sp, coarse and fine staircases | 7.9 and 15.6 |
 | lirette.model.sndr_point, 65536 cycles | under 1 |
+
+## First reading of the chopper residue
+
+### What failed
+
+The first version of the bench took the unchopped fraction as the sum of the two chopper states' drifts over
+their difference, bounded to 1. At tt it read 1 at both clock rates, and the model put all of ota1's flicker in
+the band: 76.84 dB at 25.6 MHz and 76.98 dB at 6.4 MHz against 78 dB, while ss_hot read 81.56 dB.
+
+### Cause
+
+Without mismatch the OTA has almost no offset of its own, so the difference of the two drifts is a few microvolts
+a cycle, and the sum is the charge of the switches, which does not change sign with the chopper and carries none
+of the OTA's flicker. The ratio therefore said nothing about the OTA's flicker. At the same time the model took
+ota1's white density over fclk/2, a thirteenth of the closed loop's noise bandwidth at tt, so the OTA's thermal
+noise was read far too low.
+
+### Fix
+
+- The unchopped drift is set against the larger of the chopped drift and the drift of a 1 mV OTA offset, and the
+  unchopped drift itself is the offset that the model adds at the input.
+- The model samples each OTA's white density through 1/(4 tau) of its closed loop.
+
+With both, sndr_model reads 79.2 to 81.0 dB at the corners and 78.7 to 80.2 dB over the mismatch samples (runs
+build/run/model and build/run/model_mm of commit 20a5b09, `signoff sim signoff/lirette.toml model`).
