@@ -213,15 +213,17 @@ def first_integrator(bench, parameters):
     window = bench.figures("model_clock.sp", ["window_s"])["window_s"]
     keep("window_s", window, "model_clock.sp, clock_generator transient, p2d rising to p2 falling in cycle 1")
 
-    # FIRST OTA
-    ota1 = bench.figures("model_ota1.sp", ["gain_db", "crossover_hz", "slew_v_per_s"])
-    keep("ota1_gain_db", ota1["gain_db"], "model_ota1.sp, .ac differential gain at 10 Hz in phi2")
-    keep("ota1_tau_s", 1 / (2 * math.pi * ota1["crossover_hz"]),
-         "model_ota1.sp, 1/(2 pi f) at the crossover of the .ac loop gain in phi2")
-    keep("ota1_slew_v_per_s", ota1["slew_v_per_s"],
-         "model_ota1.sp, transient, steepest differential output slope after a 0.8 V plate step")
-
+    amplifier(bench, parameters, "ota1", "0.8 V")
     return cap_scale
+
+
+def amplifier(bench, parameters, name, step):
+    figures = bench.figures(f"model_{name}.sp", ["gain_db", "crossover_hz", "slew_v_per_s"])
+    parameters.keep(f"{name}_gain_db", figures["gain_db"], f"model_{name}.sp, .ac differential gain at 10 Hz in phi2")
+    parameters.keep(f"{name}_tau_s", 1 / (2 * math.pi * figures["crossover_hz"]),
+                    f"model_{name}.sp, 1/(2 pi f) at the crossover of the .ac loop gain in phi2")
+    parameters.keep(f"{name}_slew_v_per_s", figures["slew_v_per_s"],
+                    f"model_{name}.sp, transient, steepest differential output slope after a {step} plate step")
 
 
 def measure(bench):
@@ -259,12 +261,7 @@ def measure(bench):
     print(f"chopped_offset_v = {chopped / a1:.6g}")
 
     # SECOND OTA
-    ota2 = bench.figures("model_ota2.sp", ["gain_db", "crossover_hz", "slew_v_per_s"])
-    keep("ota2_gain_db", ota2["gain_db"], "model_ota2.sp, .ac differential gain at 10 Hz in phi2")
-    keep("ota2_tau_s", 1 / (2 * math.pi * ota2["crossover_hz"]),
-         "model_ota2.sp, 1/(2 pi f) at the crossover of the .ac loop gain in phi2")
-    keep("ota2_slew_v_per_s", ota2["slew_v_per_s"],
-         "model_ota2.sp, transient, steepest differential output slope after a 0.3 V plate step")
+    amplifier(bench, parameters, "ota2", "0.3 V")
 
     # ota2 moves (c2 + d2) times its input noise per cycle, and x1 reaches x2 at low frequency through c2 only.
     bench.run("model_ota2_noise.sp")
