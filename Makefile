@@ -1,6 +1,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/lirette.toml
+# One job over the core count: the agreement run holds one slot for about two loop runs, and with the cores alone
+# the fifteenth loop run would wait for a third round.
+JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
 .PHONY: all build gds sequencer gmid tt crossings test unit logic signoff pending clean
 
@@ -36,12 +39,14 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 logic:
-	bash scripts/logic_bench.sh
+	mkdir -p build
+	bash scripts/logic_bench.sh | tee build/logic.txt
+	grep -q '^failures = 0$$' build/logic.txt && grep -q '^unknown_outputs = 0$$' build/logic.txt
 
 # both configurations run even when the first fails, and the pending list is printed after them
 signoff: build
 	status=0; \
-	$(SIGNOFF) run $(CONFIG) || status=$$?; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=$$?; \
 	$(SIGNOFF) run signoff/integrator1.toml || status=$$?; \
 	cat signoff/pending; exit $$status
 
