@@ -55,22 +55,27 @@ a pure delay and both integrators carry only shaped quantization noise.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit fdc1b3c (exit 0, SIGNOFF OPEN for
-signoff/lirette.toml with every failure on the pending list, SIGNOFF PASS for signoff/integrator1.toml): 20 minutes
-of wall time on 8 cores (1177 s) and 136 core-minutes of CPU time, children included. All 15 loop runs went
-through on their first attempt. The first integrator is its extracted layout in i1_settle, powerdown and integrator1's own
-configuration. The loop bench runs its schematic, because the extracted integrator made a clean-clone run of commit
-093a354 take 2480 s and 279 core-minutes; that run's loop figures on the extracted integrator, with startup_cm
-missed at ff_cold and 6.4 MHz (10.25 mV), are in the pending list under loop-extracted-integrator1. Every other
-block is its schematic.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 4bc6181 (exit 0, SIGNOFF PASS for
+signoff/lirette.toml and for signoff/integrator1.toml, with the open items of signoff/pending printed): 34 minutes
+of wall time on 8 cores (2059 s) and 240 core-minutes of CPU time, children included. The CPU time is over CI's
+budget of 200 core-minutes, and stands in the pending list as ci-cpu-budget. Every loop run went through on its
+first attempt. The first integrator is its extracted layout in i1_settle, powerdown, the model's
+offset run and integrator1's own configuration. The loop and agreement benches run its schematic, because the
+extracted integrator made a clean-clone run of commit 093a354 take 2480 s and 279 core-minutes; that run's loop
+figures on the extracted integrator, with startup_cm missed at ff_cold and 6.4 MHz (10.25 mV, standing after three
+recorded attempts), are in the pending list under loop-extracted-integrator1. Every other block is its schematic.
 
 | row of the specification | limit | figure | corners | bench |
 |---|---|---|---|---|
+| sndr_model: model SNDR at -6 dBFS | at least 78 dB | 79.24 to 81.00 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
+| sndr_model_mismatch | at least 78 dB | 78.72 to 80.23 dB | tt, 5 samples, both rates | model |
+| sndr_model_stretch | at least 82 dB (stretch) | 79.24 dB, unmet | every corner, both rates | model |
+| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 0.46% | tt, 25.6 MHz | agreement |
 | function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.12% at -0.5 FS, 0.24% at 0 | tt, 25.6 MHz | loop |
 | function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.12% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
 | startup_cm: integrator common modes from cycle 64 | at most 10 mV | 3.03 to 5.58 mV | the same runs | loop |
 | startup_swing: integrator states over steady-state swing | at most 1.0 | 0.54 to 0.80 | the same runs | loop |
-| startup_cm_mismatch | at most 10 mV | 3.95, 4.48, 5.55, 3.36 and 4.21 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
+| startup_cm_mismatch | at most 10 mV | 3.36 to 5.55 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
 | power_fast: supply, reference and bias | at most 1.5 mW | 1.38 mW | tt, 25.6 MHz | loop |
 | power_slow | at most 0.5 mW | 0.36 mW | tt, 6.4 MHz | loop |
 | powerdown_current | at most 1 uA | 0.73 uA | ff, 1.32 V, 85 C | powerdown |
@@ -81,13 +86,16 @@ block is its schematic.
 | ota2_cm_pm | at least 45 deg | 85.3 to 86.9 deg | every corner | ota2_ac |
 | i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0026 to 0.023% (worst at ss_hot); 0.0001 to 0.009% at three crossings in integrator1's configuration | every corner | i1_settle |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | logic |
-| sndr_model, sndr_model_mismatch, rms_agreement | | not built yet | | |
-| flow_setup, flow_hold, flow_violations | | not built yet | | |
+| flow_setup, flow_hold: routed sequencer, 5% derate | at least 0 ns | 29.84 ns setup, 0.136 ns hold (worst of slow and fast) | slow and fast Liberty | flow |
+| flow_violations | 0 | 0 | routed database | flow |
 
-DRC has no error and LVS matches on the drawn first integrator, and the planted layout fault (one integrating unit
-swapped to the other side) fails LVS. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
--40 C) and ff_cold (1.32 V, -40 C), with passives at their worst case on the slow corners and best case on the fast
-one. Everything that is unmet or not built stands in signoff/pending.
+DRC has no error and LVS matches on the drawn first integrator. The four planted faults are caught: one
+integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail ota1_gain, ota1's tail
+device with a digit of its width lost fails sndr_model (75.96 dB at tt in a hand run), and a reset counter that
+releases one cycle early fails logic_bench. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
+(1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with passives at their worst case on the slow corners and best case
+on the fast one. The model's figures come from the model, with parameters from the block simulations of the same
+run. Everything that is unmet or not built stands in signoff/pending.
 
 ## Commands
 
@@ -103,7 +111,8 @@ The tests and the whole sign-off, as CI runs them:
 `make test` synthesises the sequencer, draws the first integrator (build/gds/integrator1.gds), runs the Python
 tests and the sequencer testbench, then `signoff run` on signoff/lirette.toml and signoff/integrator1.toml, and
 prints signoff/pending. The project needs `signoff`, the sign-off command installed on the design machines,
-together with ngspice, Yosys, Icarus Verilog, KLayout, Magic, netgen and the IHP SG13G2 PDK under `$PDK_ROOT`.
+together with ngspice, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout,
+Magic, netgen and the IHP SG13G2 PDK under `$PDK_ROOT`.
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the
 pending list, which CI prints. `.ci/run` installs what the machine lacks (numpy, pytest, gdstk and klayout from
 PyPI), calls `make test`, and prints its wall time and CPU time.
@@ -112,8 +121,16 @@ Each block's shortest bench at the crossings of the specification's ranges, outs
 
     make crossings
 
+The datasheet's plots, from the parameters that the model bench writes in each run folder, and its table of every
+row at every corner (the plots need matplotlib, which CI does not install):
+
+    PYTHONPATH=. python3 scripts/plot_model.py build/plots --fast tt=build/signoff/lirette/spec/model/tt_fclk_mhz_25.6/parameters.json
+    PYTHONPATH=. python3 scripts/plot_loop.py build/signoff/lirette/spec/loop/tt_fclk_mhz_25.6 build/loop_tt.png "tt"
+    python3 scripts/corner_table.py build/signoff/lirette/spec/values.csv
+
 ## Documents
 
 - doc/design_review.rst: the faults found in the plan before design, their fixes and the runs that cover them.
-- doc/datasheet.md: operation, ports, timing and the measured figures.
+- doc/datasheet.md: operation, ports, operating conditions, the measured figures at every corner, the model's
+  curves, power by block and the layout.
 - doc/notes/: one note for each design failure met, with its cause and fix.

@@ -6,7 +6,7 @@ band, `slow` high), both oversampled 128 times. The decimation filter is not par
 
 Every figure below names the run that made it and says whether it comes from the schematic, an extracted layout or
 the model. The first integrator is drawn and its extracted layout is simulated where a figure says so; every other
-block is its schematic, and the behavioural model is not built yet.
+block is its schematic. The behavioural model takes its parameters from block simulations at the same corner.
 
 ## Operation
 
@@ -46,24 +46,41 @@ ready. Enable low stops every switch and the bias asynchronously. `slow` is read
 | bitstream | output | v[n], 1 for +1, valid from the comparator's decision to the next one |
 | ready | output | high once the loop is released |
 
+## Operating conditions
+
+| condition | value |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| clock | 25.6 MHz (slow low) or 6.4 MHz (slow high), 50% duty |
+| bias | 10 uA into ibias |
+| reference | vrefp and vrefn at vcm +/- 0.4 V, from a low-impedance source (the benches use 50 ohm) |
+| common mode | vcm at mid-supply |
+| input | differential about vcm, full scale 0.8 V differential peak, source impedance up to 500 ohm per side |
+
 ## Measured figures
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit fdc1b3c (exit 0, SIGNOFF OPEN for
-signoff/lirette.toml with every failure on the pending list, SIGNOFF PASS for signoff/integrator1.toml): 20 minutes
-of wall time on 8 cores (1177 s) and 136 core-minutes of CPU time, children included. All 15 loop runs went
-through on their first attempt. The first integrator is its extracted layout in i1_settle, powerdown and integrator1's own
-configuration. The loop bench runs its schematic, because the extracted integrator made a clean-clone run of commit
-093a354 take 2480 s and 279 core-minutes; that run's loop figures on the extracted integrator, with startup_cm
-missed at ff_cold and 6.4 MHz (10.25 mV), are in the pending list under loop-extracted-integrator1. Every other
-block is its schematic.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 4bc6181 (exit 0, SIGNOFF PASS for
+signoff/lirette.toml and for signoff/integrator1.toml, with the open items of signoff/pending printed): 34 minutes
+of wall time on 8 cores (2059 s) and 240 core-minutes of CPU time, children included. The CPU time is over CI's
+budget of 200 core-minutes, and stands in the pending list as ci-cpu-budget. Every loop run went through on its
+first attempt. The first integrator is its extracted layout in i1_settle, powerdown, the model's
+offset run and integrator1's own configuration. The loop and agreement benches run its schematic, because the
+extracted integrator made a clean-clone run of commit 093a354 take 2480 s and 279 core-minutes; that run's loop
+figures on the extracted integrator, with startup_cm missed at ff_cold and 6.4 MHz (10.25 mV, standing after three
+recorded attempts), are in the pending list under loop-extracted-integrator1. Every other block is its schematic.
 
 | row of the specification | limit | figure | corners | bench |
 |---|---|---|---|---|
+| sndr_model: model SNDR at -6 dBFS | at least 78 dB | 79.24 to 81.00 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
+| sndr_model_mismatch | at least 78 dB | 78.72 to 80.23 dB | tt, 5 samples, both rates | model |
+| sndr_model_stretch | at least 82 dB (stretch) | 79.24 dB, unmet | every corner, both rates | model |
+| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 0.46% | tt, 25.6 MHz | agreement |
 | function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.12% at -0.5 FS, 0.24% at 0 | tt, 25.6 MHz | loop |
 | function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.12% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
 | startup_cm: integrator common modes from cycle 64 | at most 10 mV | 3.03 to 5.58 mV | the same runs | loop |
 | startup_swing: integrator states over steady-state swing | at most 1.0 | 0.54 to 0.80 | the same runs | loop |
-| startup_cm_mismatch | at most 10 mV | 3.95, 4.48, 5.55, 3.36 and 4.21 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
+| startup_cm_mismatch | at most 10 mV | 3.36 to 5.55 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
 | power_fast: supply, reference and bias | at most 1.5 mW | 1.38 mW | tt, 25.6 MHz | loop |
 | power_slow | at most 0.5 mW | 0.36 mW | tt, 6.4 MHz | loop |
 | powerdown_current | at most 1 uA | 0.73 uA | ff, 1.32 V, 85 C | powerdown |
@@ -74,20 +91,105 @@ block is its schematic.
 | ota2_cm_pm | at least 45 deg | 85.3 to 86.9 deg | every corner | ota2_ac |
 | i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0026 to 0.023% (worst at ss_hot); 0.0001 to 0.009% at three crossings in integrator1's configuration | every corner | i1_settle |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | logic |
-| sndr_model, sndr_model_mismatch, rms_agreement | | not built yet | | |
-| flow_setup, flow_hold, flow_violations | | not built yet | | |
+| flow_setup, flow_hold: routed sequencer, 5% derate | at least 0 ns | 29.84 ns setup, 0.136 ns hold (worst of slow and fast) | slow and fast Liberty | flow |
+| flow_violations | 0 | 0 | routed database | flow |
 
-DRC has no error and LVS matches on the drawn first integrator, and the planted layout fault (one integrating unit
-swapped to the other side) fails LVS. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
--40 C) and ff_cold (1.32 V, -40 C), with passives at their worst case on the slow corners and best case on the fast
-one. Everything that is unmet or not built stands in signoff/pending.
+DRC has no error and LVS matches on the drawn first integrator. The four planted faults are caught: one
+integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail ota1_gain, ota1's tail
+device with a digit of its width lost fails sndr_model (75.96 dB at tt in a hand run), and a reset counter that
+releases one cycle early fails logic_bench. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
+(1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with passives at their worst case on the slow corners and best case
+on the fast one. The model's figures come from the model, with parameters from the block simulations of the same
+run. Everything that is unmet or not built stands in signoff/pending.
+
+### Every row at every corner
+
+The table below is generated by scripts/corner_table.py from the values file of the same clean-clone run
+(build/signoff/lirette/spec/values.csv). The source column says whether a figure comes from the model, the
+schematic or the extracted first integrator.
+
+| row | unit | source | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|---|
+| sndr_model | dB | model | 79.63 (25.6 MHz)<br>79.63 (6.4 MHz) | 79.24 (25.6 MHz)<br>79.71 (6.4 MHz) | 81 (25.6 MHz)<br>80.97 (6.4 MHz) | 80.56 (25.6 MHz)<br>80.67 (6.4 MHz) |
+| sndr_model_mismatch | dB | model | 79.69 (25.6 MHz, sample, 1)<br>79.98 (25.6 MHz, sample, 2)<br>80.23 (25.6 MHz, sample, 3)<br>78.89 (25.6 MHz, sample, 4)<br>79.6 (25.6 MHz, sample, 5)<br>80.06 (6.4 MHz, sample, 1)<br>78.72 (6.4 MHz, sample, 2)<br>79.92 (6.4 MHz, sample, 3)<br>78.82 (6.4 MHz, sample, 4)<br>79.19 (6.4 MHz, sample, 5) | - | - | - |
+| sndr_model_stretch | dB | model | 79.63 (25.6 MHz)<br>79.63 (6.4 MHz) | 79.24 (25.6 MHz)<br>79.71 (6.4 MHz) | 81 (25.6 MHz)<br>80.97 (6.4 MHz) | 80.56 (25.6 MHz)<br>80.67 (6.4 MHz) |
+| rms_agreement | % | model and schematic | 0.4561 | - | - | - |
+| i1_settle | % | extracted first integrator | 0.01201 | 0.02341 | 0.01553 | 0.002605 |
+| ota1_gain | dB | schematic | 61.86 | 59.74 | 60.44 | 62.93 |
+| ota1_pm | deg | schematic | 73.32 | 72.78 | 63 | 71.99 |
+| ota1_cm_pm | deg | schematic | 97.52 | 97.5 | 94.29 | 97.96 |
+| ota2_pm | deg | schematic | 81.16 | 84.3 | 84.93 | 78.7 |
+| ota2_cm_pm | deg | schematic | 86.79 | 86.91 | 85.33 | 86.57 |
+| function_tt | % of full scale | schematic | 0.122 (-0.5 FS)<br>0.2439 (0.0 FS) | - | - | - |
+| function_corners | % of full scale | schematic | 0.122 (25.6 MHz)<br>0.122 (6.4 MHz) | 0.122 (25.6 MHz)<br>0 (6.4 MHz) | 0.122 (25.6 MHz)<br>0.122 (6.4 MHz) | 0.122 (25.6 MHz)<br>0.122 (6.4 MHz) |
+| startup_cm | mV | schematic | 3.72 (25.6 MHz)<br>5.106 (6.4 MHz) | 4.071 (25.6 MHz)<br>5.577 (6.4 MHz) | 3.032 (25.6 MHz)<br>4.158 (6.4 MHz) | 3.996 (25.6 MHz)<br>3.751 (6.4 MHz) |
+| startup_swing |  | schematic | 0.5394 (25.6 MHz)<br>0.8011 (6.4 MHz) | 0.7904 (25.6 MHz)<br>0.538 (6.4 MHz) | 0.7946 (25.6 MHz)<br>0.8008 (6.4 MHz) | 0.5392 (25.6 MHz)<br>0.8019 (6.4 MHz) |
+| startup_cm_mismatch | mV | schematic | 3.951 (25.6 MHz, sample, 1)<br>4.478 (25.6 MHz, sample, 2)<br>5.552 (25.6 MHz, sample, 3)<br>3.365 (25.6 MHz, sample, 4)<br>4.206 (25.6 MHz, sample, 5) | - | - | - |
+| power_fast | mW | schematic | 1.384 (25.6 MHz) | - | - | - |
+| power_slow | mW | schematic | 0.3632 (6.4 MHz) | - | - | - |
+| powerdown_current | uA | extracted first integrator, schematic elsewhere | - | - | - | 0.7255 (85 C) |
+| logic_bench |  | RTL | 0 | - | - | - |
+| logic_reset |  | RTL | 0 | - | - | - |
+| flow_setup | ns | routed gates | 29.84 | - | - | - |
+| flow_hold | ns | routed gates | 0.1358 | - | - | - |
+| flow_violations |  | routed gates | 0 | - | - | - |
+
+### Unmet and open
+
+| item | best figure | limit | reason |
+|---|---|---|---|
+| sndr_model_stretch | 79.24 dB at ss_hot and 25.6 MHz (81.00 dB at ss_cold) | at least 82 dB, stretch | larger sampling capacitors and more OTA current are needed; left until every row is met |
+| startup_cm with the extracted first integrator in the loop | 10.25 mV at ff_cold and 6.4 MHz (clean-clone run of commit 093a354) | at most 10 mV | three recorded attempts (note "First integrator layout"); CI's loop bench runs the schematic for its cost |
+| powerdown at -40 C, a crossing outside the row's corner | no operating point at -40 C, and a start from zero fails at 85 C | | the row itself reads 0.73 uA at ff, 85 C and 1.32 V (note "Corner crossings") |
 
 ![Loop states at the typical corner](figures/loop_tt.png)
 
-The figure shows the integrator states and common modes at the end of every phi2, and the bitstream, for a DC
-input of +0.5 FS. It is drawn by scripts/plot_loop.py from the tt run at +0.5 FS and 25.6 MHz of an earlier
-sign-off run (commit 8b87980, 192 cycles, integrator2 at twice its present capacitors), on the schematic, and has
-not been redrawn since.
+The figure shows the start-up from enable: the integrator states and common modes at the end of every phi2, and
+the bitstream, for a DC input of +0.5 FS. The integrators are held in reset until the sequencer releases the loop
+at the 17th clock edge, and both common modes settle within about a dozen cycles of the release, well before cycle 64
+(the grey line), from which startup_cm and startup_swing are read. It is drawn by scripts/plot_loop.py from the tt
+run at +0.5 FS and 25.6 MHz of the clean-clone run of commit 1a68d20, on the schematic (the run of commit 4bc6181 gave the same figures).
+
+## Model
+
+The behavioural model (lirette/model.py) runs the loop equations above with each integrator's finite gain and its
+settling in the phi2 window (slewing, then the closed loop's time constant), kT/C of every sampling branch at the
+corner's temperature and capacitor value, the OTAs' white noise sampled through the closed loop's noise
+bandwidth, ota1's flicker noise and offset left by the chopper, and the comparator's offset, hysteresis and noise.
+The bench `model` (scripts/model_bench.py) takes every parameter from block simulations at the row's corner,
+clock rate and mismatch sample, then reads SNDR over 65536 cycles with a coherent -6 dBFS tone near a fifth of the
+band, a Hann window and the band of fclk/256. The OTA and comparator noise figures are estimates from `.noise` and
+kT/C, because ngspice has no periodic noise analysis. Note "Model parameters from block simulations" lists each
+parameter's source.
+
+![Model SNDR against input level](figures/model_sndr.png)
+
+![Model spectrum at -6 dBFS](figures/model_spectrum.png)
+
+Both figures are drawn by scripts/plot_model.py from the model bench's parameters at tt and ss_hot (the worst
+corner) of the hand run on commit 1c54fec, and come from the model. SNDR peaks near -4 dBFS at 80.6 to 80.9 dB.
+The model does not clip the integrators, so its figure at 0 dBFS means little. The rise of the tt spectrum below
+1 kHz is ota1's flicker noise left by the chopper (unchopped fraction 0.29 there).
+
+## Power by block
+
+| block | supply current at 25.6 MHz | source |
+|---|---|---|
+| ota1 | about 713 uA (345 uA tail, 2 x 175 uA top sources, 18 uA boosters) | sizing of cells/ota1.spice, schematic |
+| ota2 | about 165 uA (80 uA tail, 2 x 40 uA, 5 uA boosters) | sizing of cells/ota2.spice, schematic |
+| bias | 113 uA besides the 10 uA input (29 uA slow) | benches/bias_op.sp, schematic, tt |
+| clock generator | 112 uA at tt, measured before the p2 switch loads grew | benches/clock_generator.sp, schematic |
+| comparator, logic and reference | the rest of the measured total | |
+| total, supply, reference and bias | 1.38 mW at 1.2 V, 1153 uA (0.36 mW at 6.4 MHz) | loop bench, tt, schematic, clean-clone run below |
+
+At 6.4 MHz the slow pin scales every bias current by a quarter.
+
+## Layout
+
+![First integrator layout](figures/integrator1_layout.png)
+
+The first integrator is drawn by layout/integrator1.py and the picture by scripts/plot_layout.py. Note "First
+integrator layout" compares its extracted wiring with the estimates that it replaced.
 
 ## Block figures
 

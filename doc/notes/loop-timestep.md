@@ -176,3 +176,25 @@ through at trtol 20 (startup_cm 3.29655 mV at tt and 0 FS in both, 3.99605 mV at
 The deck now has trtol 20, and the bench's second attempt is trtol 30. The clean-clone run of commit fdc1b3c
 took all fifteen loop runs through on their first attempt (1177 s of wall time and 136 core-minutes for the whole
 CI).
+
+## Cost with the model and the agreement run
+
+With the model bench, the agreement run, the flow and two more faults, the clean-clone CI of commit 1a68d20 took
+2450 s of wall time and 240 core-minutes. The sign-off starts runs in the order of the rows, so the agreement run
+(280 cycles) took one of the eight slots for about two loop runs, and the fifteenth loop run (mismatch sample 5)
+started only after 24 minutes, in a third round of its own. With one job over the core count (`make signoff` now
+passes `-j` with nproc + 1) the fifteen loop runs fit two rounds, and the run of commit 4bc6181 took 2059 s.
+
+| bench | runs | core-minutes in the run of commit 4bc6181 |
+|---|---|---|
+| loop | 15 | 177 (604 to 843 s a run) |
+| agreement | 1 | 23 |
+| model | 18 | 25 |
+| model fault (sndr_model at every corner) | 8 | 9 |
+| the rest (i1_settle in both configurations, AC, powerdown, flow, build, tests) | | 6 |
+
+CPU time is still over the 200 core-minutes of CI's budget. A loop run takes 446 to 500 s of one core alone on
+this machine and 604 to 843 s with eight or nine runs beside it, so most of the excess is the slowdown of running
+every core at once rather than more work. We have not yet found a cut that keeps the figures: the windows that the
+figures read need the 144 cycles, and the agreement needs 256 cycles after the release. The item stands in the
+pending list as ci-cpu-budget.

@@ -113,5 +113,5 @@ noise was read far too low.
   unchopped drift itself is the offset that the model adds at the input.
 - The model samples each OTA's white density through 1/(4 tau) of its closed loop.
 
-With both, sndr_model reads 79.2 to 81.0 dB at the corners and 78.7 to 80.2 dB over the mismatch samples (runs
-build/run/model and build/run/model_mm of commit 20a5b09, `signoff sim signoff/lirette.toml model`).
+With both, sndr_model reads 79.2 to 81.0 dB at the corners and 78.7 to 80.2 dB over the mismatch samples (hand runs
+of `signoff sim signoff/lirette.toml model` on commits 1c54fec and 20a5b09).

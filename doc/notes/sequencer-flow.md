@@ -81,3 +81,15 @@ system time, children included).
   faults on a database that the same check finds clean when it runs alone, and the router's log agrees with the
   latter. report.tcl runs the check right after `read_db`.
 - The platform's power grid fails with PDN-0185 on a small core, which set the die size above.
+
+## Planted logic fault
+
+The fault tests/faults/sequencer_early_release.patch stops the reset counter at the Gray code of 14, so ready rises
+one cycle early. Run by hand, the sequencer testbench printed 19 failures and exited 1. In the clean-clone
+sign-off of commit 1a68d20 the fault was still not caught, because the testbench ended with `$fatal` on a mismatch.
+The bench command then exited non-zero, and signoff took the run as one that gave no value rather than as a row
+that went from pass to fail.
+
+The testbench now ends with `$finish` whatever it found, and the counts it prints carry the verdict. The row
+logic_bench judges them in the sign-off, and `make logic` fails unless both are zero. A crash, a compile error or
+a missing count still fails both.
