@@ -185,13 +185,15 @@ With the model bench, the agreement run, the flow and two more faults, the clean
 started only after 24 minutes, in a third round of its own. With one job over the core count (`make signoff` now
 passes `-j` with nproc + 1) the fifteen loop runs fit two rounds, and the run of commit 4bc6181 took 2059 s.
 
-| bench | runs | core-minutes in the run of commit 4bc6181 |
+| bench | runs | minutes of run time in the run of commit 4bc6181 |
 |---|---|---|
 | loop | 15 | 177 (604 to 843 s a run) |
 | agreement | 1 | 23 |
 | model | 18 | 25 |
 | model fault (sndr_model at every corner) | 8 | 9 |
-| the rest (i1_settle in both configurations, AC, powerdown, flow, build, tests) | | 6 |
+| i1_settle, extracted, in both configurations | 11 | about 23 |
+
+The run times add up to more than the 240 core-minutes of CPU time, because nine runs shared eight cores.
 
 CPU time is still over the 200 core-minutes of CI's budget. A loop run takes 446 to 500 s of one core alone on
 this machine and 604 to 843 s with eight or nine runs beside it, so most of the excess is the slowdown of running
