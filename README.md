@@ -91,7 +91,8 @@ recorded attempts), are in the pending list under loop-extracted-integrator1. Ev
 
 DRC has no error and LVS matches on the drawn first integrator. The four planted faults are caught: one
 integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail ota1_gain, ota1's tail
-device with a digit of its width lost fails sndr_model (75.96 dB at tt in a hand run), and a reset counter that
+device with a digit of its width lost fails sndr_model (73.6 to 77.9 dB at five of its eight points, tt reading
+75.96 dB at 25.6 MHz), and a reset counter that
 releases one cycle early fails logic_bench. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
 (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with passives at their worst case on the slow corners and best case
 on the fast one. The model's figures come from the model, with parameters from the block simulations of the same
