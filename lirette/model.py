@@ -18,10 +18,7 @@ C2_C = 0.1e-12  # integrator2 c2 branch
 D2_C = 0.2e-12  # integrator2 d2 branch
 FEEDFORWARD_C = 50e-15  # adder feedforward pairs
 
-INTEGRATING_C = 4e-12  # integrator1
-
-# summing-node capacitance over integrating capacitance, for the finite-gain leak
-FIRST_BRANCHES = (INPUT_C + DAC_C) / INTEGRATING_C
+# summing-node capacitance over integrating capacitance, for the finite-gain leak of the second integrator
 SECOND_BRANCHES = ideal.C2 + ideal.D2
 
 DEFAULTS = {
@@ -212,6 +209,19 @@ def _noise(parameters, fclk_hz, cycles, seed, enabled):
     return sources
 
 
+# FIRST INTEGRATOR
+def _first_integrator(parameters, a1):
+    """Return (gain, leak, settling, offset) of the first integrator with input coefficient a1.
+
+    The DAC capacitor equals the input capacitor, so the summing node's branches come to 2 a1
+    of the integrating capacitor, and a1 moves the finite-gain leak as well.
+    """
+    pole, factor = leak(parameters["ota1_gain_db"], 2 * a1)
+    settler = _settler(parameters["ota1_tau_s"], parameters["ota1_slew_v_per_s"], parameters["window_s"])
+    # ota1_offset_v is what the chopper leaves of the first integrator's offset, referred to the input
+    return a1 * factor, pole - 1, settler, parameters["ota1_offset_v"] / FULL_SCALE
+
+
 # LOOP
 def _loop(parameters, ud, sources):
     first, feedforward, comparator = sources["first"], sources["feedforward"], sources["comparator"]
@@ -219,16 +229,12 @@ def _loop(parameters, ud, sources):
     a1, s, c2, d2 = ideal.A1, ideal.S, ideal.C2, ideal.D2
     window = parameters["window_s"]
 
-    pole1, factor1 = leak(parameters["ota1_gain_db"], FIRST_BRANCHES)
+    gain1, leak1, settle1, offset1 = _first_integrator(parameters, a1)
     pole2, factor2 = leak(parameters["ota2_gain_db"], SECOND_BRANCHES)
-    gain1, leak1 = a1 * factor1, pole1 - 1
     gain2_c, gain2_d, leak2 = c2 * factor2, d2 * factor2, pole2 - 1
-    settle1 = _settler(parameters["ota1_tau_s"], parameters["ota1_slew_v_per_s"], window)
     settle2 = _settler(parameters["ota2_tau_s"], parameters["ota2_slew_v_per_s"], window)
 
     # offsets in loop units
-    # ota1_offset_v is what the chopper leaves of the first integrator's offset, referred to the input
-    offset1 = parameters["ota1_offset_v"] / FULL_SCALE
     comparator_offset = parameters["comparator_offset_v"] / FULL_SCALE
     # the hysteresis is the full width, so the threshold moves by half of it against the last decision
     hysteresis = s * parameters["comparator_hysteresis_v"] / FULL_SCALE / 2
@@ -337,11 +343,7 @@ def replay(parameters, bits, u, x1_start, a1=ideal.A1):
     if not (math.isfinite(x1_start) and math.isfinite(a1) and a1 > 0):
         raise ModelError("x1_start must be finite and a1 positive")
 
-    # the leak follows the branch ratio, so a1 also moves the summing-node load
-    pole, factor = leak(parameters["ota1_gain_db"], 2 * a1)
-    gain, leakage = a1 * factor, pole - 1
-    settler = _settler(parameters["ota1_tau_s"], parameters["ota1_slew_v_per_s"], parameters["window_s"])
-    offset = parameters["ota1_offset_v"] / FULL_SCALE
+    gain, leakage, settler, offset = _first_integrator(parameters, a1)
 
     trajectory = []
     state = x1_start

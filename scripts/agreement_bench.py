@@ -56,9 +56,12 @@ def main():
         print(f"# {name} from {blocks.sources[name]}")
         print(f"{name} = {value:.6g}")
     level = np.full(len(bits), parameters["vin_fs"])
-    replayed = model.replay(dict(model.DEFAULTS, **blocks), bits, level, start)
-
-    error = agreement.rms_error_pct(x1, replayed)
+    try:
+        replayed = model.replay(dict(model.DEFAULTS, **blocks), bits, level, start)
+        error = agreement.rms_error_pct(x1, replayed)
+    except (model.ModelError, agreement.AgreementError) as failure:
+        print(f"agreement_bench: {failure}", file=sys.stderr)
+        return 1
     print(f"solver_attempts = {attempts}")
     print(f"rms_transistor = {agreement.rms(x1):.6g}")
     print(f"rms_model = {agreement.rms(replayed):.6g}")
