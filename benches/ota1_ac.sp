@@ -103,10 +103,10 @@ Bdp dcp 0 v = v(vcmi) - 0.5 * (v(outp) - v(outn))
 Bdn dcn 0 v = v(vcmi) + 0.5 * (v(outp) - v(outn))
 Ldp sump dcp 1e12
 Ldn sumn dcn 1e12
-* The common-mode loop has no break point outside the cell, so Vcmf sits across the cell's series switch (rs)
-* between the sense node and the controlled sink gates. The voltage run reads node voltages only, and in the
-* current run Vcmf is a short, so the switch in parallel carries no signal in either run.
-Vcmf xota.ctrl xota.cmfb dc 0 ac 0
+* The common-mode loop is broken between the cell's series switch Xrs and the controlled sink gates. The
+* bench (scripts/ac_bench.py) runs a copy of the netlist whose Xrs ends on ctrlx, and Vcmf joins ctrlx to ctrl,
+* so the switch's on-resistance is inside the measured loop.
+Vcmf xota.ctrl xota.ctrlx dc 0 ac 0
 Icmf 0 xota.ctrl dc 0 ac 0
 Bcmf dccm 0 v = v(vbn) + 0.5 * (v(outp) + v(outn)) - v(vcm)
 Lcmf xota.cmfb dccm 1e12
@@ -116,65 +116,78 @@ set num_threads=1
 let worstgain = 1000
 let worstpm = 1000
 let worstcm = 1000
-let state = 2
-while state > 0
-  if state = 1
-    alter vp2 dc = 0
-    alter vp2b dc = $&vddc
-    alter vp1 dc = $&vddc
-    alter vp1b dc = 0
+* BIAS MODES
+* Each phase is measured with slow low (25.6 MHz) and high (6.4 MHz, every bias at a quarter), and the worst is kept.
+set mode = low
+foreach high 0 1
+  if $high = 1
+    set mode = high
+    alter vslow dc = $&vddc
   end
-  op
-  echo "phi$&state operating point"
-  print v(outp) v(outn) v(ip) v(in) v(xota.ctrl) v(vbn) v(vcmi) i(vdd)
+  let state = 2
+  alter vp2 dc = $&vddc
+  alter vp2b dc = 0
+  alter vp1 dc = 0
+  alter vp1b dc = $&vddc
+  while state > 0
+    if state = 1
+      alter vp2 dc = 0
+      alter vp2b dc = $&vddc
+      alter vp1 dc = $&vddc
+      alter vp1b dc = 0
+    end
+    op
+    echo "slow $mode, phi$&state operating point"
+    print v(outp) v(outn) v(ip) v(in) v(xota.ctrl) v(vbn) v(vcmi) i(vdd)
 
-  * DIFFERENTIAL LOOP
-  alter vdp ac = 0.5
-  alter vdn ac = -0.5
-  ac dec 20 10 10g
-  set injected = $curplot
-  let tv = -(v(sump) - v(sumn)) / (v(ip) - v(in))
-  let gainvec = db((v(outp) - v(outn)) / (v(ip) - v(in)))
-  alter vdp ac = 0
-  alter vdn ac = 0
-  alter idp ac = 1
-  alter idn ac = -1
-  ac dec 20 10 10g
-  let iy = -(i(vdp) - i(vdn)) / 2
-  let ti = -iy / (1 + iy)
-  let t = ({$injected}.tv * ti - 1) / ({$injected}.tv + ti + 2)
-  let tdb = db(t)
-  let tph = 180 / pi * cph(t)
-  meas ac dpm find tph when tdb=0
-  meas ac dfc when tdb=0
-  let dpm = dpm + 180
-  let gainlow = {$injected}.gainvec[0]
-  echo "phi$&state: differential gain $&gainlow dB, phase margin $&dpm deg"
-  let worstgain = min(worstgain, gainlow)
-  let worstpm = min(worstpm, dpm)
-  alter idp ac = 0
-  alter idn ac = 0
+    * DIFFERENTIAL LOOP
+    alter vdp ac = 0.5
+    alter vdn ac = -0.5
+    ac dec 20 10 10g
+    set injected = $curplot
+    let tv = -(v(sump) - v(sumn)) / (v(ip) - v(in))
+    let gainvec = db((v(outp) - v(outn)) / (v(ip) - v(in)))
+    alter vdp ac = 0
+    alter vdn ac = 0
+    alter idp ac = 1
+    alter idn ac = -1
+    ac dec 20 10 10g
+    let iy = -(i(vdp) - i(vdn)) / 2
+    let ti = -iy / (1 + iy)
+    let t = ({$injected}.tv * ti - 1) / ({$injected}.tv + ti + 2)
+    let tdb = db(t)
+    let tph = 180 / pi * cph(t)
+    meas ac dpm find tph when tdb=0
+    meas ac dfc when tdb=0
+    let dpm = dpm + 180
+    let gainlow = {$injected}.gainvec[0]
+    echo "slow $mode, phi$&state: differential gain $&gainlow dB, phase margin $&dpm deg"
+    let worstgain = min(worstgain, gainlow)
+    let worstpm = min(worstpm, dpm)
+    alter idp ac = 0
+    alter idn ac = 0
 
-  * COMMON-MODE LOOP
-  alter vcmf ac = 1
-  ac dec 20 10 10g
-  set injected = $curplot
-  let tv = -v(xota.cmfb) / v(xota.ctrl)
-  alter vcmf ac = 0
-  alter icmf ac = 1
-  ac dec 20 10 10g
-  let iy = -i(vcmf)
-  let ti = -iy / (1 + iy)
-  let t = ({$injected}.tv * ti - 1) / ({$injected}.tv + ti + 2)
-  let tdb = db(t)
-  let tph = 180 / pi * cph(t)
-  meas ac cpm find tph when tdb=0
-  meas ac cfc when tdb=0
-  let cpm = cpm + 180
-  echo "phi$&state: common-mode phase margin $&cpm deg"
-  let worstcm = min(worstcm, cpm)
-  alter icmf ac = 0
-  let state = state - 1
+    * COMMON-MODE LOOP
+    alter vcmf ac = 1
+    ac dec 20 10 10g
+    set injected = $curplot
+    let tv = -v(xota.ctrlx) / v(xota.ctrl)
+    alter vcmf ac = 0
+    alter icmf ac = 1
+    ac dec 20 10 10g
+    let iy = -i(vcmf)
+    let ti = -iy / (1 + iy)
+    let t = ({$injected}.tv * ti - 1) / ({$injected}.tv + ti + 2)
+    let tdb = db(t)
+    let tph = 180 / pi * cph(t)
+    meas ac cpm find tph when tdb=0
+    meas ac cfc when tdb=0
+    let cpm = cpm + 180
+    echo "slow $mode, phi$&state: common-mode phase margin $&cpm deg"
+    let worstcm = min(worstcm, cpm)
+    alter icmf ac = 0
+    let state = state - 1
+  end
 end
 echo "gain_db = $&worstgain"
 echo "pm_deg = $&worstpm"

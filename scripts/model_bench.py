@@ -59,7 +59,8 @@ class Bench:
         self.folder = Path(os.environ["SIGNOFF_DIR"])
         self.header = Path(os.environ["SIGNOFF_HEADER"])
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        self.fclk_hz = float(os.environ.get("SIGNOFF_FCLK_MHZ", fclk_mhz)) * 1e6
+        fclk_mhz = os.environ.get("SIGNOFF_FCLK_MHZ", fclk_mhz)
+        self.fclk_hz = None if fclk_mhz is None else float(fclk_mhz) * 1e6
         self.temp_c = float(os.environ["SIGNOFF_TEMP"])
         self.handed = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text()))
         self.overrides = [line for line in self.header.read_text().splitlines() if line.lower().startswith(".param")]
@@ -295,6 +296,8 @@ def measure(bench):
 
 def main():
     bench = Bench()
+    if bench.fclk_hz is None:
+        raise BenchFailure("no clock rate, the row must set fclk_mhz")
     parameters = measure(bench)
     for name, value in parameters.items():
         print(f"# {name} from {parameters.sources[name]}")
