@@ -8,6 +8,7 @@ FULL_SCALE = 0.8  # V differential peak, loop unit 1.0
 BOLTZMANN = 1.380649e-23
 OSR = 128
 TONE_FRACTION = 0.2  # of the band
+SEEDS = range(1, 65)  # noise records a model point sums
 
 # SAMPLING CAPACITORS
 # Typical values per side, scaled by cap_scale. The ratios set a1, c2 and d2 and do not move
@@ -157,15 +158,16 @@ def flicker(points, fclk_hz, coefficient, generator):
     return np.fft.irfft(bins, n=points)
 
 
-def variances(parameters, fclk_hz):
+def variances(parameters, fclk_hz, kt_c=True):
     """Per-sample variances in loop units squared, every source referred to its own input.
 
     Each capacitor pair gives 4kT/C, which is kT/C for both sides in both phases
     (Malcovati et al., section on switch thermal noise). An OTA's white density S is
     sampled at the end of phi2 through its closed loop, a single pole of time constant
     tau, whose noise bandwidth 1/(4 tau) sets the per-sample variance S/(4 tau).
+    Without kt_c the capacitors are taken as noiseless, for the noise budget.
     """
-    kt = BOLTZMANN * (parameters["temp_c"] + 273.15)
+    kt = BOLTZMANN * (parameters["temp_c"] + 273.15) if kt_c else 0.0
     scale = parameters["cap_scale"]
     input_c = INPUT_C * scale
     dac_c = DAC_C * scale
@@ -190,14 +192,14 @@ def sampled(parameters, ota):
     return density / (4 * tau)
 
 
-def _noise(parameters, fclk_hz, cycles, seed, enabled):
+def _noise(parameters, fclk_hz, cycles, seed, enabled, kt_c=True):
     zero = np.zeros(cycles)
     if not enabled:
         return {name: zero for name in ("first", "feedforward", "c2", "d2", "comparator")}
 
     generator = np.random.default_rng(seed)
     sources = {}
-    for name, variance in variances(parameters, fclk_hz).items():
+    for name, variance in variances(parameters, fclk_hz, kt_c).items():
         sources[name] = math.sqrt(variance) * generator.standard_normal(cycles)
 
     # The chopper leaves this fraction of ota1's flicker at baseband, and the rest at fclk/2
@@ -274,7 +276,7 @@ def _loop(parameters, ud, sources):
     return np.array(v), np.array(x1), np.array(x2)
 
 
-def simulate(parameters, fclk_hz, amplitude_fs, cycles, seed, tone_hz=None, dc=None, noise=True):
+def simulate(parameters, fclk_hz, amplitude_fs, cycles, seed, tone_hz=None, dc=None, noise=True, kt_c=True):
     """Run the loop from a zero state on a tone plus a DC level, in full-scale units.
 
     Without tone_hz the tone is the coherent one nearest a fifth of the band.
@@ -299,16 +301,28 @@ def simulate(parameters, fclk_hz, amplitude_fs, cycles, seed, tone_hz=None, dc=N
 
     time = np.arange(cycles) / fclk_hz
     u = dc + amplitude_fs * np.sin(2 * np.pi * tone_hz * time)
-    sources = _noise(parameters, fclk_hz, cycles, seed, noise)
+    sources = _noise(parameters, fclk_hz, cycles, seed, noise, kt_c)
     lists = {name: values.tolist() for name, values in sources.items()}
     v, x1, x2 = _loop(parameters, u.tolist(), lists)
     return {"v": v, "x1": x1, "x2": x2, "u": u, "tone_hz": tone_hz}
 
 
-def sndr_point(parameters, fclk_hz, amplitude_fs=10 ** (-6 / 20), cycles=65536, seed=1):
-    """SNDR in dB at the default tone over a band of fclk/256."""
-    run = simulate(parameters, fclk_hz, amplitude_fs, cycles, seed)
-    return spectrum.sndr_db(run["v"], fclk_hz, fclk_hz / (2 * OSR), run["tone_hz"])
+def sndr_point(parameters, fclk_hz, amplitude_fs=10 ** (-6 / 20), cycles=65536, seeds=SEEDS, kt_c=True):
+    """SNDR in dB at the default tone over a band of fclk/256, from the powers summed over seeds.
+
+    One seed's figure spreads by about 0.45 dB rms, so the noise power is summed over many records of
+    independent noise and the figure is read once from the sums.
+    """
+    seeds = list(seeds)
+    if not seeds:
+        raise ModelError("no seeds")
+    signal = noise = 0.0
+    for seed in seeds:
+        run = simulate(parameters, fclk_hz, amplitude_fs, cycles, seed, kt_c=kt_c)
+        powers = spectrum.band_powers(run["v"], fclk_hz, fclk_hz / (2 * OSR), run["tone_hz"])
+        signal += powers[0]
+        noise += powers[1]
+    return 10 * math.log10(signal / noise)
 
 
 # REPLAY

@@ -99,8 +99,8 @@ def power_spectrum(bits):
     return np.abs(np.fft.rfft(hann(record.size) * record)) ** 2
 
 
-def sndr_db(bits, fclk_hz, band_hz, tone_hz):
-    """SNDR of a record against a coherent tone, noise and distortion from DC to band_hz."""
+def band_powers(bits, fclk_hz, band_hz, tone_hz):
+    """Return (signal, noise and distortion) powers of a record, the second from DC to band_hz."""
     record = _record(bits)
     fclk_hz = _positive("fclk_hz", fclk_hz)
     band_hz = _positive("band_hz", band_hz)
@@ -114,4 +114,10 @@ def sndr_db(bits, fclk_hz, band_hz, tone_hz):
         raise SpectrumError("no signal at the tone")
     if noise_power <= 0:
         raise SpectrumError("no noise in the band, SNDR is unbounded")
+    return signal_power, noise_power
+
+
+def sndr_db(bits, fclk_hz, band_hz, tone_hz):
+    """SNDR of a record against a coherent tone, noise and distortion from DC to band_hz."""
+    signal_power, noise_power = band_powers(bits, fclk_hz, band_hz, tone_hz)
     return 10 * math.log10(signal_power / noise_power)

@@ -23,10 +23,6 @@ INTEGRATING_SIDE = 51.58
 SAMPLING_SIDE = 25.78
 ADDER_X2_SIDE = 18.2
 
-# OTA OFFSET
-# ota1's chopped offset, input-referred, spread over -1.23 to 0.71 mV in the first two mismatch samples at tt
-TYPICAL_OTA_OFFSET_V = 1e-3
-
 # Noise densities are fitted from here up to the top of the .noise sweep's useful range
 FIT_LOW_HZ = 10.0
 FIT_HIGH_HZ = 1e7
@@ -189,6 +185,58 @@ def fit_density(path, factor):
     return white, flicker, worst
 
 
+# CHOPPER RESIDUE
+RESIDUE_ERROR_V = 2e-3  # the deck's error, in series with one input device's gate
+HELD_TOLERANCE = 0.1
+
+
+def replace_once(text, pattern, replacement, what):
+    changed, count = re.subn(pattern, replacement, text, flags=re.M | re.I)
+    if count != 1:
+        raise BenchFailure(f"residue copy: {what} matched {count} times")
+    return changed
+
+
+def residue_cells(bench):
+    """Writes bench copies of ota1 and integrator1 whose input device Xin1 has a voltage err in series with its gate.
+
+    ota1 comes from the sign-off's netlist and integrator1 from its schematic, since the extracted netlist is flat
+    and has no gate of its own to break.
+    """
+    body = re.search(r"(?ims)^\.subckt\s+ota1\s.*?^\.ends\b[^\n]*", bench.netlist.read_text())
+    if body is None:
+        raise BenchFailure(f"ota1 is not in {bench.netlist}")
+    ota = replace_once(body[0], r"^(\.subckt\s+)ota1(\s.*\srstb)\s*$", r"\1ota1_residue\2 err", "ota1's .subckt line")
+    ota = replace_once(ota, r"^(Xin1\s+\S+\s+)g1(\s)", r"\1g1e\2", "ota1's Xin1")
+    ota = replace_once(ota, r"^(\.ends\b)", "Eerr g1e g1 err 0 1\n\\1", "ota1's .ends")
+    ota = re.sub(r"(?m)^\.ends\b.*$", ".ends ota1_residue", ota)
+
+    schematic = (ROOT / "cells" / "integrator1.spice").read_text()
+    body = re.search(r"(?ims)^\.subckt\s+integrator1\s.*?^\.ends\b[^\n]*", schematic)
+    integrator = replace_once(body[0], r"^(\.subckt\s+)integrator1(\s)", r"\1integrator1_residue\2", "integrator1's .subckt line")
+    integrator = replace_once(integrator, r"^(\+.*\srstb)\s*$", r"\1 err", "integrator1's last port line")
+    integrator = replace_once(integrator, r"^(Xota\s.*\srstb)\s+ota1\s*$", r"\1 err ota1_residue", "integrator1's Xota")
+    integrator = re.sub(r"(?m)^\.ends\b.*$", ".ends integrator1_residue", integrator)
+    (bench.folder / "residue_cells.spice").write_text(ota + "\n\n" + integrator + "\n")
+
+
+def chopper_residue(bench, a1):
+    """Return (held fraction, residue): the response to a slow error with the chopper held, over the ideal 2 a1
+    per cycle, and the response with the chopper running over the held one."""
+    residue_cells(bench)
+    x1 = bench.figures("model_i1_residue.sp", [f"x1_{n}" for n in (2, 4, 5, 7, 9, 13, 15, 19)])
+    error = RESIDUE_ERROR_V
+    held = ((x1["x1_4"] - x1["x1_2"]) / 2 - (x1["x1_7"] - x1["x1_5"]) / 2) / (2 * error)
+    running = ((x1["x1_19"] - x1["x1_15"]) / 4 - (x1["x1_13"] - x1["x1_9"]) / 4) / (2 * error)
+    held_fraction = abs(held) / (2 * a1)
+    print(f"residue_held_fraction = {held_fraction:.6g}")
+    print(f"residue_running_per_cycle = {running:.6g}")
+    if abs(held_fraction - 1) > HELD_TOLERANCE:
+        raise BenchFailure(f"model_i1_residue.sp: with the chopper held the error moves x1 by {held_fraction:.3f} "
+                           f"of 2 a1 a cycle, not within {HELD_TOLERANCE:.0%} of 1")
+    return held_fraction, abs(running / held)
+
+
 class Parameters(dict):
     def __init__(self):
         super().__init__()
@@ -250,15 +298,11 @@ def measure(bench):
          f"model_i1_offset.sp, x1 drift {1e6 * held_high:.2f} uV a cycle with chop high and "
          f"{1e6 * held_low:.2f} uV with chop low, half the sum over a1")
 
-    # The unchopped drift is set against the larger of the drift that the OTA's own offset chops here and the
-    # drift of a typical OTA offset. Without mismatch the OTA has almost no offset, and the ratio to its own
-    # drift alone would read 1 from the switches' charge. The switches' charge carries none of the OTA's
-    # flicker, so the fraction is an upper bound.
-    typical = a1 * TYPICAL_OTA_OFFSET_V
-    fraction = min(1.0, abs(unchopped) / max(abs(chopped), typical))
-    keep("chopper_unchopped_fraction", fraction,
-         f"model_i1_offset.sp, |sum| over the larger of |difference| and a1 times "
-         f"{1e3 * TYPICAL_OTA_OFFSET_V:g} mV, from the two drifts (upper bound)")
+    # The chopper's residue on a slow error between the choppers sets the part of ota1's flicker that is left.
+    held_fraction, fraction = chopper_residue(bench, a1)
+    keep("chopper_unchopped_fraction", min(1.0, fraction),
+         f"model_i1_residue.sp, x1's response to a slow {1e3 * RESIDUE_ERROR_V:g} mV error at one input gate with "
+         f"the chopper running over the response with it held ({held_fraction:.3f} of 2 a1 a cycle)")
     print(f"chopped_offset_v = {chopped / a1:.6g}")
 
     # SECOND OTA

@@ -1,5 +1,7 @@
+import json
 import math
 import time
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,6 +13,7 @@ BAND = FCLK / 256
 AMPLITUDE = 10 ** (-6 / 20)
 CYCLES = 65536
 BOLTZMANN = 1.380649e-23
+CASES = Path(__file__).parent / "cases"
 
 
 def parameters(**changes):
@@ -239,3 +242,22 @@ def test_bad_clock_seed_or_tone_raises():
         model.simulate(model.DEFAULTS, FCLK, AMPLITUDE, 1024, None)
     with pytest.raises(model.ModelError, match="tone_hz"):
         model.simulate(model.DEFAULTS, FCLK, AMPLITUDE, 1024, 1, tone_hz=FCLK)
+
+
+# SEEDS
+def test_figure_moves_less_than_a_fifth_of_a_db_between_sets_of_seeds():
+    case = json.loads((CASES / "model_tt_6.4_sample_4.json").read_text())
+    figures = [model.sndr_point(case["parameters"], case["fclk_hz"], seeds=range(first, first + len(model.SEEDS)))
+               for first in (1, 1001, 2001)]
+    assert max(figures) - min(figures) < 0.2
+
+
+def test_one_seed_alone_spreads_wider_than_the_figure_allows():
+    case = json.loads((CASES / "model_tt_6.4_sample_4.json").read_text())
+    singles = [model.sndr_point(case["parameters"], case["fclk_hz"], seeds=[seed]) for seed in range(1, 9)]
+    assert max(singles) - min(singles) > 0.4
+
+
+def test_no_seeds_fails():
+    with pytest.raises(model.ModelError):
+        model.sndr_point(model.DEFAULTS, FCLK, seeds=[])
