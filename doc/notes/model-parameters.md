@@ -15,7 +15,8 @@ Every other block is its schematic. At 6.4 MHz every deck drives the bias block'
 | ota1_gain_db, ota1_tau_s | model_ota1.sp | first integrator in phi2 with its switched load, .ac gain at 10 Hz, and 1/(2 pi f) at the crossover of the double-injection loop gain |
 | ota1_slew_v_per_s | model_ota1.sp | transient, steepest differential output slope towards the final value after a 0.8 V differential step on the input and DAC plates |
 | ota1_white_v2_hz, ota1_flicker_v2 | model_ota1_noise.sp | .noise at the OTA input in phi2, times 2 to the modulator input, fitted to white + flicker/f from 10 Hz to 10 MHz in relative error |
-| ota1_offset_v, chopper_unchopped_fraction | model_i1_offset.sp | first integrator, zero input, x1 drift over two cycles with the chopper held high and then low; the half sum of the two drifts is the part that the chopper leaves |
+| ota1_offset_v | model_i1_offset.sp | first integrator, zero input, x1 drift over two cycles with the chopper held high and then low; the half sum of the two drifts is the offset that the chopper leaves |
+| chopper_unchopped_fraction | model_i1_residue.sp | first integrator copy with a 2 mV error in series with one input device's gate, between the choppers; x1's response to the error with the chopper running over its response with the chopper held |
 | ota2_gain_db, ota2_tau_s, ota2_slew_v_per_s | model_ota2.sp | as for ota1, with a 0.3 V step on the c2 and d2 plates |
 | ota2_white_v2_hz | model_ota2_noise.sp | .noise at the OTA input in phi2, times (c2 + d2)/c2 to x1, white term of the same fit |
 | comparator_offset_v, comparator_hysteresis_v | model_comparator.sp | comparator behind the adder's x2 branch, x2 stepped up and then down, first over +/-20 mV in 2 mV steps and then over +/-1.2 mV in 60 uV steps about the threshold |
@@ -41,12 +42,16 @@ hysteresis are known to within one fine step (60 uV).
   copies 1 ns behind, strobe 3 ns into phi1) rather than from the clock generator, whose cost would dominate the
   bench.
 - The part of the drift that does not change sign with the chopper is the offset that the chopper leaves, and the
-  model takes it, referred to the input, as ota1_offset_v. The unchopped fraction of ota1's flicker is that part
-  over the larger of the chopped part and the drift of a typical OTA offset (1 mV at the input, the spread of the
-  chopped offset over the mismatch samples). Without mismatch the OTA has almost no offset of its own, and the
-  sum over the chopped part alone reads 1 from the switches' own charge, which carries none of the OTA's flicker
-  (every differential device of ota1 sits between its input and output choppers). The fraction is therefore an
-  upper bound.
+  model takes it, referred to the input, as ota1_offset_v.
+- ota1's flicker noise is slow against fs/2, so the chopper treats it as a slow error between its input and output
+  switches. The residue deck (model_i1_residue.sp) places such an error in series with the gate of Xin1, in copies
+  of ota1 and of integrator1's schematic that the bench writes (residue_cells.spice), since the extracted netlist
+  has no gate of its own to break. The DAC takes both references in turn as in the loop. x1's drift is read with
+  the error at +2 mV and at -2 mV, first with the chopper held and then with it turning every cycle, and the
+  difference of the two signs removes the switches' charge and the OTA's own offset. With the chopper held the
+  error must move x1 by 2 a1 a cycle within 10%, or the bench fails, which shows that the copy integrates the
+  error as the circuit does. The fraction is the running response over the held one, and it multiplies ota1's
+  flicker voltage in the model.
 - The OTA densities are continuous-time densities at the OTA input. The model samples them through the closed
   loop's noise bandwidth, 1/(4 tau), at the end of phi2.
 
@@ -72,12 +77,12 @@ first integrator in the offset run and the schematic cells elsewhere:
 | comparator_noise_v_rms | 138 uV | 144 uV | 116 uV | 129 uV |
 | sndr_db at 25.6 / 6.4 MHz | 79.63 / 79.63 | 79.24 / 79.71 | 81.00 / 80.97 | 80.56 / 80.67 |
 
-Within the 60 uV step the comparator shows no hysteresis. The model's own seed moves a point by up to about 0.8 dB
-(seeds 1 to 8 on one parameter set), so the bench keeps seed 1.
+Within the 60 uV step the comparator shows no hysteresis. These figures predate the measured residue and the
+64-seed figure below.
 
 ## Cost
 
-One run of the bench takes about 55 s of one core at 25.6 MHz and 63 s at 6.4 MHz:
+One run of the bench takes about 75 s of one core at tt and 25.6 MHz (70 s for the run behind the figures below):
 
 | deck | core-s at tt |
 |---|---|
@@ -86,10 +91,11 @@ One run of the bench takes about 55 s of one core at 25.6 MHz and 63 s at 6.4 MH
 | model_ota1.sp | 2.2 |
 | model_ota1_noise.sp | 0.5 |
 | model_i1_offset.sp (extracted integrator, 500 transistors) | 16.6 |
+| model_i1_residue.sp (schematic copies, 19 cycles) | 13.1 |
 | model_ota2.sp | 1.9 |
 | model_ota2_noise.sp | 0.5 |
 | model_comparator.sp, coarse and fine staircases | 7.9 and 15.6 |
-| lirette.model.sndr_point, 65536 cycles | under 1 |
+| lirette.model.sndr_point, 64 records of 65536 cycles | about 5 |
 
 ## First reading of the chopper residue
 
@@ -115,3 +121,98 @@ noise was read far too low.
 
 With both, sndr_model reads 79.2 to 81.0 dB at the corners and 78.7 to 80.2 dB over the mismatch samples (hand runs
 of `signoff sim signoff/lirette.toml model` on commits 1c54fec and 20a5b09).
+
+## Figure over many seeds
+
+### What failed
+
+One record of 65536 cycles gives an SNDR whose spread over the model's seeds is 0.34 to 0.48 dB rms (1.3 to 2.1 dB
+from the lowest to the highest of 32 seeds, on the parameters of every point of one sign-off run). Seed 1 alone was
+therefore no measure of a margin of a few tenths of a dB. Four seeds were not enough either: the figure from the
+summed powers of four seeds spread by 0.13 to 0.29 dB rms over eight sets.
+
+### Fix
+
+`lirette.model.sndr_point` runs 64 records with seeds 1 to 64, sums the signal and the in-band noise powers over
+them, and reads one SNDR from the sums. A record costs 0.06 to 0.09 s, so a point costs about 5 s. On the
+parameters of tt, 6.4 MHz and mismatch sample 4 (tests/cases/model_tt_6.4_sample_4.json, written by the model bench)
+five disjoint sets of 64 seeds read 78.18 to 78.29 dB. The test `test_figure_moves_less_than_a_fifth_of_a_db_between_sets_of_seeds` holds the
+spread of three sets under 0.2 dB, and its twin shows that one seed alone spreads by more than 0.4 dB.
+
+## Chopper residue measured
+
+### What failed
+
+The unchopped fraction was the offset drift that does not change sign with the chopper over a typical OTA offset.
+That part is the switches' charge, which carries none of ota1's flicker, so the fraction had no physical link to
+the flicker that it scaled. It read 0.29 at tt and up to 0.54 on mismatch sample 4, and was the largest loss of the
+model after ota1's white noise (sample 4 gained 2.2 dB without it).
+
+### Cause
+
+The offset run can tell what the chopper leaves of a DC error only when the error is the OTA's own, and the sum of
+the two chopper states mixes the OTA's offset with the charge of every switch on the summing nodes.
+
+### Fix
+
+The residue deck (section "Estimates") injects a known slow error between the choppers and compares the
+integrator's response with the chopper running and held. The first version held the DAC selects open like the
+offset run, and then the held case read 0.587 of 2 a1 a cycle: the DAC plates floated in phi2, and the DAC branch
+carried only the charge of its plates' parasitics. With the DAC taking its references, the held case reads 1.036 to
+1.056 of 2 a1 at every corner and sample, within the bench's 10%.
+
+`signoff sim signoff/lirette.toml model -j 6` on the sources of commit abd167f:
+
+| point | residue at 25.6 / 6.4 MHz | ota1_offset_v at 25.6 / 6.4 MHz | sndr_db at 25.6 / 6.4 MHz |
+|---|---|---|---|
+| tt | 0.0067 / 0.0073 | -0.29 / -0.34 mV | 79.55 / 79.58 |
+| ss_hot | 0.0057 / 0.0043 | -0.01 / 0.00 mV | 79.12 / 79.22 |
+| ss_cold | 0.0006 / 0.0032 | -0.04 / -0.08 mV | 80.16 / 80.64 |
+| ff_cold | 0.0135 / 0.0133 | -0.20 / -0.27 mV | 80.10 / 80.20 |
+| tt, mismatch samples 1 to 5 | 0.0054 to 0.0069 / 0.0063 to 0.0079 | -0.27 to -0.48 / -0.35 to -0.54 mV | 79.49 to 79.56 / 79.54 to 79.67 |
+
+The chopper leaves under 1.4% of a slow error, so ota1's flicker no longer costs a measurable part of the SNDR.
+
+## Noise budget
+
+`python3 scripts/noise_budget.py RUN/parameters.json ...` runs the model on a point's parameters with one source
+removed at a time, each column on the same 64 seeds. The last column keeps kT/C and quantization alone. Removing
+a source reorders the limit cycles, so columns within about 0.1 dB of the first are not a measured cost. On the
+parameters of the run above:
+
+| point | all sources | no kT/C | no ota1 white | no ota1 flicker residue | no ota2 white | no comparator noise | no gain, slew or offset error | kT/C and quantization alone |
+|---|---|---|---|---|---|---|---|---|
+| ff_cold_fclk_mhz_25.6 | 80.10 | 81.59 | 82.11 | 80.02 | 80.14 | 80.03 | 80.08 | 82.11 |
+| ff_cold_fclk_mhz_6.4 | 80.20 | 81.70 | 82.07 | 80.26 | 80.22 | 80.15 | 80.20 | 82.11 |
+| ss_cold_fclk_mhz_25.6 | 80.16 | 81.34 | 82.51 | 80.10 | 80.21 | 80.17 | 80.18 | 82.44 |
+| ss_cold_fclk_mhz_6.4 | 80.64 | 81.82 | 82.51 | 80.59 | 80.71 | 80.62 | 80.61 | 82.45 |
+| ss_hot_fclk_mhz_25.6 | 79.12 | 80.56 | 81.57 | 79.22 | 79.26 | 79.18 | 79.11 | 81.68 |
+| ss_hot_fclk_mhz_6.4 | 79.22 | 80.71 | 81.56 | 79.25 | 79.25 | 79.24 | 79.18 | 81.66 |
+| tt_fclk_mhz_25.6 | 79.54 | 81.07 | 81.78 | 79.58 | 79.56 | 79.56 | 79.50 | 81.81 |
+| tt_fclk_mhz_25.6_sample_1 | 79.55 | 80.90 | 81.77 | 79.49 | 79.52 | 79.53 | 79.52 | 81.89 |
+| tt_fclk_mhz_25.6_sample_2 | 79.52 | 81.08 | 81.82 | 79.55 | 79.53 | 79.54 | 79.47 | 81.85 |
+| tt_fclk_mhz_25.6_sample_3 | 79.54 | 81.05 | 81.92 | 79.44 | 79.67 | 79.48 | 79.53 | 81.94 |
+| tt_fclk_mhz_25.6_sample_4 | 79.49 | 81.07 | 81.73 | 79.49 | 79.54 | 79.50 | 79.49 | 81.81 |
+| tt_fclk_mhz_25.6_sample_5 | 79.56 | 81.13 | 81.80 | 79.60 | 79.61 | 79.51 | 79.54 | 81.86 |
+| tt_fclk_mhz_6.4 | 79.58 | 81.16 | 81.73 | 79.61 | 79.53 | 79.60 | 79.57 | 81.82 |
+| tt_fclk_mhz_6.4_sample_1 | 79.54 | 81.13 | 81.86 | 79.48 | 79.66 | 79.56 | 79.52 | 81.88 |
+| tt_fclk_mhz_6.4_sample_2 | 79.56 | 81.16 | 81.73 | 79.60 | 79.64 | 79.63 | 79.58 | 81.85 |
+| tt_fclk_mhz_6.4_sample_3 | 79.67 | 81.20 | 81.83 | 79.66 | 79.61 | 79.65 | 79.62 | 81.94 |
+| tt_fclk_mhz_6.4_sample_4 | 79.59 | 81.05 | 81.88 | 79.60 | 79.65 | 79.59 | 79.65 | 81.82 |
+| tt_fclk_mhz_6.4_sample_5 | 79.64 | 81.08 | 81.82 | 79.54 | 79.60 | 79.60 | 79.59 | 81.85 |
+
+ota1's white noise costs 1.9 to 2.5 dB at every point and kT/C 1.2 to 1.6 dB. Everything else is within the 0.1 dB
+that the reordering of the limit cycles moves.
+
+## Margin to 80 dB
+
+sndr_model reads 79.12 dB at ss_hot, 0.9 dB short of 80 dB. At ss_hot kT/C and quantization alone give 81.68 dB,
+so the rest may cost at most 1.7 dB where ota1's white noise now costs 2.45 dB: its density must fall by about 42%.
+A .noise run of ota1 at tt, with the contribution of each device at 1 MHz (above the flicker corner), splits the
+OTA's output noise power into 36% from the input pair, 18% from the sinks, 18% from the PMOS current sources and
+28% from the two cascode boosters' input pairs. The boosters hold the fold nodes at vbnc, so their input noise sits
+on the fold nodes, where the input pair's and the sinks' output conductance turn it into current. Taking the sinks
+and sources to half their gm at the same current and the boosters to four times their current would remove about
+39%, which leaves no margin, and the input pair would need more gm for the rest. With power_fast at 1.38 mW against the 1.45 mW that the design
+keeps, there is 70 uW of room, which does not pay for the input pair's share, so no circuit change was made for it
+yet. The row is met with 1.1 dB to spare on a figure whose spread is under 0.1 dB.
