@@ -118,7 +118,8 @@ Review of the first circuit
 ---------------------------
 
 The first whole circuit was read again with its clean-clone sign-off, and diagnostic copies of its benches were run
-outside the product. Figures are from the schematic unless a row says extracted.
+outside the product. Figures are from the schematic unless a row says extracted. Rows L1 and L2 came from the runs of the drawn first
+integrator.
 
 .. list-table::
    :header-rows: 1
@@ -137,7 +138,7 @@ outside the product. Figures are from the schematic unless a row says extracted.
      - integrator2's capacitors halved at the same ratios (c2 0.1 pF, d2 0.2 pF, 0.25 pF integrating), ota2 at
        twice the current (80 uA tail). ota1 unchanged.
      - ``benches/i1_settle.sp``, note "First-integrator settling at the slow corners": schematic 0.016% at ss_hot,
-       0.010% at ss_cold. On the extracted first integrator the row then missed at tt, ss_hot and ss_cold; row 13.
+       0.010% at ss_cold. On the extracted first integrator the row then missed at tt, ss_hot and ss_cold; row L1.
    * - 10
      - The strobe delay drove a NOR input with a slow ramp, and the loop runs stalled on that edge, the same five
        of fifteen in two clean-clone CIs.
@@ -164,18 +165,18 @@ outside the product. Figures are from the schematic unless a row says extracted.
        it draws 112 uA.
      - ``benches/clock_generator.sp`` with the switch gates of every cell as its loads (note "Clock generator
        supply current"), and power_fast in the loop bench.
-   * - 13
+   * - L1
      - On the extracted first integrator i1_settle read 0.056% at tt, 0.103% at ss_hot and 0.093% at ss_cold.
        Copies of the deck with parts of the wiring removed put it on two mechanisms: the refresh capacitors of
        ota1's common-mode feedback, whose plates carry 38 to 57 fF of wiring behind 1 um phi2 switches (ss_cold),
        and the cascode boosters, whose loop the wiring on gb, bq, bm and bs leaves ringing (tt, ss_hot).
      - breaks i1_settle on the drawn circuit, and the crossings
      - ota1's booster followers at 6 uA instead of 3 uA, and its four output-side phi2 refresh switches at 4 um,
-       in the schematic and the layout (the cmfb-side pair stays at 1 um, row 14).
+       in the schematic and the layout (the cmfb-side pair stays at 1 um, row L2).
      - ``signoff/integrator1.toml``, extracted: 0.0120% at tt, 0.0234% at ss_hot, 0.0155% at ss_cold, 0.0026% at
        ff_cold, and 0.0001 to 0.0090% at the three crossings where it had missed, now corners of that
        configuration. Note "First integrator layout", section "Third attempt".
-   * - 14
+   * - L2
      - With the extracted integrator in the loop, x1's common mode stood 9.2 mV from its target at tt and
        alternated by about 8 mV from cycle to cycle. Charge left on ota1's floating cmfb node sets the common
        mode: a switch's channel charge each cycle (q over the 100 fF of refresh capacitance), and a line that
@@ -190,3 +191,72 @@ outside the product. Figures are from the schematic unless a row says extracted.
        there but moved the schematic loop to 8.7 mV at tt, and was reverted. A third (switch gate stubs kept away
        from the held nodes) read 15.0 mV and was reverted, so the row stands unmet at 10.25 mV. Note "First
        integrator layout", section "Common mode in the loop".
+
+Review of the drawn integrator and the model
+--------------------------------------------
+
+The circuit of commit 650d5a3 was read with its clean-clone sign-off, the loop bench run with the extracted first
+integrator, the model run again on the sign-off's parameters, and copies of the AC benches run with the probe
+moved. Rows 17 and 19 belong to the next piece of work and have no fix here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 13
+     - The loop bench simulates the first integrator's schematic. With the extracted integrator the loop read
+       startup_cm 9.18 mV at ff_cold, 6.4 MHz and 0 FS, and 10.51 mV at +0.5 FS. The charge that the cmfb-side
+       switches and the layout's clock lines leave on ota1's held nodes sets the output common mode through the
+       2 x 50 fF refresh capacitors.
+     - blocks a release
+     - Not built yet. A change of ota1's common-mode feedback is proposed in the note "ota1 common-mode feedback"
+       and waits for its review. The extracted integrator stays out of CI's loop runs (pending list,
+       loop-extracted-integrator1, ota1-cmfb-charge, integrator1-fingers).
+     - Diagnostic copies of the extracted loop run at ff_cold and 6.4 MHz, in that note.
+   * - 14
+     - ota1_ac and ota2_ac broke the common-mode loop across the series switch Xrs, outside the loop.
+     - minor
+     - The AC benches run a copy of the netlist in which Xrs ends on a node of its own, and the probe joins it to
+       the sink gates, in series with Xrs.
+     - ota1_cm_pm 89.4 deg at ss_cold with the probe in series, against 94.3 deg across the switch (note
+       "Cascode boosters and the hold-phase margin").
+   * - 15
+     - One seed's SNDR spread by up to 0.8 dB, and sndr_model_mismatch passed by 0.2 dB inside that spread.
+     - major
+     - The model's figure comes from the signal and noise powers summed over 64 seeds. The chopper residue (row
+       16) took the worst point from 78.2 to 79.1 dB. The aim of 80 dB at every point is not met (pending list,
+       sndr-model-margin): ota1's white noise costs 1.9 to 2.5 dB, and its cut does not fit the power left.
+     - ``tests/test_model.py``: three disjoint sets of 64 seeds on one parameter set within 0.2 dB, one seed alone
+       spreading over 0.4 dB. Noise budget at every point in note "Model parameters from block simulations".
+   * - 16
+     - The unchopped fraction of ota1's flicker was the offset run's switch charge over a typical offset, with no
+       physical link to the flicker, and cost up to 2.2 dB.
+     - major
+     - A residue deck places a slow 2 mV error in series with one input device's gate and compares x1's response
+       with the chopper running and held. ota1_offset_v stays the DC offset.
+     - ``benches/model_i1_residue.sp`` in the model bench, which fails unless the held case reads 2 a1 a cycle
+       within 10%: 1.036 to 1.056 held, residue 0.0006 to 0.0135.
+   * - 17
+     - ``make tt`` fails on a fresh machine and judges power_slow on a 25.6 MHz run.
+     - major for users
+     - Not built yet.
+     - 
+   * - 18
+     - The AC benches held slow low, so the quarter-bias mode was never measured, and ota1_pm had 3 deg of margin
+       at ss_cold (61.4 deg at the ss_cold_bcs crossing).
+     - minor
+     - Both benches report the worst of slow low and slow high. The 65 deg aim for ota1 is not met after two
+       recorded attempts on its boosters, which broke i1_settle on the extracted integrator (pending list,
+       ota1-pm-aim).
+     - ota1_ac and ota2_ac in both modes at every corner and crossing (note "Cascode boosters and the hold-phase
+       margin").
+   * - 19
+     - The powerdown bench counts vdd's current alone, and its operating point fails at -40 C.
+     - minor
+     - Not built yet (pending list, crossing-powerdown-cold).
+     - 

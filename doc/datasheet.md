@@ -158,10 +158,30 @@ settling in the phi2 window (slewing, then the closed loop's time constant), kT/
 corner's temperature and capacitor value, the OTAs' white noise sampled through the closed loop's noise
 bandwidth, ota1's flicker noise and offset left by the chopper, and the comparator's offset, hysteresis and noise.
 The bench `model` (scripts/model_bench.py) takes every parameter from block simulations at the row's corner,
-clock rate and mismatch sample, then reads SNDR over 65536 cycles with a coherent -6 dBFS tone near a fifth of the
-band, a Hann window and the band of fclk/256. The OTA and comparator noise figures are estimates from `.noise` and
-kT/C, because ngspice has no periodic noise analysis. Note "Model parameters from block simulations" lists each
+clock rate and mismatch sample. It reads SNDR with a coherent -6 dBFS tone near a fifth of the band, a Hann window
+and the band of fclk/256, from the signal and noise powers summed over 64 records of 65536 cycles with seeds 1 to
+64, so the figure moves by under 0.2 dB from one set of seeds to another. The OTA and comparator noise figures are
+estimates from `.noise` and kT/C, because ngspice has no periodic noise analysis. The chopper's residue is measured
+on a slow error placed between ota1's choppers. Note "Model parameters from block simulations" lists each
 parameter's source.
+
+The noise budget below removes one source at a time from each corner's parameters (scripts/noise_budget.py), from
+the model. The parameters come from `signoff sim signoff/lirette.toml model -j 6` on the sources of commit abd167f,
+whose figures are those of the table above. A column within about 0.1 dB of the first shows no measurable cost,
+since removing a source reorders the loop's limit cycles. The mismatch samples read like tt.
+
+| point | all sources | no kT/C | no ota1 white | no ota1 flicker residue | no ota2 white | no comparator noise | no gain, slew or offset error | kT/C and quantization alone |
+|---|---|---|---|---|---|---|---|---|
+| ff_cold, 25.6 MHz | 80.10 | 81.59 | 82.11 | 80.02 | 80.14 | 80.03 | 80.08 | 82.11 |
+| ff_cold, 6.4 MHz | 80.20 | 81.70 | 82.07 | 80.26 | 80.22 | 80.15 | 80.20 | 82.11 |
+| ss_cold, 25.6 MHz | 80.16 | 81.34 | 82.51 | 80.10 | 80.21 | 80.17 | 80.18 | 82.44 |
+| ss_cold, 6.4 MHz | 80.64 | 81.82 | 82.51 | 80.59 | 80.71 | 80.62 | 80.61 | 82.45 |
+| ss_hot, 25.6 MHz | 79.12 | 80.56 | 81.57 | 79.22 | 79.26 | 79.18 | 79.11 | 81.68 |
+| ss_hot, 6.4 MHz | 79.22 | 80.71 | 81.56 | 79.25 | 79.25 | 79.24 | 79.18 | 81.66 |
+| tt, 25.6 MHz | 79.54 | 81.07 | 81.78 | 79.58 | 79.56 | 79.56 | 79.50 | 81.81 |
+| tt, 6.4 MHz | 79.58 | 81.16 | 81.73 | 79.61 | 79.53 | 79.60 | 79.57 | 81.82 |
+
+ota1's white noise is the largest cost, 1.9 to 2.5 dB, and kT/C the next, 1.2 to 1.6 dB.
 
 ![Model SNDR against input level](figures/model_sndr.png)
 
