@@ -31,9 +31,11 @@ model i1 residue: first integrator with a slow error between ota1's choppers, ch
 Vdd vdd 0 {vdd}
 Vcms vcms 0 {vcm}
 Rcm vcms vcm 50
-Vrps vrps 0 {vrefp}
+* The DAC's references sit 10 mV about vcm, so its plates are driven in phi2 as in the loop while x1 moves by a few
+* millivolts a cycle and the OTA stays in its small-signal range, as it is for its flicker.
+Vrps vrps 0 {vcm+10m}
 Rrp vrps vrefp 50
-Vrns vrns 0 {vrefn}
+Vrns vrns 0 {vcm-10m}
 Rrn vrns vrefn 50
 
 * BIAS
@@ -100,7 +102,7 @@ Ro2db o2dbs o2db 50
 
 * DAC SELECTS
 * v alternates, so the DAC takes both references in phi2 as in the loop and its branch carries the error's charge
-* like the input branch. Its unequal up and down steps drift x1 alike with either sign of the error and drop out.
+* like the input branch. Any unequal up and down steps drift x1 alike with either sign of the error and drop out.
 Vfbp fbps 0 pulse(0 {vdd} {t0+per/2+gap} {edge} {edge} {per/2-gap-edge} {2*per})
 Rfbp fbps fbp 50
 Vfbpb fbpbs 0 pulse({vdd} 0 {t0+per/2+gap} {edge} {edge} {per/2-gap-edge} {2*per})

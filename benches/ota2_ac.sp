@@ -146,6 +146,9 @@ foreach high 0 1
     let t = ({$injected}.tv * ti - 1) / ({$injected}.tv + ti + 2)
     let tdb = db(t)
     let tph = 180 / pi * cph(t)
+    * a crossover that is not found leaves a margin of -820 deg, never the last case's
+    let dpm = -1000
+    let dfc = 0
     meas ac dpm find tph when tdb=0
     meas ac dfc when tdb=0
     let dpm = dpm + 180
@@ -169,6 +172,8 @@ foreach high 0 1
     let t = ({$injected}.tv * ti - 1) / ({$injected}.tv + ti + 2)
     let tdb = db(t)
     let tph = 180 / pi * cph(t)
+    let cpm = -1000
+    let cfc = 0
     meas ac cpm find tph when tdb=0
     meas ac cfc when tdb=0
     let cpm = cpm + 180

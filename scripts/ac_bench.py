@@ -6,6 +6,11 @@ from model_bench import Bench, BenchFailure
 
 FIGURES = ["gain_db", "pm_deg", "cm_pm_deg"]
 
+# A loop gain that never crosses 0 dB leaves its crossover measure unfound, and the deck then keeps a margin of -820
+# deg for that case. A gmin step that fails before another step finds the operating point is a warning.
+TOLERATED = re.compile(r"^Error: measure\s+\w+\s+(find|when)\(\w+\)\s*: out of interval|"
+                       r"^\s*meas ac \w+ .* failed!\s*$|^Warning: (Dynamic|True) gmin stepping failed")
+
 
 def probe_netlist(bench, cell):
     """Writes the sign-off netlist with the cell's common-mode switch Xrs ending on ctrlx instead of ctrl.
@@ -27,6 +32,7 @@ def probe_netlist(bench, cell):
 
 def main(template, cell):
     bench = Bench()
+    bench.tolerated = TOLERATED
     probe_netlist(bench, cell)
     figures = bench.figures(template, FIGURES)
     log = (bench.folder / f"{Path(template).stem}.log").read_text()

@@ -61,6 +61,7 @@ class Bench:
         self.handed = set(re.findall(r"(?im)^\.subckt\s+(\S+)", self.netlist.read_text()))
         self.overrides = [line for line in self.header.read_text().splitlines() if line.lower().startswith(".param")]
         self.costs = {}
+        self.tolerated = None  # log lines that a bench takes as expected rather than as a failure
 
     def deck(self, template, extra):
         # Models, temperature, seed and corner parameters come from the header only. A cell that the sign-off
@@ -96,7 +97,8 @@ class Bench:
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
         self.costs[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
         text = log.read_text()
-        trouble = [line for line in recovered(text).splitlines() if FAILED.search(line)]
+        trouble = [line for line in recovered(text).splitlines() if FAILED.search(line)
+                   and not (self.tolerated and self.tolerated.search(line))]
         if done.returncode != 0 or trouble:
             raise BenchFailure(f"{deck.name} failed (exit {done.returncode}): {'; '.join(trouble[:3])}, see {log}")
         return text

@@ -36,12 +36,7 @@ def load(path):
 
 # CURVES
 def sweep(values, fclk_hz):
-    band = fclk_hz / (2 * model.OSR)
-    curve = []
-    for level in LEVELS_DBFS:
-        run = model.simulate(values, fclk_hz, 10 ** (level / 20), CYCLES, SEED)
-        curve.append(spectrum.sndr_db(run["v"], fclk_hz, band, run["tone_hz"]))
-    return np.array(curve)
+    return np.array([model.sndr_point(values, fclk_hz, 10 ** (level / 20), CYCLES) for level in LEVELS_DBFS])
 
 
 def density(values, fclk_hz):
