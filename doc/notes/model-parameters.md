@@ -158,27 +158,38 @@ the two chopper states mixes the OTA's offset with the charge of every switch on
 The residue deck (section "Estimates") injects a known slow error between the choppers and compares the
 integrator's response with the chopper running and held. The first version held the DAC selects open like the
 offset run, and then the held case read 0.587 of 2 a1 a cycle: the DAC plates floated in phi2, and the DAC branch
-carried only the charge of its plates' parasitics. With the DAC taking its references, the held case reads 1.036 to
-1.056 of 2 a1 at every corner and sample, within the bench's 10%.
+carried only the charge of its plates' parasitics. With the DAC taking the real references in turn, the held case
+read 1.036 to 1.056 and the residue 0.0006 to 0.0135, but x1 then stepped by 0.2 V a cycle, a large-signal case
+that says nothing of a slow error and that a weak OTA cannot follow. The deck's DAC references therefore sit 10 mV
+about vcm, so the DAC plates are still driven in phi2 and x1 moves by a few millivolts. The held case reads 1.034
+to 1.055 of 2 a1 at every corner and sample, within the bench's 10%.
 
-`signoff sim signoff/lirette.toml model -j 6` on the sources of commit abd167f:
+`signoff sim signoff/lirette.toml model -j 7` on the sources of commit 9a42120:
 
 | point | residue at 25.6 / 6.4 MHz | ota1_offset_v at 25.6 / 6.4 MHz | sndr_db at 25.6 / 6.4 MHz |
 |---|---|---|---|
-| tt | 0.0067 / 0.0073 | -0.29 / -0.34 mV | 79.55 / 79.58 |
-| ss_hot | 0.0057 / 0.0043 | -0.01 / 0.00 mV | 79.12 / 79.22 |
-| ss_cold | 0.0006 / 0.0032 | -0.04 / -0.08 mV | 80.16 / 80.64 |
-| ff_cold | 0.0135 / 0.0133 | -0.20 / -0.27 mV | 80.10 / 80.20 |
-| tt, mismatch samples 1 to 5 | 0.0054 to 0.0069 / 0.0063 to 0.0079 | -0.27 to -0.48 / -0.35 to -0.54 mV | 79.49 to 79.56 / 79.54 to 79.67 |
+| tt | 0.0009 / 0.0017 | -0.29 / -0.34 mV | 79.56 / 79.53 |
+| ss_hot | 0.0003 / 0.0009 | -0.01 / 0.00 mV | 79.12 / 79.23 |
+| ss_cold | 0.0008 / 0.0004 | -0.04 / -0.08 mV | 80.17 / 80.55 |
+| ff_cold | 0.0030 / 0.0028 | -0.20 / -0.27 mV | 80.04 / 80.22 |
+| tt, mismatch samples 1 to 5 | 0.0001 to 0.0022 / 0.0003 to 0.0022 | -0.27 to -0.48 / -0.35 to -0.54 mV | 79.49 to 79.65 / 79.52 to 79.66 |
 
-The chopper leaves under 1.4% of a slow error, so ota1's flicker no longer costs a measurable part of the SNDR.
+The chopper leaves under 0.3% of a slow error, so ota1's flicker no longer costs a measurable part of the SNDR.
+
+### Planted tail fault
+
+ota1's tail device with a digit of its width lost (tests/faults/ota1_tail_width.patch) was caught by the old bench
+through sndr_model. With the first residue deck it was not: at every corner the held case read 7.8 of 2 a1, the
+bench failed, and sndr_model had no value, which the sign-off does not count as a caught fault. With the 10 mV
+references the faulted copy reads 77.03 dB at tt and 6.4 MHz and 78.18 to 78.66 dB at ff_cold and ss_cold, and
+the held check fails the bench at the four points where the weak OTA no longer integrates the error within 10%.
 
 ## Noise budget
 
 `python3 scripts/noise_budget.py RUN/parameters.json ...` runs the model on a point's parameters with one source
 removed at a time, each column on the same 64 seeds. The last column keeps kT/C and quantization alone. Removing
 a source reorders the limit cycles, so columns within about 0.1 dB of the first are not a measured cost. On the
-parameters of the run above:
+parameters of the run of commit abd167f (first residue deck, whose figures match within 0.1 dB):
 
 | point | all sources | no kT/C | no ota1 white | no ota1 flicker residue | no ota2 white | no comparator noise | no gain, slew or offset error | kT/C and quantization alone |
 |---|---|---|---|---|---|---|---|---|
