@@ -189,7 +189,7 @@ def fit_density(path, factor):
 
 # CHOPPER RESIDUE
 RESIDUE_ERROR_V = 2e-3  # the deck's error, in series with one input device's gate
-HELD_TOLERANCE = 0.1
+HELD_TOLERANCE = 0.1  # the residue_held row's bounds about 1
 
 
 def replace_once(text, pattern, replacement, what):
@@ -224,7 +224,7 @@ def residue_cells(bench):
 
 def chopper_residue(bench, a1):
     """Return (held fraction, residue): the response to a slow error with the chopper held, over the ideal 2 a1
-    per cycle, and the response with the chopper running over the held one."""
+    per cycle, and the response with the chopper running over the held one. The row residue_held judges the first."""
     residue_cells(bench)
     x1 = bench.figures("model_i1_residue.sp", [f"x1_{n}" for n in (2, 4, 5, 7, 9, 13, 15, 19)])
     error = RESIDUE_ERROR_V
@@ -233,9 +233,6 @@ def chopper_residue(bench, a1):
     held_fraction = abs(held) / (2 * a1)
     print(f"residue_held_fraction = {held_fraction:.6g}")
     print(f"residue_running_per_cycle = {running:.6g}")
-    if abs(held_fraction - 1) > HELD_TOLERANCE:
-        raise BenchFailure(f"model_i1_residue.sp: with the chopper held the error moves x1 by {held_fraction:.3f} "
-                           f"of 2 a1 a cycle, not within {HELD_TOLERANCE:.0%} of 1")
     return held_fraction, abs(running / held)
 
 
@@ -300,11 +297,18 @@ def measure(bench):
          f"model_i1_offset.sp, x1 drift {1e6 * held_high:.2f} uV a cycle with chop high and "
          f"{1e6 * held_low:.2f} uV with chop low, half the sum over a1")
 
-    # The chopper's residue on a slow error between the choppers sets the part of ota1's flicker that is left.
+    # The chopper's residue on a slow error between the choppers sets the part of ota1's flicker that is left. Where
+    # the held case is off by more than HELD_TOLERANCE the integrator does not integrate the error as the loop
+    # needs, the residue means nothing, and the model takes the whole flicker. The row residue_held fails then.
     held_fraction, fraction = chopper_residue(bench, a1)
-    keep("chopper_unchopped_fraction", min(1.0, fraction),
-         f"model_i1_residue.sp, x1's response to a slow {1e3 * RESIDUE_ERROR_V:g} mV error at one input gate with "
-         f"the chopper running over the response with it held ({held_fraction:.3f} of 2 a1 a cycle)")
+    if abs(held_fraction - 1) > HELD_TOLERANCE:
+        keep("chopper_unchopped_fraction", 1.0,
+             f"model_i1_residue.sp, held case {held_fraction:.3f} of 2 a1 a cycle, outside {HELD_TOLERANCE:.0%} of 1, "
+             f"so the whole flicker is taken")
+    else:
+        keep("chopper_unchopped_fraction", min(1.0, fraction),
+             f"model_i1_residue.sp, x1's response to a slow {1e3 * RESIDUE_ERROR_V:g} mV error at one input gate "
+             f"with the chopper running over the response with it held ({held_fraction:.3f} of 2 a1 a cycle)")
     print(f"chopped_offset_v = {chopped / a1:.6g}")
 
     # SECOND OTA

@@ -23,7 +23,7 @@ extracted netlist of the drawing of commit 9a42120 (the layout is unchanged sinc
 | d0: as drawn | 7.27 to 10.51 mV | 3.21 to 3.81 mV | 10.51 mV |
 | d1: refresh in phi2 and transfer in phi1, the clocks of the twelve refresh switches exchanged | 14.24 to 16.91 mV | 0.75 to 1.29 mV | 16.91 mV |
 | d2: d1 with 200 fF refresh capacitors | 8.22 to 11.11 mV | 0.66 to 1.25 mV | 11.11 mV |
-| d3: as drawn with 200 fF refresh capacitors | D3X1 | D3X2 | D3CM |
+| d3: as drawn with 200 fF refresh capacitors | 2.21 to 4.49 mV | 2.82 to 3.44 mV | 4.49 mV |
 
 Moving the transfer to phi1 would take the refresh capacitors off the outputs while x1 settles in phi2, which is
 what broke i1_settle at ss_cold with larger capacitors. It makes x1's common mode worse on the drawn circuit, since
