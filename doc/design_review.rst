@@ -223,8 +223,9 @@ moved. Rows 17 and 19 belong to the next piece of work and have no fix here yet.
      - minor
      - The AC benches run a copy of the netlist in which Xrs ends on a node of its own, and the probe joins it to
        the sink gates, in series with Xrs.
-     - ota1_cm_pm 89.4 deg at ss_cold with the probe in series, against 94.3 deg across the switch (note
-       "Cascode boosters and the hold-phase margin").
+     - ota1_cm_pm 89.4 to 94.5 deg and ota2_cm_pm 82.2 to 85.9 deg with the probe in series in the clean-clone CI
+       of commit d40d4cb, against 94.3 deg at ss_cold across the switch (note "Cascode boosters and the hold-phase
+       margin").
    * - 15
      - One seed's SNDR spread by up to 0.8 dB, and sndr_model_mismatch passed by 0.2 dB inside that spread.
      - major
@@ -232,15 +233,17 @@ moved. Rows 17 and 19 belong to the next piece of work and have no fix here yet.
        16) took the worst point from 78.2 to 79.1 dB. The aim of 80 dB at every point is not met (pending list,
        sndr-model-margin): ota1's white noise costs 1.9 to 2.5 dB, and its cut does not fit the power left.
      - ``tests/test_model.py``: three disjoint sets of 64 seeds on one parameter set within 0.2 dB, one seed alone
-       spreading over 0.4 dB. Noise budget at every point in note "Model parameters from block simulations".
+       spreading over 0.4 dB. The clean-clone CI of commit d40d4cb: sndr_model 79.12 to 80.55 dB,
+       sndr_model_mismatch 79.49 to 79.66 dB. Noise budget at every corner in the datasheet.
    * - 16
      - The unchopped fraction of ota1's flicker was the offset run's switch charge over a typical offset, with no
        physical link to the flicker, and cost up to 2.2 dB.
      - major
      - A residue deck places a slow 2 mV error in series with one input device's gate and compares x1's response
        with the chopper running and held. ota1_offset_v stays the DC offset.
-     - ``benches/model_i1_residue.sp`` in the model bench, which fails unless the held case reads 2 a1 a cycle
-       within 10%: 1.036 to 1.056 held, residue 0.0006 to 0.0135.
+     - ``benches/model_i1_residue.sp`` in the model bench, and the rows residue_held and residue_held_mismatch,
+       which fail unless the held case reads 2 a1 a cycle within 10%. The clean-clone CI of commit d40d4cb: held
+       1.034 to 1.055 at every corner and sample, residue 0.0001 to 0.0030.
    * - 17
      - ``make tt`` fails on a fresh machine and judges power_slow on a 25.6 MHz run.
      - major for users
@@ -253,7 +256,8 @@ moved. Rows 17 and 19 belong to the next piece of work and have no fix here yet.
      - Both benches report the worst of slow low and slow high. The 65 deg aim for ota1 is not met after two
        recorded attempts on its boosters, which broke i1_settle on the extracted integrator (pending list,
        ota1-pm-aim).
-     - ota1_ac and ota2_ac in both modes at every corner and crossing (note "Cascode boosters and the hold-phase
+     - ota1_ac and ota2_ac in both modes at every corner in the clean-clone CI of commit d40d4cb (ota1_pm 63.0 to
+       73.3 deg, ota2_pm 78.7 to 83.6 deg), and at the crossings by hand (note "Cascode boosters and the hold-phase
        margin").
    * - 19
      - The powerdown bench counts vdd's current alone, and its operating point fails at -40 C.

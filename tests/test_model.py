@@ -261,3 +261,10 @@ def test_one_seed_alone_spreads_wider_than_the_figure_allows():
 def test_no_seeds_fails():
     with pytest.raises(model.ModelError):
         model.sndr_point(model.DEFAULTS, FCLK, seeds=[])
+
+
+def test_kt_c_can_be_taken_out_for_the_budget():
+    quiet = model.variances(model.DEFAULTS, FCLK, kt_c=False)
+    assert all(value == 0.0 for value in quiet.values())
+    noisy = model.variances(parameters(ota1_white_v2_hz=1e-15, ota1_tau_s=2e-9), FCLK, kt_c=False)["first"]
+    assert noisy == pytest.approx(1e-15 / (4 * 2e-9) / model.FULL_SCALE ** 2)

@@ -200,3 +200,15 @@ this machine and 604 to 843 s with eight or nine runs beside it, so most of the 
 every core at once rather than more work. We have not yet found a cut that keeps the figures: the windows that the
 figures read need the 144 cycles, and the agreement needs 256 cycles after the release. The item stands in the
 pending list as ci-cpu-budget.
+
+## Cost within the budget
+
+The clean-clone CI of commit d40d4cb took 1560 s of wall time and 174 core-minutes, within CI's 40 minutes and 200
+core-minutes, and every loop run went through on its first attempt. The loop decks are unchanged since the run of
+commit 4bc6181 (240 core-minutes), but in this run the 15 loop runs took 442 to 560 s each from the start of their command to
+its last output, against 604 to 843 s there, close to the 446 to 500 s of one run alone. The machine ran nine jobs
+at once with less loss than in that run, and that, not a change of ours, is most of the difference. What the
+changes added is small: the model bench runs the residue deck (about 13 core-seconds a point) and sums 64 records
+(about 5 core-seconds a point), and the AC benches run both bias modes. The margin of 26 core-minutes therefore
+depends on how the machine shares its cores, and a machine that loses as much as the one of commit 4bc6181 would
+take CI past 200 core-minutes again.

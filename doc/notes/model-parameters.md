@@ -49,9 +49,10 @@ hysteresis are known to within one fine step (60 uV).
   has no gate of its own to break. The DAC takes both references in turn as in the loop. x1's drift is read with
   the error at +2 mV and at -2 mV, first with the chopper held and then with it turning every cycle, and the
   difference of the two signs removes the switches' charge and the OTA's own offset. With the chopper held the
-  error must move x1 by 2 a1 a cycle within 10%, or the bench fails, which shows that the copy integrates the
-  error as the circuit does. The fraction is the running response over the held one, and it multiplies ota1's
-  flicker voltage in the model.
+  error must move x1 by 2 a1 a cycle within 10%, which shows that the copy integrates the error as the circuit
+  does. The bench prints that figure, the rows residue_held and residue_held_mismatch fail outside those bounds,
+  and the model then takes the whole flicker. The fraction is the running response over the held one, and it
+  multiplies ota1's flicker voltage in the model.
 - The OTA densities are continuous-time densities at the OTA input. The model samples them through the closed
   loop's noise bandwidth, 1/(4 tau), at the end of phi2.
 
@@ -178,11 +179,13 @@ The chopper leaves under 0.3% of a slow error, so ota1's flicker no longer costs
 
 ### Planted tail fault
 
-ota1's tail device with a digit of its width lost (tests/faults/ota1_tail_width.patch) was caught by the old bench
-through sndr_model. With the first residue deck it was not: at every corner the held case read 7.8 of 2 a1, the
-bench failed, and sndr_model had no value, which the sign-off does not count as a caught fault. With the 10 mV
-references the faulted copy reads 77.03 dB at tt and 6.4 MHz and 78.18 to 78.66 dB at ff_cold and ss_cold, and
-the held check fails the bench at the four points where the weak OTA no longer integrates the error within 10%.
+ota1's tail device with a digit of its width lost (tests/faults/ota1_tail_width.patch) fails sndr_model. While the
+bench stopped on a held case outside 10% of 1, the faulted copy left four of the eight points with no value, and
+the sign-off did not count the fault as caught although tt at 6.4 MHz read 77.03 dB: its weak OTA does not settle,
+and the held case reads 1.17 to 1.37 there. The held case is now the row residue_held, and where it fails the model
+takes the whole flicker. `signoff sim signoff/lirette.toml model --samples 0 --corner tt,ss_hot` on a faulted copy
+of commit d40d4cb reads sndr_model 63.97 to 77.03 dB at all four points and residue_held outside its bounds at
+three.
 
 ## Noise budget
 
