@@ -215,6 +215,8 @@ def residue_cells(bench):
 
     schematic = (ROOT / "cells" / "integrator1.spice").read_text()
     body = re.search(r"(?ims)^\.subckt\s+integrator1\s.*?^\.ends\b[^\n]*", schematic)
+    if body is None:
+        raise BenchFailure("integrator1 is not in cells/integrator1.spice")
     integrator = replace_once(body[0], r"^(\.subckt\s+)integrator1(\s)", r"\1integrator1_residue\2", "integrator1's .subckt line")
     integrator = replace_once(integrator, r"^(\+.*\srstb)\s*$", r"\1 err", "integrator1's last port line")
     integrator = replace_once(integrator, r"^(Xota\s.*\srstb)\s+ota1\s*$", r"\1 err ota1_residue", "integrator1's Xota")
@@ -230,6 +232,8 @@ def chopper_residue(bench, a1):
     error = RESIDUE_ERROR_V
     held = ((x1["x1_4"] - x1["x1_2"]) / 2 - (x1["x1_7"] - x1["x1_5"]) / 2) / (2 * error)
     running = ((x1["x1_19"] - x1["x1_15"]) / 4 - (x1["x1_13"] - x1["x1_9"]) / 4) / (2 * error)
+    if held == 0:
+        raise BenchFailure("model_i1_residue.sp: x1 does not move with the error, even with the chopper held")
     held_fraction = abs(held) / (2 * a1)
     print(f"residue_held_fraction = {held_fraction:.6g}")
     print(f"residue_running_per_cycle = {running:.6g}")
