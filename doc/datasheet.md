@@ -192,9 +192,11 @@ ota1's white noise is the largest cost, 1.9 to 2.5 dB, and kT/C the next, 1.1 to
 ![Model spectrum at -6 dBFS](figures/model_spectrum.png)
 
 Both figures are drawn by scripts/plot_model.py from the model bench's parameters at tt and ss_hot (the worst
-corner) of the hand run on commit 1c54fec, and come from the model. SNDR peaks near -4 dBFS at 80.6 to 80.9 dB.
-The model does not clip the integrators, so its figure at 0 dBFS means little. The rise of the tt spectrum below
-1 kHz is ota1's flicker noise left by the chopper (unchopped fraction 0.29 there).
+corner) of the clean-clone run of commit d40d4cb, and come from the model. Each point of the SNDR curve sums the
+powers of 64 seeds, and the spectrum is one record of seed 1. SNDR peaks near -4 dBFS at 80.9 dB at tt and 80.6 dB
+at ss_hot. The model does not clip the integrators, so its figure at 0 dBFS means little. The lowest bins of the
+tt spectrum hold the offset that the chopper leaves (ota1_offset_v, -0.29 mV at the input), which the decimator
+removes. ota1's flicker left by the chopper (residue 0.0009 at tt) no longer shows.
 
 ## Power by block
 
