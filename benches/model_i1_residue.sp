@@ -14,10 +14,10 @@ model i1 residue: first integrator with a slow error between ota1's choppers, ch
 .param error=2m
 * x1 is read mid-phi1. The error is +error in cycles 1 to 4, -error in cycles 4 to 13 and +error again after, each
 * change falling in phi1 after a read. The chopper is held high to cycle 8 and from there turns in the gap before
-* every phi1, as the clock generator turns it, so every read in the running part sees it high. The drifts over cycles 2 to 4 and 5 to 7 (held) and 9 to 13 and 15 to 19 (running) are
-* read, so no read spans a change of the error.
+* every phi1, as the clock generator turns it, so every read in the running part sees it high. The drifts over
+* cycles 2 to 4 and 5 to 7 (held) and 9 to 13 and 15 to 19 (running) are read, so no read spans a change of the
+* error. The bench sets error itself.
 .param early={per/4-0.3n} tswap1={t0+4.3*per} tswap2={t0+13.3*per} tstop={t0+19*per+early+0.5n}
-.csparam errorv={error}
 .csparam t2={t0+2*per+early}
 .csparam t4={t0+4*per+early}
 .csparam t5={t0+5*per+early}
@@ -151,7 +151,7 @@ XCwn x1n 0 cap_cmim w=11.55u l=11.55u
 
 * A 10 Gohm shunt on every node gives the holding capacitor plates a DC path at ss_cold
 .options method=gear reltol=1e-4 rshunt=1e10
-.save v(x1p) v(x1n) v(err)
+.save v(x1p) v(x1n)
 .tran {per/150} {tstop}
 
 .control

@@ -228,7 +228,8 @@ def chopper_residue(bench, a1):
     """Return (held fraction, residue): the response to a slow error with the chopper held, over the ideal 2 a1
     per cycle, and the response with the chopper running over the held one. The row residue_held judges the first."""
     residue_cells(bench)
-    x1 = bench.figures("model_i1_residue.sp", [f"x1_{n}" for n in (2, 4, 5, 7, 9, 13, 15, 19)])
+    x1 = bench.figures("model_i1_residue.sp", [f"x1_{n}" for n in (2, 4, 5, 7, 9, 13, 15, 19)],
+                       {"error": RESIDUE_ERROR_V})
     error = RESIDUE_ERROR_V
     held = ((x1["x1_4"] - x1["x1_2"]) / 2 - (x1["x1_7"] - x1["x1_5"]) / 2) / (2 * error)
     running = ((x1["x1_19"] - x1["x1_15"]) / 4 - (x1["x1_13"] - x1["x1_9"]) / 4) / (2 * error)
