@@ -70,3 +70,13 @@ Both were reverted. The same booster sets the phi1 margin and the tail of the dr
 rang at ss_hot with faster followers (note "First integrator layout", section "Third attempt") and now settles
 slowly with a slower booster. The row ota1_pm is met, and the 65 deg aim stays open in the pending list until the
 booster is drawn again with less wiring on its nodes.
+
+## Planted booster fault and an unfound crossover
+
+The first command version of the AC benches failed whenever ngspice reported a failed measure. With the planted
+booster swap (tests/faults/ota1_booster_swap.patch) the loop gain at tt never reaches 0 dB in one case, its
+crossover measure fails, and the bench gave no value, so the sign-off did not count the fault as caught (clean-clone
+run of commit bd0a709). The plain deck had printed a margin there, taken from whichever case had set the vector
+last. Each measure now starts from -1000 deg, so a crossover that is not found reads -820 deg for that case and
+fails ota1_pm. The bench takes the failed measure's own lines, and gmin steps that fail before another finds the
+operating point, as expected. The faulted copy reads ota1_gain -3.5 to 31.5 dB and ota1_pm -820 deg at tt.
