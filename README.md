@@ -58,7 +58,8 @@ a pure delay and both integrators carry only shaped quantization noise.
 Every figure below comes from one clean-clone run of `.ci/run` on commit d40d4cb (exit 0, SIGNOFF PASS for
 signoff/lirette.toml and for signoff/integrator1.toml, with the open items of signoff/pending printed): 26 minutes
 of wall time on 8 cores (1560 s) and 174 core-minutes of CPU time, children included. Every loop run went through
-on its first attempt. The first integrator is its extracted layout in i1_settle, powerdown, the model's offset run
+on its first attempt. The same loop decks took 2052 s and 206 core-minutes, over CI's budget of 200,
+in the clean-clone run of commit 19e3500 (pending list, ci-cpu-budget). The first integrator is its extracted layout in i1_settle, powerdown, the model's offset run
 and integrator1's own configuration. The loop and agreement benches run its schematic, because with the extracted
 integrator the loop misses startup_cm at ff_cold and 6.4 MHz (10.51 mV) and its loop runs cost about twice as much;
 both stand in the pending list (ota1-cmfb-charge, integrator1-fingers, loop-extracted-integrator1). Every other

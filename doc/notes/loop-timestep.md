@@ -212,3 +212,9 @@ changes added is small: the model bench runs the residue deck (about 13 core-sec
 (about 5 core-seconds a point), and the AC benches run both bias modes. The margin of 26 core-minutes therefore
 depends on how the machine shares its cores, and a machine that loses as much as the one of commit 4bc6181 would
 take CI past 200 core-minutes again.
+
+The next two clean-clone runs of the same loop decks bore that out. Commit 455eb50 took 1571 s and 177.4
+core-minutes. Commit 19e3500 took 2052 s and 206.3 core-minutes, over the budget, with its 15 loop runs at 593 to
+792 s each. Every loop run of both went through on its first attempt. The item ci-cpu-budget is open again in the
+pending list.
+
