@@ -5,7 +5,7 @@ CONFIG := signoff/lirette.toml
 # the fifteenth loop run would wait for a third round.
 JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
-.PHONY: all build gds sequencer gmid tt crossings test unit logic signoff pending clean
+.PHONY: all build gds sequencer gmid tt crossings loop-extracted test unit logic signoff pending clean
 
 all: build
 
@@ -29,6 +29,12 @@ tt: sequencer gds
 	@echo "tt: whole-circuit loop run at tt, 25.6 MHz, DC input at -6 dBFS (0.501 of full scale), 144 cycles"
 	@echo "tt: about 10 minutes of one core; run folder build/tt/spec/loop"
 	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --at fclk_mhz=25.6 --at vin_fs=0.501 -j 1 --out build/tt
+
+# every loop row with the first integrator's extracted netlist in place of its schematic, outside CI: 15 runs of
+# 10 to 12 minutes each (note "Time step of the loop bench", section "Loop runs with the redrawn integrator")
+loop-extracted: sequencer gds
+	$(PYTHON) scripts/extracted_loop_config.py $(CONFIG) build/loop_extracted.toml
+	$(SIGNOFF) sim build/loop_extracted.toml loop -j $(JOBS) --out build/loop_extracted
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: sequencer gds

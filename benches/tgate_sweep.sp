@@ -4,7 +4,7 @@ transmission gate on-resistance against signal voltage
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 
 .param vdd=1.2 vcm=0.6
-.param wsw=60u nfingers=3 pfingers=6 vsig=0.6
+.param wsw=60u nfingers=3 pfingers=5 vsig=0.6
 
 * SUPPLY AND GATE DRIVE
 Vdd vdd 0 {vdd}
@@ -12,9 +12,9 @@ Rgate vdd gate 50
 Rgateb gateb 0 50
 
 * SWITCH UNDER TEST
-* At ss_cold the finger width moves the thresholds by tens of mV, so the NMOS uses few wide fingers and the PMOS fingers stay at 10 um or below.
+* At ss_cold the finger width moves the thresholds by tens of mV, so the NMOS uses few wide fingers and the PMOS fingers stay at 12 um or below.
 XMn a gate b 0 sg13_lv_nmos w={wsw} l=0.13u ng={nfingers} as={0.3e-6*wsw} ad={0.3e-6*wsw} ps={wsw+0.6e-6*nfingers} pd={wsw+0.6e-6*nfingers} $ 20 um fingers, a narrower NMOS finger has a higher threshold
-XMp a gateb b vdd sg13_lv_pmos w={wsw} l=0.13u ng={pfingers} as={0.3e-6*wsw} ad={0.3e-6*wsw} ps={wsw+0.6e-6*pfingers} pd={wsw+0.6e-6*pfingers} $ 10 um fingers, a wider PMOS finger has a higher threshold
+XMp a gateb b vdd sg13_lv_pmos w={wsw} l=0.13u ng={pfingers} as={0.3e-6*wsw} ad={0.3e-6*wsw} ps={wsw+0.6e-6*pfingers} pd={wsw+0.6e-6*pfingers} $ 12 um fingers, a wider PMOS finger has a higher threshold
 
 * The signal source sets node a, and 1 mV across the gate gives its resistance from the current.
 Vsig a 0 {vsig}

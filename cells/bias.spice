@@ -38,7 +38,7 @@ Xp2 yp2 vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12
 Xp4 yp4 vbp vdd vdd sg13_lv_pmos w=48u l=0.5u ng=8 as=13.92p ad=13.92p ps=100.6u pd=100.6u $ eight PMOS units, 80 uA, so the sinks' gate error is about 1 mV
 Xp4c vbn vbpc yp4 vdd sg13_lv_pmos w=44u l=0.26u ng=8 as=12.76p ad=12.76p ps=92.64u pd=92.64u $ replica of the OTA PMOS cascode
 Xn4c vbn ncg vbnc vss sg13_lv_nmos w=18.4u l=0.5u ng=8 as=5.336p ad=5.336p ps=41.44u pd=41.44u $ replica cascode, its source is the fold reference
-Xn4 vbnc vbn vss vss sg13_lv_nmos w=24u l=1u ng=8 as=6.96p ad=6.96p ps=52.64u pd=52.64u $ eight sink units at the OTA sinks' density
+Xn4 vbnc vbn vss vss sg13_lv_nmos w=24u l=1u ng=2 as=6.96p ad=6.96p ps=49.16u pd=49.16u $ two 12 um fingers, the finger of the OTA sinks; 80 uA, so ota1's nine fingers take 360 uA and ota2's two 80 uA
 
 * INPUT COMMON MODE
 Xp5 yp5 vbp vdd vdd sg13_lv_pmos w=6u l=0.5u ng=1 as=1.8p ad=1.8p ps=12.6u pd=12.6u $ PMOS unit, 10 uA

@@ -7,19 +7,19 @@ Xci3 inp chopb g2 vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20
 Xci4 inn chopb g1 vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ same
 
 * INPUT PAIR
-Xtail tail vbp vdd vdd sg13_lv_pmos w=207u l=0.5u ng=34 as=60.03p ad=60.03p ps=433.7u pd=433.7u $ 345 uA, 34.5 bias units, slew current at ss_hot
-Xin1 f1 g1 tail tail sg13_lv_pmos w=150u l=0.26u ng=15 as=43.5p ad=43.5p ps=308.7u pd=308.7u $ gm/ID about 17, well tied to the tail for headroom at ss_cold
-Xin2 f2 g2 tail tail sg13_lv_pmos w=150u l=0.26u ng=15 as=43.5p ad=43.5p ps=308.7u pd=308.7u $ same
+Xtail tail vbp vdd vdd sg13_lv_pmos w=211.5u l=0.5u ng=18 as=61.33p ad=61.33p ps=433.4u pd=433.4u $ 345 uA, slew current at ss_hot; 11.75 um fingers, where the PMOS density is within 3% of the 6 um bias unit at every corner
+Xin1 f1 g1 tail tail sg13_lv_pmos w=150u l=0.26u ng=12 as=43.5p ad=43.5p ps=307u pd=307u $ gm/ID about 17, well tied to the tail for headroom at ss_cold; 12.5 um fingers, few for the extracted netlist
+Xin2 f2 g2 tail tail sg13_lv_pmos w=150u l=0.26u ng=12 as=43.5p ad=43.5p ps=307u pd=307u $ same
 
 * FOLDED CASCODE
-Xsink1 f1 ctrl vss vss sg13_lv_nmos w=105u l=1u ng=35 as=30.45p ad=30.45p ps=230.3u pd=230.3u $ 350 uA, all of it under common-mode control, bias unit fingers so the replica matches
-Xsink2 f2 ctrl vss vss sg13_lv_nmos w=105u l=1u ng=35 as=30.45p ad=30.45p ps=230.3u pd=230.3u $ same
-Xnc1 d1 gb1 f1 vss sg13_lv_nmos w=41.4u l=0.26u ng=18 as=12.01p ad=12.01p ps=93.24u pd=93.24u $ gain-boosted, L=0.26 keeps the gate light for the booster
-Xnc2 d2 gb2 f2 vss sg13_lv_nmos w=41.4u l=0.26u ng=18 as=12.01p ad=12.01p ps=93.24u pd=93.24u $ same
-Xpc1 d1 vbpc s1 vdd sg13_lv_pmos w=96.25u l=0.26u ng=18 as=27.91p ad=27.91p ps=202.9u pd=202.9u $ bias unit density
-Xpc2 d2 vbpc s2 vdd sg13_lv_pmos w=96.25u l=0.26u ng=18 as=27.91p ad=27.91p ps=202.9u pd=202.9u $ same
-Xtop1 s1 vbp vdd vdd sg13_lv_pmos w=105u l=0.5u ng=18 as=30.45p ad=30.45p ps=220.4u pd=220.4u $ 175 uA
-Xtop2 s2 vbp vdd vdd sg13_lv_pmos w=105u l=0.5u ng=18 as=30.45p ad=30.45p ps=220.4u pd=220.4u $ same
+Xsink1 f1 ctrl vss vss sg13_lv_nmos w=108u l=1u ng=9 as=31.32p ad=31.32p ps=221.2u pd=221.2u $ 360 uA, all of it under common-mode control; 12 um fingers as in the replica n4, since the NMOS density moves 40% from 3 to 12 um fingers
+Xsink2 f2 ctrl vss vss sg13_lv_nmos w=108u l=1u ng=9 as=31.32p ad=31.32p ps=221.2u pd=221.2u $ same
+Xnc1 d1 gb1 f1 vss sg13_lv_nmos w=41.4u l=0.26u ng=4 as=12.01p ad=12.01p ps=85.12u pd=85.12u $ gain-boosted, L=0.26 keeps the gate light for the booster
+Xnc2 d2 gb2 f2 vss sg13_lv_nmos w=41.4u l=0.26u ng=4 as=12.01p ad=12.01p ps=85.12u pd=85.12u $ same
+Xpc1 d1 vbpc s1 vdd sg13_lv_pmos w=96u l=0.26u ng=8 as=27.84p ad=27.84p ps=196.6u pd=196.6u $ about the bias unit density, 12 um fingers
+Xpc2 d2 vbpc s2 vdd sg13_lv_pmos w=96u l=0.26u ng=8 as=27.84p ad=27.84p ps=196.6u pd=196.6u $ same
+Xtop1 s1 vbp vdd vdd sg13_lv_pmos w=114.75u l=0.5u ng=9 as=33.28p ad=33.28p ps=234.7u pd=234.7u $ 187.5 uA, so that with half the tail the fold takes the sinks' 360 uA at vbn; 12.75 um fingers
+Xtop2 s2 vbp vdd vdd sg13_lv_pmos w=114.75u l=0.5u ng=9 as=33.28p ad=33.28p ps=234.7u pd=234.7u $ same
 
 * CASCODE BOOSTERS
 Xbt1 bs1 vbp vdd vdd sg13_lv_pmos w=1.8u l=0.5u ng=1 as=0.54p ad=0.54p ps=4.2u pd=4.2u $ 3 uA tail
@@ -40,20 +40,20 @@ Xcb2 bq2 vss cap_cmim w=5.77u l=5.77u $ same
 Xsi2 gb2 vbp vdd vdd sg13_lv_pmos w=3.6u l=0.5u ng=1 as=1.08p ad=1.08p ps=7.8u pd=7.8u $ same
 
 * OUTPUT CHOPPER
-Xco1n d2 chop outp vss sg13_lv_nmos w=80u l=0.13u ng=4 as=23.2p ad=23.2p ps=162.3u pd=162.3u $ 20 um NMOS and 10 um PMOS fingers, the low-resistance choice at ss_cold
-Xco1p d2 chopb outp vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u $ pair of the above
+Xco1n d2 chop outp vss sg13_lv_nmos w=80u l=0.13u ng=4 as=23.2p ad=23.2p ps=162.3u pd=162.3u $ 20 um NMOS and 12 um PMOS fingers, the low-resistance choice at ss_cold
+Xco1p d2 chopb outp vdd sg13_lv_pmos w=84u l=0.13u ng=7 as=24.36p ad=24.36p ps=172.1u pd=172.1u $ pair of the above
 Xco2n d1 chop outn vss sg13_lv_nmos w=80u l=0.13u ng=4 as=23.2p ad=23.2p ps=162.3u pd=162.3u $ same
-Xco2p d1 chopb outn vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u $ pair of the above
+Xco2p d1 chopb outn vdd sg13_lv_pmos w=84u l=0.13u ng=7 as=24.36p ad=24.36p ps=172.1u pd=172.1u $ pair of the above
 Xco3n d1 chopb outp vss sg13_lv_nmos w=80u l=0.13u ng=4 as=23.2p ad=23.2p ps=162.3u pd=162.3u $ same
-Xco3p d1 chop outp vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u $ pair of the above
+Xco3p d1 chop outp vdd sg13_lv_pmos w=84u l=0.13u ng=7 as=24.36p ad=24.36p ps=172.1u pd=172.1u $ pair of the above
 Xco4n d2 chopb outn vss sg13_lv_nmos w=80u l=0.13u ng=4 as=23.2p ad=23.2p ps=162.3u pd=162.3u $ same
-Xco4p d2 chop outn vdd sg13_lv_pmos w=80u l=0.13u ng=8 as=23.2p ad=23.2p ps=164.6u pd=164.6u $ pair of the above
+Xco4p d2 chop outn vdd sg13_lv_pmos w=84u l=0.13u ng=7 as=24.36p ad=24.36p ps=172.1u pd=172.1u $ pair of the above
 
 * COMMON-MODE FEEDBACK
 Xcc1 cmfb outp cap_cmim w=10u l=10u $ sense, 150 fF
 Xcc2 cmfb outn cap_cmim w=10u l=10u $ same
-Xcs1 bp ap cap_cmim w=5.77u l=5.77u $ refresh, 50 fF
-Xcs2 bn an cap_cmim w=5.77u l=5.77u $ same
+Xcs1 bp ap cap_cmim w=8.16u l=8.16u $ refresh, 100 fF: divides the charge that the switches and the drawn clock lines leave on the held nodes (50 fF: startup_cm 10.1 mV on the extracted integrator at ff_cold and 6.4 MHz)
+Xcs2 bn an cap_cmim w=8.16u l=8.16u $ same
 Xs1an ap p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ small refresh capacitor, not speed critical
 Xs1ap ap p1b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
 Xs2an an p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
@@ -64,8 +64,8 @@ Xs3an ap p2 outp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8
 Xs3ap ap p2b outp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ pair of the above
 Xs4an an p2 outn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ same
 Xs4ap an p2b outn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ pair of the above
-Xs3b bp p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same as the phi1 switches: its charge stays on cmfb and sets the output common mode
-Xs4b bn p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
+Xs3b bp p2 cmfb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ its charge stays on cmfb and sets the output common mode; 2 um for the 100 fF refresh capacitor, with which 1 um left x1 0.026% short at ss_cold
+Xs4b bn p2 cmfb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ same
 Xrs cmfb rstb ctrl vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ on while running, 0.3 ns with the sinks' gates
 
 * RESET

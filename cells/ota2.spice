@@ -6,8 +6,8 @@ Xin1 f1 inp tail tail sg13_lv_pmos w=52u l=0.26u ng=6 as=15.08p ad=15.08p ps=107
 Xin2 f2 inn tail tail sg13_lv_pmos w=52u l=0.26u ng=6 as=15.08p ad=15.08p ps=107.5u pd=107.5u $ same
 
 * FOLDED CASCODE
-Xsink1 f1 ctrl vss vss sg13_lv_nmos w=24u l=1u ng=8 as=6.96p ad=6.96p ps=52.64u pd=52.64u $ 80 uA, all of it under common-mode control, bias unit fingers so the replica matches
-Xsink2 f2 ctrl vss vss sg13_lv_nmos w=24u l=1u ng=8 as=6.96p ad=6.96p ps=52.64u pd=52.64u $ same
+Xsink1 f1 ctrl vss vss sg13_lv_nmos w=24u l=1u ng=2 as=6.96p ad=6.96p ps=49.16u pd=49.16u $ 80 uA, all of it under common-mode control, the replica n4's two 12 um fingers
+Xsink2 f2 ctrl vss vss sg13_lv_nmos w=24u l=1u ng=2 as=6.96p ad=6.96p ps=49.16u pd=49.16u $ same
 Xnc1 outn gb1 f1 vss sg13_lv_nmos w=9.2u l=0.26u ng=4 as=2.668p ad=2.668p ps=20.72u pd=20.72u $ gain-boosted, L=0.26 keeps the gate light for the booster
 Xnc2 outp gb2 f2 vss sg13_lv_nmos w=9.2u l=0.26u ng=4 as=2.668p ad=2.668p ps=20.72u pd=20.72u $ same
 Xpc1 outn vbpc s1 vdd sg13_lv_pmos w=22u l=0.26u ng=4 as=6.38p ad=6.38p ps=46.32u pd=46.32u $ bias unit density

@@ -1,10 +1,11 @@
 * SWITCH CELLS
-* PSP gives narrow NMOS fingers and wide PMOS fingers a higher threshold, so NMOS fingers are 20 um and PMOS 10 um
+* PSP gives narrow NMOS fingers and wide PMOS fingers a higher threshold, so NMOS fingers are 20 um and PMOS 10 to 12 um
+* (a 60 um PMOS at L=0.13 has the same on-resistance in 12 um fingers as in 10 um ones, and 11 to 27% more in 15 um)
 
 .subckt switch_tg a b on onb vdd vss
 * 1 pF paths near vcm: 0.94 kohm worst at ss_cold, tau 1.44 ns with the 500 ohm source
 XMN a on b vss sg13_lv_nmos w=60u l=0.13u ng=3 as=13.6p ad=13.6p ps=82.7u pd=82.7u
-XMP a onb b vdd sg13_lv_pmos w=60u l=0.13u ng=6 as=11.9p ad=11.9p ps=92.4u pd=92.4u
+XMP a onb b vdd sg13_lv_pmos w=60u l=0.13u ng=5 as=12.2p ad=12.2p ps=94.5u pd=94.5u
 .ends switch_tg
 
 .subckt switch_tg_small a b on onb vdd vss

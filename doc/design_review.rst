@@ -77,8 +77,9 @@ First review
      - A 10/0.13 um transmission gate reaches 4.6 kohm at 0.54 V at ss_cold, so a 1 pF plate near vcm does not
        settle.
      - breaks function_corners and i1_settle at ss_cold
-     - Every 1 pF path near vcm uses a 60/0.13 um gate, NMOS as 20 um fingers and PMOS as 10 um fingers, since
-       PSP gives narrow NMOS and wide PMOS fingers a higher threshold.
+     - Every 1 pF path near vcm uses a 60/0.13 um gate, NMOS as 20 um fingers and PMOS as 10 or 12 um fingers,
+       since PSP gives narrow NMOS and wide PMOS fingers a higher threshold (12 um PMOS fingers have the same
+       on-resistance as 10 um ones, note "First integrator layout", section "Fewer, wider fingers").
      - ``benches/tgate_sweep.sp``: 0.94 kohm worst at ss_cold, 0.24 kohm at ss_hot, tau 1.44 ns with 1 pF and
        500 ohm.
 
@@ -214,10 +215,14 @@ moved. Rows 17 and 19 belong to the next piece of work and have no fix here yet.
        switches and the layout's clock lines leave on ota1's held nodes sets the output common mode through the
        2 x 50 fF refresh capacitors.
      - blocks a release
-     - Not built yet. A change of ota1's common-mode feedback is proposed in the note "ota1 common-mode feedback"
-       and waits for its review. The extracted integrator stays out of CI's loop runs (pending list,
-       loop-extracted-integrator1, ota1-cmfb-charge, integrator1-fingers).
-     - Diagnostic copies of the extracted loop run at ff_cold and 6.4 MHz, in that note.
+     - The refresh capacitors are 100 fF in place of 50 and the cmfb-side phi2 switches 2 um in place of 1, a
+       change of size that divides the held nodes' charge rather than removing it. A change of ota1's
+       common-mode feedback at the cause still waits for its review (pending list, ota1-cmfb-charge). The
+       integrator is redrawn with 295 transistor fingers in place of 450, but its loop runs still cost about 1.46
+       times the schematic's, so CI's loop runs keep the schematic (pending list, loop-extracted-integrator1).
+     - Diagnostic copies of the extracted loop at ff_cold and 6.4 MHz, and every loop row with the extracted
+       integrator (``make loop-extracted``): startup_cm 2.93 to 5.04 mV, 3.48 to 5.24 mV over the mismatch
+       samples (note "ota1 common-mode feedback on the drawn integrator", section "Refresh capacitors of 100 fF").
    * - 14
      - ota1_ac and ota2_ac broke the common-mode loop across the series switch Xrs, outside the loop.
      - minor

@@ -40,18 +40,18 @@ DEVICES = {
     "ci2": ("n", 10, 0.13, 1, "sn", "chop", "g2", "vss"),
     "ci3": ("n", 10, 0.13, 1, "sp", "chopb", "g2", "vss"),
     "ci4": ("n", 10, 0.13, 1, "sn", "chopb", "g1", "vss"),
-    "tail": ("p", 6.09, 0.5, 34, "tail", "vbp", "vdd", "vdd"),
-    "in1": ("p", 10, 0.26, 15, "f1", "g1", "tail", "tail"),
-    "in2": ("p", 10, 0.26, 15, "f2", "g2", "tail", "tail"),
+    "tail": ("p", 11.75, 0.5, 18, "tail", "vbp", "vdd", "vdd"),
+    "in1": ("p", 12.5, 0.26, 12, "f1", "g1", "tail", "tail"),
+    "in2": ("p", 12.5, 0.26, 12, "f2", "g2", "tail", "tail"),
     # folded cascode
-    "sink1": ("n", 3, 1.0, 35, "f1", "ctrl", "vss", "vss"),
-    "sink2": ("n", 3, 1.0, 35, "f2", "ctrl", "vss", "vss"),
-    "nc1": ("n", 2.3, 0.26, 18, "d1", "gb1", "f1", "vss"),
-    "nc2": ("n", 2.3, 0.26, 18, "d2", "gb2", "f2", "vss"),
-    "pc1": ("p", 5.35, 0.26, 18, "d1", "vbpc", "s1", "vdd"),
-    "pc2": ("p", 5.35, 0.26, 18, "d2", "vbpc", "s2", "vdd"),
-    "top1": ("p", 5.83, 0.5, 18, "s1", "vbp", "vdd", "vdd"),
-    "top2": ("p", 5.83, 0.5, 18, "s2", "vbp", "vdd", "vdd"),
+    "sink1": ("n", 12, 1.0, 9, "f1", "ctrl", "vss", "vss"),
+    "sink2": ("n", 12, 1.0, 9, "f2", "ctrl", "vss", "vss"),
+    "nc1": ("n", 10.35, 0.26, 4, "d1", "gb1", "f1", "vss"),
+    "nc2": ("n", 10.35, 0.26, 4, "d2", "gb2", "f2", "vss"),
+    "pc1": ("p", 12, 0.26, 8, "d1", "vbpc", "s1", "vdd"),
+    "pc2": ("p", 12, 0.26, 8, "d2", "vbpc", "s2", "vdd"),
+    "top1": ("p", 12.75, 0.5, 9, "s1", "vbp", "vdd", "vdd"),
+    "top2": ("p", 12.75, 0.5, 9, "s2", "vbp", "vdd", "vdd"),
     # cascode boosters
     "bt1": ("p", 1.8, 0.5, 1, "bs1", "vbp", "vdd", "vdd"),
     "ba1": ("p", 4, 0.26, 1, "bq1", "f1", "bs1", "bs1"),
@@ -69,13 +69,13 @@ DEVICES = {
     "si2": ("p", 3.6, 0.5, 1, "gb2", "vbp", "vdd", "vdd"),
     # output chopper
     "co1n": ("n", 20, 0.13, 4, "d2", "chop", "outp", "vss"),
-    "co1p": ("p", 10, 0.13, 8, "d2", "chopb", "outp", "vdd"),
+    "co1p": ("p", 12, 0.13, 7, "d2", "chopb", "outp", "vdd"),
     "co2n": ("n", 20, 0.13, 4, "d1", "chop", "outn", "vss"),
-    "co2p": ("p", 10, 0.13, 8, "d1", "chopb", "outn", "vdd"),
+    "co2p": ("p", 12, 0.13, 7, "d1", "chopb", "outn", "vdd"),
     "co3n": ("n", 20, 0.13, 4, "d1", "chopb", "outp", "vss"),
-    "co3p": ("p", 10, 0.13, 8, "d1", "chop", "outp", "vdd"),
+    "co3p": ("p", 12, 0.13, 7, "d1", "chop", "outp", "vdd"),
     "co4n": ("n", 20, 0.13, 4, "d2", "chopb", "outn", "vss"),
-    "co4p": ("p", 10, 0.13, 8, "d2", "chop", "outn", "vdd"),
+    "co4p": ("p", 12, 0.13, 7, "d2", "chop", "outn", "vdd"),
     # common-mode feedback
     "s1an": ("n", 1, 0.13, 1, "ap", "p1", "vcm", "vss"),
     "s1ap": ("p", 1, 0.13, 1, "ap", "p1b", "vcm", "vdd"),
@@ -87,8 +87,8 @@ DEVICES = {
     "s3ap": ("p", 4, 0.13, 1, "ap", "p2b", "outp", "vdd"),
     "s4an": ("n", 4, 0.13, 1, "an", "p2", "outn", "vss"),
     "s4ap": ("p", 4, 0.13, 1, "an", "p2b", "outn", "vdd"),
-    "s3b": ("n", 1, 0.13, 1, "bp", "p2", "cmfb", "vss"),
-    "s4b": ("n", 1, 0.13, 1, "bn", "p2", "cmfb", "vss"),
+    "s3b": ("n", 2, 0.13, 1, "bp", "p2", "cmfb", "vss"),
+    "s4b": ("n", 2, 0.13, 1, "bn", "p2", "cmfb", "vss"),
     "rs": ("n", 10, 0.13, 1, "cmfb", "rstb", "ctrl", "vss"),
     # ota1 reset
     "r1": ("n", 1, 0.13, 1, "ctrl", "rst", "vbn", "vss"),
@@ -121,7 +121,7 @@ PMOS_SWITCHES = {"sdp4": ("ldp", "vrefp", "fbnb"), "sdn3": ("ldn", "vrefp", "fbp
 
 for switch, (a, b, on, onb) in TRANSMISSION_GATES.items():
     DEVICES[switch + "n"] = ("n", 20, 0.13, 3, a, on, b, "vss")
-    DEVICES[switch + "p"] = ("p", 10, 0.13, 6, a, onb, b, "vdd")
+    DEVICES[switch + "p"] = ("p", 12, 0.13, 5, a, onb, b, "vdd")
 for switch, (a, b, on) in NMOS_SWITCHES.items():
     DEVICES[switch] = ("n", 20, 0.13, 1, a, on, b, "vss")
 for switch, (a, b, onb) in PMOS_SWITCHES.items():
@@ -138,7 +138,7 @@ CAPACITORS = {
     "dummy": (UNIT, "vss", "vss"),
     "cb1": (5.77, "bq1", "vss"), "cb2": (5.77, "bq2", "vss"),
     "cc1": (10, "cmfb", "outp"), "cc2": (10, "cmfb", "outn"),
-    "cs1": (5.77, "bp", "ap"), "cs2": (5.77, "bn", "an"),
+    "cs1": (8.16, "bp", "ap"), "cs2": (8.16, "bn", "an"),
 }
 
 # common-centroid core, point-symmetric about its centre, bottom row first, with a ring of dummies around it
@@ -159,10 +159,10 @@ def alternate(first, second, fingers, units):
 SUMMING = [("sap4", 1), ("sbp4", 1), ("sdp5", 1), ("srp", 1), ("srn", 1), ("sdn5", 1), ("sbn4", 1), ("san4", 1)]
 ROWS = [
     ("c", ["cs1", "cc1", "|", "cc2", "cs2"]),
-    ("p", [("sdp4", 4)] + [(name + "p", 6) for name in ("sap1", "sap3", "sbp1", "sbp3", "sdp1")]
-     + [("s1ap", 1), ("r3p", 1), ("s3ap", 1), ("co1p", 8), ("co3p", 8), ("srop", 6), ("co2p", 8), ("co4p", 8),
+    ("p", [("sdp4", 4)] + [(name + "p", 5) for name in ("sap1", "sap3", "sbp1", "sbp3", "sdp1")]
+     + [("s1ap", 1), ("r3p", 1), ("s3ap", 1), ("co1p", 7), ("co3p", 7), ("srop", 5), ("co2p", 7), ("co4p", 7),
         ("s4ap", 1), ("r4p", 1), ("s2ap", 1)]
-     + [(name + "p", 6) for name in ("sdn1", "sbn3", "sbn1", "san3", "san1")] + [("sdn3", 4)]),
+     + [(name + "p", 5) for name in ("sdn1", "sbn3", "sbn1", "san3", "san1")] + [("sdn3", 4)]),
     ("n", [(name, 1) for name in ("sap2", "sbp2", "sdp2", "sdp3")]
      + [(name + "n", 3) for name in ("sap1", "sap3", "sbp1", "sbp3", "sdp1")]
      + [(name, 1) for name in ("s1an", "s1b", "s3b", "r1", "rs", "r2", "r3n", "s3an")] + [("co1n", 4), ("co3n", 4)]
@@ -170,10 +170,10 @@ ROWS = [
      + [("co2n", 4), ("co4n", 4), ("s4an", 1), ("r4n", 1), ("sron", 3), ("s4b", 1), ("s2b", 1), ("s2an", 1)]
      + [(name + "n", 3) for name in ("sdn1", "sbn3", "sbn1", "san3", "san1")]
      + [(name, 1) for name in ("sdn4", "sdn2", "sbn2", "san2")]),
-    ("p", [("tail", 17)] + alternate("in1", "in2", 3, 5) + [("tail", 17)]),
-    ("n", alternate("sink1", "sink2", 7, 5)),
-    ("n", [("nc1", 18), ("nc2", 18)]),
-    ("p", [("top1", 6), ("top2", 6), ("top1", 6), ("pc1", 18), ("pc2", 18), ("top2", 6), ("top1", 6), ("top2", 6)]),
+    ("p", [("tail", 9)] + alternate("in1", "in2", 3, 4) + [("tail", 9)]),
+    ("n", alternate("sink1", "sink2", 3, 3)),
+    ("n", [("nc1", 4), ("nc2", 4)]),
+    ("p", [("top1", 3), ("top2", 3), ("top1", 3), ("pc1", 8), ("pc2", 8), ("top2", 3), ("top1", 3), ("top2", 3)]),
     ("p", [("bt1", 1), ("si1", 1), ("bb1", 1), ("ba1", 1), ("sf1", 1), ("sf2", 1), ("ba2", 1), ("bb2", 1), ("si2", 1),
            ("bt2", 1)]),
     ("n", [("bn1", 1), ("bo1", 1), ("bo2", 1), ("bn2", 1)]),

@@ -203,7 +203,7 @@ removes. ota1's flicker left by the chopper (residue 0.0009 at tt) no longer sho
 
 | block | supply current at 25.6 MHz | source |
 |---|---|---|
-| ota1 | about 713 uA (345 uA tail, 2 x 175 uA top sources, 18 uA boosters) | sizing of cells/ota1.spice, schematic |
+| ota1 | about 738 uA (345 uA tail, 2 x 187.5 uA top sources, 18 uA boosters) | sizing of cells/ota1.spice, schematic |
 | ota2 | about 165 uA (80 uA tail, 2 x 40 uA, 5 uA boosters) | sizing of cells/ota2.spice, schematic |
 | bias | 113 uA besides the 10 uA input (29 uA slow) | benches/bias_op.sp, schematic, tt |
 | clock generator | 112 uA at tt, measured before the p2 switch loads grew | benches/clock_generator.sp, schematic |

@@ -7,7 +7,7 @@ doc/figures/integrator1_layout.png from it with KLayout's layout view.
 
 ![integrator1](../figures/integrator1_layout.png)
 
-The cell is 294 x 512 um. The capacitor array is at the bottom, and the device rows sit above it inside the guard
+The cell is 294 x 540 um (redrawn with fewer fingers, section "Fewer, wider fingers"). The capacitor array is at the bottom, and the device rows sit above it inside the guard
 rings. The rows nearest the array hold the switches and the output chopper, so the summing nodes and outputs reach
 the array over the shortest distance.
 
@@ -40,9 +40,9 @@ The matched devices are interdigitated:
 
 | devices | units | order |
 |---|---|---|
-| input pair in1, in2 | 5 x 3 fingers each | ABAB, between the two halves of the tail |
-| sinks sink1, sink2 | 5 x 7 fingers each | ABAB |
-| PMOS sources top1, top2 | 3 x 6 fingers each | ABA BAB, with both PMOS cascodes in the middle |
+| input pair in1, in2 | 4 x 3 fingers of 12.5 um each | ABAB, between the two halves of the tail |
+| sinks sink1, sink2 | 3 x 3 fingers of 12 um each | ABAB |
+| PMOS sources top1, top2 | 3 x 3 fingers of 12.75 um each | ABA BAB, with both PMOS cascodes in the middle |
 
 The sinks, the input pair and the PMOS sources and cascodes have their drains on the bar below the unit, since
 the bar above crosses the gate fingers. The summing nodes, outputs, inner OTA nodes, booster nodes and the
@@ -55,16 +55,21 @@ in the top cell. p2d and p2db, which no device of integrator1 uses, get a labell
 | check | result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
-| LVS | 110 devices and 42 ports match |
-| extraction (capacitance only) | 3211 fF of wiring |
+| LVS | 152 devices (after netgen merges parallel fingers and capacitor units) and 42 ports match |
+| extraction (capacitance only) | 3124 fF of wiring, 295 transistor fingers |
+
+These are the figures of the redrawn cell (`signoff run signoff/integrator1.toml`, SIGNOFF PASS, on the working
+tree of this change). The first drawing had 3211 fF and 450 fingers.
 
 The planted layout fault (tests/faults/integrator1_array_unit.patch) names one cip unit cin, which gives 3 pF and
 5 pF. LVS refuses it.
 
 ## Wiring capacitance
 
-Total capacitance of each net's wiring in the extracted netlist, coupling included, against the estimates that
-the schematic carried before the layout existed.
+Total capacitance of each net's wiring in the extracted netlist of the first drawing, coupling included, against
+the estimates that the schematic carried before the layout existed. The redrawn cell (fewer fingers) reads within
+3 fF of these on every net of the table but f1 and f2 (66 and 71 fF), the tail (103 fF) and ctrl (82 fF), whose
+device rows are now shorter.
 
 | net | estimate (fF) | extracted (fF) |
 |---|---|---|
@@ -415,3 +420,73 @@ coupling back to about 2 fF, at 7 fF more to ground and 3.7 fF more to vdd on ea
 The copies show that the clock coupling on the held nodes adds to x1's common mode, but the redrawn wiring moved
 it up further by an amount that was not traced to one net, so the redraw was reverted. The row stays open after
 three recorded attempts, with its best figure 10.25 mV from the clean-clone run of commit 093a354.
+
+## Fewer, wider fingers
+
+### What failed
+
+Magic extracts every gate finger as a transistor of its own, and ngspice's time goes into evaluating transistors,
+so the first drawing's 450 fingers made each loop run about 1.7 times as long as with the schematic's 110
+multi-finger devices (note "Time step of the loop bench", section "Extracted first integrator in the loop").
+
+### Cause of the narrow fingers
+
+The current sources had the fingers of the bias block's replicas: 3 um sinks like n4, about 6 um PMOS sources
+like the 6 um bias unit, and 2.3 um and 5.35 um cascodes. PSP makes the current density depend strongly on the
+finger width, so a mirror only holds its ratio over the corners where both sides have the same finger. A DC copy
+of one finger from a diode-connected reference finger (build/fw, tt, ss and ff at -40, 27 and 85 C, with the copy's
+drain at 0.25 V for NMOS and 0.3 V below the supply for PMOS) gave:
+
+| reference | copy | copy's current density over the reference's |
+|---|---|---|
+| NMOS 3 um, L = 1 um | 6 um | 1.13 to 1.24 |
+| NMOS 3 um, L = 1 um | 12 um | 1.32 to 1.58 |
+| NMOS 12 um, L = 1 um | 10, 11, 13, 15 um | 0.93 to 0.95, 0.97 to 0.98, 1.02 to 1.03, 1.06 to 1.09 |
+| PMOS 6 um, L = 0.5 um | 12 um | 0.973 to 0.980 |
+| PMOS 6 um, L = 0.5 um | 18 um, 20 um | 0.74 to 0.80, 0.56 to 0.65 |
+
+A 60 um PMOS switch at L = 0.13 um has the same on-resistance in 12 um fingers as in 10 um ones (within 0.4% at
+tt, ss and ff), and 11 to 27% more in 15 um ones.
+
+### Fix
+
+- The NMOS sinks and their replica take 12 um fingers: ota1's sinks nine (108 um), the replica n4 in the bias block
+  two (24 um, 80 uA as before), and ota2's sinks two each (24 um). Each mirror keeps one finger width on both sides.
+  ota1's sinks now take 4.5 times n4's current, 360 uA, where 35 fingers of 3 um took 4.375 times.
+- ota1's PMOS sources take 11.75 um (tail, 18 fingers) and 12.75 um fingers (top1 and top2, 9 fingers each). The
+  tail keeps its 345 uA and the sources rise to 187.5 uA each, so that with half the tail the fold again takes
+  what the sinks draw at vbn. In the AC bench's operating point ctrl sits 1.7 mV above vbn at tt, as before the
+  change, and 1.4 to 2.1 mV at the other corners.
+- The input pair takes 12 fingers of 12.5 um, the NMOS cascodes 4 of 10.35 um, the PMOS cascodes 8 of 12 um, the
+  output chopper's PMOS 7 of 12 um (84 um), and switch_tg's PMOS 5 of 12 um.
+
+The extracted netlist now has 295 transistors. DRC and LVS are clean.
+
+| figure | before | after |
+|---|---|---|
+| i1_settle, tt / ss_hot / ss_cold / ff_cold | 0.0120 / 0.0234 / 0.0155 / 0.0026% | 0.0078 / 0.0218 / 0.0053 / 0.0018% |
+| i1_settle at the crossings ff_hot_low / ss_cold_bcs / tt_wcs | 0.0001 / 0.0040 / 0.0090% | 0.0130 / 0.0019 / 0.0035% |
+| ota1_pm at ss_cold, and at the ss_cold_bcs crossing | 63.0, 61.4 deg | 63.2, 61.7 deg |
+| ota1_gain, tt / ss_hot / ss_cold / ff_cold | 61.9 / 59.7 / 60.4 / 62.9 dB | 61.2 / 59.1 / 59.5 / 62.2 dB |
+| power in the schematic loop at tt, 25.6 MHz and +0.5 FS | 1.384 mW | 1.412 mW |
+
+The "before" figures are the clean-clone run of commit 19e3500; the "after" figures are `signoff run
+signoff/integrator1.toml` and `signoff sim` runs at each corner on the working tree of this change, before its
+refresh capacitors were doubled (note "ota1 common-mode feedback on the drawn integrator", section "Refresh
+capacitors of 100 fF"), after which i1_settle reads 0.0013 to 0.0159%. The sources' extra 25 uA costs 28 uW.
+
+Two other sizes were tried on the way, each on the extracted netlist at the seven corners of integrator1's
+configuration and in the AC bench:
+
+| version | i1_settle, worst | ota1_pm at ss_cold, at ss_cold_bcs |
+|---|---|---|
+| tail 360 uA and sources 180 uA in 12.25 um fingers, booster tails 3 uA | 0.0280% at ss_hot, x1 0.08 mV over its final value | 62.5, not run |
+| the same with booster tails of 3.5 uA | 0.0200% at ff_hot_low | 62.0, 60.3 deg |
+| tail 345 uA, booster tails 3.5 uA | 0.0280% at ss_hot, x1 0.09 mV under its final value | 62.7, 61.0 deg |
+| tail 345 uA, booster tails 3 uA (kept) | 0.0218% at ss_hot | 63.2, 61.7 deg |
+
+At ss_hot x1 passes its final value at the end of phi2 by a booster doublet of about 2 ns. On the first of these
+versions a booster tail of 4 uA turned that into an undershoot (0.042%), a booster capacitor of 5 um side (about
+38 fF against 50) gave 0.054% and one of 6.5 um side (about 63 fF) 0.149%.
+
+The cost in the loop is in the note "Time step of the loop bench", section "Loop runs with the redrawn integrator".

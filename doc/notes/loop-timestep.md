@@ -218,3 +218,31 @@ core-minutes. Commit 19e3500 took 2052 s and 206.3 core-minutes, over the budget
 792 s each. Every loop run of both went through on its first attempt. The item ci-cpu-budget is open again in the
 pending list.
 
+
+## Loop runs with the redrawn integrator
+
+integrator1 was redrawn with 295 transistor fingers in place of 450 (note "First integrator layout", section
+"Fewer, wider fingers"). Hand runs of the loop bench at tt, 25.6 MHz and +0.5 FS, with the integrator's schematic
+and its extracted netlist started together on a machine that ran other simulations beside them:
+
+| integrator in the loop | loop transistors | seconds, schematic | seconds, extracted | ratio |
+|---|---|---|---|---|
+| 310 fingers (a first version of the redraw), 4 runs on 8 cores | about 690 | 389 | 589 | 1.51 |
+| 295 fingers, about 10 runs on 8 cores | about 680 | 471 | 686 | 1.46 |
+
+The cost still follows the transistor count. Fifteen loop runs at 1.46 times their present cost would add about 60
+core-minutes to a CI run that already takes 174 to 206, so CI's loop and agreement benches still run the schematic.
+
+Two solver options were tried on the schematic deck, each against the deck as written on the same cycles:
+
+| option | cycles | time points | CPU | result |
+|---|---|---|---|---|
+| as written | 24 | 6177 | 74 s | reference |
+| bypass=1 | 24 | 6177 | 82 s | the same states; no saving |
+| as written | 72 | 18064 | 233 s | reference |
+| chgtol=1e-13 | 72 | 5868 | 96 s | the clock generator gave 52 phi2 pulses in place of 72 |
+| chgtol=1e-12 | 72 | 1922 | 40 s | 31 phi2 pulses |
+
+A larger charge tolerance loosens the truncation error of every node that holds less than that charge, which
+includes the clock generator's delay and latch nodes, and the phases then go missing. Neither option is kept.
+These were hand runs outside CI, timed while other runs shared the machine.

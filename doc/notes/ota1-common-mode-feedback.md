@@ -29,7 +29,8 @@ Moving the transfer to phi1 would take the refresh capacitors off the outputs wh
 what broke i1_settle at ss_cold with larger capacitors. It makes x1's common mode worse on the drawn circuit, since
 the phi1 lines that run beside the held nodes then clock the transfer. Four times the refresh capacitance removes
 only 6 of the 15.6 mV of d1, so about 7.7 mV of that copy's offset does not pass through the refresh capacitors at
-all. D3TEXT
+all. In the present phases (d3) the same four times the refresh capacitance takes x1's common mode from 7.3 to
+10.5 mV down to 2.2 to 4.5 mV.
 
 ## Before a change is built
 
@@ -38,3 +39,43 @@ two parts. One is the charge on the held nodes, which larger refresh capacitors 
 scale with them, and its source is not yet shown. The next copies to run put the sinks' gate node (ctrl) and the
 sense node (cmfb) each without its extracted coupling, and the schematic integrator with the extracted netlist's
 device geometry, to find that source before a topology is chosen.
+
+## Refresh capacitors of 100 fF
+
+The topology change still waits for its review, so the refresh capacitors were enlarged instead, a change of size
+that divides the held nodes' charge rather than removing it. Copies d0 to d3 were run on the first drawing; these
+runs are on the integrator redrawn with fewer fingers (note "First integrator layout", section "Fewer, wider
+fingers"). Larger refresh capacitors had broken i1_settle at ss_cold behind the 1 um cmfb-side switches, so the
+copies first checked the settling on the extracted netlist, with the capacitors and switches changed in a copy:
+
+| copy of the extracted integrator | i1_settle, worst of integrator1's seven corners |
+|---|---|
+| as drawn, 50 fF | 0.0218% at ss_hot |
+| 100 fF, cmfb-side phi2 switches (s3b, s4b) at 1 um | 0.0262% at ss_cold |
+| 100 fF, output-side phi2 switches (s3a, s4a) at 8 um | 0.0207% at ss_cold (ss_cold and ss_hot only) |
+| 100 fF, s3b and s4b at 2 um | 0.0159% at ss_hot (0.0074% at ss_cold) |
+
+With 100 fF and the 1 um switches, the loop read:
+
+| loop run, +0.5 FS | 50 fF | 100 fF |
+|---|---|---|
+| extracted integrator, tt, 25.6 MHz | 7.10 mV | 5.04 mV |
+| extracted integrator, ff_cold, 6.4 MHz | 10.10 mV | 6.46 mV |
+| schematic, tt, 25.6 MHz | 3.95 mV | 3.05 mV |
+
+The cell now has 100 fF refresh capacitors (8.16 um squares) and 2 um s3b and s4b, in the schematic and the
+drawing. `signoff run signoff/integrator1.toml` passes with i1_settle 0.0013 to 0.0159%, ota1_cm_pm reads 84.9 to
+91.6 deg over the four corners (85.1 deg at the ss_cold_bcs crossing) against 89.4 to 94.5 before, and every loop row
+was run with the extracted integrator in the loop (`make loop-extracted`, on the working tree of this change):
+
+| row | figure with the extracted integrator | limit |
+|---|---|---|
+| startup_cm | 2.93 to 5.04 mV (worst ss_hot, 25.6 MHz; ff_cold 6.4 MHz 3.40 mV) | 10 mV |
+| startup_cm_mismatch | 3.48 to 5.24 mV | 10 mV |
+| startup_swing | 0.559 to 0.814 | 1 |
+| function_tt, function_corners | 0.12 and 0.37%; 0 to 0.24% | 0.5% |
+| power_fast, power_slow | 1.426 mW, 0.373 mW | 1.5, 0.5 mW |
+
+startup_cm meets the aim of 7 mV at every corner, rate and sample with the extracted integrator. The charge on the
+held nodes is still there, divided by twice the capacitance, so the item ota1-cmfb-charge stays open for the change
+at its cause.
