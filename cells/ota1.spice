@@ -12,7 +12,7 @@ Xin1 f1 g1 tail tail sg13_lv_pmos w=150u l=0.26u ng=12 as=43.5p ad=43.5p ps=307u
 Xin2 f2 g2 tail tail sg13_lv_pmos w=150u l=0.26u ng=12 as=43.5p ad=43.5p ps=307u pd=307u $ same
 
 * FOLDED CASCODE
-Xsink1 f1 ctrl vss vss sg13_lv_nmos w=108u l=1u ng=9 as=31.32p ad=31.32p ps=221.2u pd=221.2u $ 360 uA, all of it under common-mode control; 12 um fingers as in the replica n4, since the NMOS density moves 40% from 3 to 12 um fingers
+Xsink1 f1 ctrl vss vss sg13_lv_nmos w=108u l=1u ng=9 as=31.32p ad=31.32p ps=221.2u pd=221.2u $ 360 uA, all of it under common-mode control; 12 um fingers as in the replica n4, since the NMOS current density of a 12 um finger is 1.32 to 1.58 times that of a 3 um one over the corners
 Xsink2 f2 ctrl vss vss sg13_lv_nmos w=108u l=1u ng=9 as=31.32p ad=31.32p ps=221.2u pd=221.2u $ same
 Xnc1 d1 gb1 f1 vss sg13_lv_nmos w=41.4u l=0.26u ng=4 as=12.01p ad=12.01p ps=85.12u pd=85.12u $ gain-boosted, L=0.26 keeps the gate light for the booster
 Xnc2 d2 gb2 f2 vss sg13_lv_nmos w=41.4u l=0.26u ng=4 as=12.01p ad=12.01p ps=85.12u pd=85.12u $ same
@@ -52,8 +52,8 @@ Xco4p d2 chop outn vdd sg13_lv_pmos w=84u l=0.13u ng=7 as=24.36p ad=24.36p ps=17
 * COMMON-MODE FEEDBACK
 Xcc1 cmfb outp cap_cmim w=10u l=10u $ sense, 150 fF
 Xcc2 cmfb outn cap_cmim w=10u l=10u $ same
-Xcs1 bp ap cap_cmim w=8.16u l=8.16u $ refresh, 100 fF: divides the charge that the switches and the drawn clock lines leave on the held nodes (50 fF: startup_cm 10.1 mV on the extracted integrator at ff_cold and 6.4 MHz)
-Xcs2 bn an cap_cmim w=8.16u l=8.16u $ same
+Xcs1 bp ap cap_cmim w=5.77u l=5.77u $ refresh, 50 fF
+Xcs2 bn an cap_cmim w=5.77u l=5.77u $ same
 Xs1an ap p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ small refresh capacitor, not speed critical
 Xs1ap ap p1b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
 Xs2an an p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
@@ -64,8 +64,8 @@ Xs3an ap p2 outp vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8
 Xs3ap ap p2b outp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ pair of the above
 Xs4an an p2 outn vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ same
 Xs4ap an p2b outn vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u $ pair of the above
-Xs3b bp p2 cmfb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ its charge stays on cmfb and sets the output common mode; 2 um for the 100 fF refresh capacitor, with which 1 um left x1 0.026% short at ss_cold
-Xs4b bn p2 cmfb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ same
+Xs3b bp p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same as the phi1 switches: its charge stays on cmfb and sets the output common mode
+Xs4b bn p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
 Xrs cmfb rstb ctrl vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=20.6u $ on while running, 0.3 ns with the sinks' gates
 
 * RESET

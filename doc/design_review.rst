@@ -215,14 +215,14 @@ moved. Rows 17 and 19 belong to the next piece of work and have no fix here yet.
        switches and the layout's clock lines leave on ota1's held nodes sets the output common mode through the
        2 x 50 fF refresh capacitors.
      - blocks a release
-     - The refresh capacitors are 100 fF in place of 50 and the cmfb-side phi2 switches 2 um in place of 1, a
-       change of size that divides the held nodes' charge rather than removing it. A change of ota1's
-       common-mode feedback at the cause still waits for its review (pending list, ota1-cmfb-charge). The
-       integrator is redrawn with 295 transistor fingers in place of 450, but its loop runs still cost about 1.46
-       times the schematic's, so CI's loop runs keep the schematic (pending list, loop-extracted-integrator1).
-     - Diagnostic copies of the extracted loop at ff_cold and 6.4 MHz, and every loop row with the extracted
-       integrator (``make loop-extracted``): startup_cm 2.93 to 5.04 mV, 3.48 to 5.24 mV over the mismatch
-       samples (note "ota1 common-mode feedback on the drawn integrator", section "Refresh capacitors of 100 fF").
+     - Not built yet. A change of ota1's common-mode feedback at the cause waits for its review (pending list,
+       ota1-cmfb-charge). A fourth attempt by size, 100 fF refresh capacitors with 2 um cmfb-side switches, met
+       the row with the extracted integrator (2.93 to 5.24 mV) but took the schematic to 10.75 mV, and was
+       reverted. The integrator is redrawn with 295 transistor fingers in place of 450, but its loop runs still
+       cost about 1.46 times the schematic's, so CI's loop runs keep the schematic (pending list,
+       loop-extracted-integrator1).
+     - Diagnostic copies of the extracted and schematic loops, and ``make loop-extracted`` (note "ota1
+       common-mode feedback on the drawn integrator", section "Fourth attempt: refresh capacitors of 100 fF").
    * - 14
      - ota1_ac and ota2_ac broke the common-mode loop across the series switch Xrs, outside the loop.
      - minor

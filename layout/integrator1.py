@@ -87,8 +87,8 @@ DEVICES = {
     "s3ap": ("p", 4, 0.13, 1, "ap", "p2b", "outp", "vdd"),
     "s4an": ("n", 4, 0.13, 1, "an", "p2", "outn", "vss"),
     "s4ap": ("p", 4, 0.13, 1, "an", "p2b", "outn", "vdd"),
-    "s3b": ("n", 2, 0.13, 1, "bp", "p2", "cmfb", "vss"),
-    "s4b": ("n", 2, 0.13, 1, "bn", "p2", "cmfb", "vss"),
+    "s3b": ("n", 1, 0.13, 1, "bp", "p2", "cmfb", "vss"),
+    "s4b": ("n", 1, 0.13, 1, "bn", "p2", "cmfb", "vss"),
     "rs": ("n", 10, 0.13, 1, "cmfb", "rstb", "ctrl", "vss"),
     # ota1 reset
     "r1": ("n", 1, 0.13, 1, "ctrl", "rst", "vbn", "vss"),
@@ -138,7 +138,7 @@ CAPACITORS = {
     "dummy": (UNIT, "vss", "vss"),
     "cb1": (5.77, "bq1", "vss"), "cb2": (5.77, "bq2", "vss"),
     "cc1": (10, "cmfb", "outp"), "cc2": (10, "cmfb", "outn"),
-    "cs1": (8.16, "bp", "ap"), "cs2": (8.16, "bn", "an"),
+    "cs1": (5.77, "bp", "ap"), "cs2": (5.77, "bn", "an"),
 }
 
 # common-centroid core, point-symmetric about its centre, bottom row first, with a ring of dummies around it

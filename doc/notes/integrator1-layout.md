@@ -471,9 +471,8 @@ The extracted netlist now has 295 transistors. DRC and LVS are clean.
 | power in the schematic loop at tt, 25.6 MHz and +0.5 FS | 1.384 mW | 1.412 mW |
 
 The "before" figures are the clean-clone run of commit 19e3500; the "after" figures are `signoff run
-signoff/integrator1.toml` and `signoff sim` runs at each corner on the working tree of this change, before its
-refresh capacitors were doubled (note "ota1 common-mode feedback on the drawn integrator", section "Refresh
-capacitors of 100 fF"), after which i1_settle reads 0.0013 to 0.0159%. The sources' extra 25 uA costs 28 uW.
+signoff/integrator1.toml` and `signoff sim` runs at each corner on the working tree of this change. The sources'
+extra 25 uA costs 28 uW.
 
 Two other sizes were tried on the way, each on the extracted netlist at the seven corners of integrator1's
 configuration and in the AC bench:

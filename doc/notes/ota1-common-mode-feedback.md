@@ -40,42 +40,44 @@ scale with them, and its source is not yet shown. The next copies to run put the
 sense node (cmfb) each without its extracted coupling, and the schematic integrator with the extracted netlist's
 device geometry, to find that source before a topology is chosen.
 
-## Refresh capacitors of 100 fF
+## Fourth attempt: refresh capacitors of 100 fF
 
 The topology change still waits for its review, so the refresh capacitors were enlarged instead, a change of size
-that divides the held nodes' charge rather than removing it. Copies d0 to d3 were run on the first drawing; these
-runs are on the integrator redrawn with fewer fingers (note "First integrator layout", section "Fewer, wider
-fingers"). Larger refresh capacitors had broken i1_settle at ss_cold behind the 1 um cmfb-side switches, so the
-copies first checked the settling on the extracted netlist, with the capacitors and switches changed in a copy:
+that divides the held nodes' charge rather than removing it. These runs are on the integrator redrawn with fewer
+fingers (note "First integrator layout", section "Fewer, wider fingers"). Larger refresh capacitors had broken
+i1_settle at ss_cold behind the 1 um cmfb-side switches, so copies of the extracted netlist first checked the
+settling, with the capacitors and switches changed in the copy:
 
 | copy of the extracted integrator | i1_settle, worst of integrator1's seven corners |
 |---|---|
 | as drawn, 50 fF | 0.0218% at ss_hot |
 | 100 fF, cmfb-side phi2 switches (s3b, s4b) at 1 um | 0.0262% at ss_cold |
-| 100 fF, output-side phi2 switches (s3a, s4a) at 8 um | 0.0207% at ss_cold (ss_cold and ss_hot only) |
-| 100 fF, s3b and s4b at 2 um | 0.0159% at ss_hot (0.0074% at ss_cold) |
+| 100 fF, s3b and s4b at 1 um, output-side phi2 switches (s3a, s4a) at 8 um | 0.0207% at ss_cold |
+| 100 fF, s3b and s4b at 2 um | 0.0159% at ss_hot |
 
-With 100 fF and the 1 um switches, the loop read:
+startup_cm, +0.5 FS, from copies of the loop deck (the extracted integrator's copies changed in its netlist, the
+schematic's in ota1's cell):
 
-| loop run, +0.5 FS | 50 fF | 100 fF |
-|---|---|---|
-| extracted integrator, tt, 25.6 MHz | 7.10 mV | 5.04 mV |
-| extracted integrator, ff_cold, 6.4 MHz | 10.10 mV | 6.46 mV |
-| schematic, tt, 25.6 MHz | 3.95 mV | 3.05 mV |
+| loop run | 50 fF, 1 um | 100 fF, 1 um | 100 fF, 1 um, s3a 8 um | 100 fF, 2 um |
+|---|---|---|---|---|
+| schematic, tt, 25.6 MHz | 3.95 mV | 3.05 mV | 5.25 mV | 9.15 mV (CI) |
+| schematic, ss_cold, 25.6 MHz | | 3.56 mV | 3.80 mV | 10.75 mV (CI) |
+| extracted, tt, 25.6 MHz | 7.10 mV | 5.04 mV | | 3.58 mV |
+| extracted, ss_cold, 25.6 MHz | stalled at 0.94 us | 10.65 mV | | 4.00 mV |
+| extracted, ff_cold, 25.6 MHz | | 9.30 mV | | 4.42 mV |
+| extracted, ss_hot, 25.6 MHz | | 4.50 mV | | 5.04 mV |
+| extracted, ff_cold, 6.4 MHz | 10.10 mV | 6.46 mV | 9.03 mV | 3.40 mV |
+| extracted, ss_cold, 6.4 MHz | | 5.36 mV | | 4.25 mV |
+| extracted, tt, 25.6 MHz, mismatch sample 3 | | 5.49 mV | | 5.24 mV |
 
-The cell now has 100 fF refresh capacitors (8.16 um squares) and 2 um s3b and s4b, in the schematic and the
-drawing. `signoff run signoff/integrator1.toml` passes with i1_settle 0.0013 to 0.0159%, ota1_cm_pm reads 84.9 to
-91.6 deg over the four corners (85.1 deg at the ss_cold_bcs crossing) against 89.4 to 94.5 before, and every loop row
-was run with the extracted integrator in the loop (`make loop-extracted`, on the working tree of this change):
+The 100 fF, 2 um version was built in the cell and the drawing. With the extracted integrator every loop row was
+met (`make loop-extracted`: startup_cm 2.93 to 5.04 mV, 3.48 to 5.24 mV over the mismatch samples). The
+clean-clone CI of commit 88a6a47 then failed on the schematic: startup_cm 8.39 to 10.75 mV, and 8.08 to 10.27 mV
+over the mismatch samples (exit 2, 1510 s, 169.2 core-minutes).
 
-| row | figure with the extracted integrator | limit |
-|---|---|---|
-| startup_cm | 2.93 to 5.04 mV (worst ss_hot, 25.6 MHz; ff_cold 6.4 MHz 3.40 mV) | 10 mV |
-| startup_cm_mismatch | 3.48 to 5.24 mV | 10 mV |
-| startup_swing | 0.559 to 0.814 | 1 |
-| function_tt, function_corners | 0.12 and 0.37%; 0 to 0.24% | 0.5% |
-| power_fast, power_slow | 1.426 mW, 0.373 mW | 1.5, 0.5 mW |
-
-startup_cm meets the aim of 7 mV at every corner, rate and sample with the extracted integrator. The charge on the
-held nodes is still there, divided by twice the capacitance, so the item ota1-cmfb-charge stays open for the change
-at its cause.
+Cause: the wider s3b and s4b leave twice the channel charge on cmfb, which moves the common mode one way, while
+the drawn clock lines move it the other. On the extracted integrator the two partly cancel, and on the schematic
+only the channel charge is there. The 2 um switches offset the layout's charge instead of removing it, which is
+what the first three attempts did too, and no size of these switches serves both netlists: with 1 um the
+schematic reads 3 to 4 mV and the extracted integrator up to 10.65 mV. The whole change was reverted, so the cell
+keeps 50 fF and 1 um. The item ota1-cmfb-charge stays open, and the change at the cause waits for its review.
