@@ -55,44 +55,45 @@ a pure delay and both integrators carry only shaped quantization noise.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit d40d4cb (exit 0, SIGNOFF PASS for
-signoff/lirette.toml and for signoff/integrator1.toml, with the open items of signoff/pending printed): 26 minutes
-of wall time on 8 cores (1560 s) and 174 core-minutes of CPU time, children included. Every loop run went through
-on its first attempt. The same loop decks took 2052 s and 206 core-minutes, over CI's budget of 200,
-in the clean-clone run of commit 19e3500 (pending list, ci-cpu-budget). The first integrator is its extracted layout in i1_settle, powerdown, the model's offset run
-and integrator1's own configuration. The loop and agreement benches run its schematic, because with the extracted
-integrator the loop misses startup_cm at ff_cold and 6.4 MHz (10.51 mV) and its loop runs cost about twice as much;
-both stand in the pending list (ota1-cmfb-charge, integrator1-fingers, loop-extracted-integrator1). Every other
-block is its schematic.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 5925e33 (exit 0, SIGNOFF PASS for
+signoff/lirette.toml and for signoff/integrator1.toml, with the open items of signoff/pending printed): 29 minutes
+of wall time on 8 cores (1729 s) and 181 core-minutes of CPU time, children included. Every loop run went through
+on its first attempt. Earlier runs of the same kind took 174 to 206 core-minutes (pending list, ci-cpu-budget).
+The first integrator is its extracted layout, redrawn with 295 transistor fingers, in i1_settle, powerdown, the
+model's offset run and integrator1's own configuration. The loop and agreement benches run its schematic, because
+with the extracted integrator each loop run takes about 1.46 times as long, more than CI's budget holds, and
+copies of the extracted loop read startup_cm up to 10.10 mV at ff_cold and 6.4 MHz; both stand in the pending list
+(loop-extracted-integrator1, ota1-cmfb-charge), and `make loop-extracted` runs every loop row with the extracted
+integrator outside CI. Every other block is its schematic.
 
 | row of the specification | limit | figure | corners | bench |
 |---|---|---|---|---|
-| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.12 to 80.55 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
-| sndr_model_mismatch | at least 78 dB | 79.49 to 79.66 dB | tt, 5 samples, both rates | model |
-| sndr_model_stretch | at least 82 dB (stretch) | 79.12 dB, unmet | every corner, both rates | model |
-| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 0.46% | tt, 25.6 MHz | agreement |
-| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.12% at -0.5 FS, 0.24% at 0 | tt, 25.6 MHz | loop |
+| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.17 to 80.55 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
+| sndr_model_mismatch | at least 78 dB | 79.44 to 79.61 dB | tt, 5 samples, both rates | model |
+| sndr_model_stretch | at least 82 dB (stretch) | 79.17 dB, unmet | every corner, both rates | model |
+| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 0.45% | tt, 25.6 MHz | agreement |
+| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.12% at -0.5 FS, 0.12% at 0 | tt, 25.6 MHz | loop |
 | function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.12% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
-| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 3.03 to 5.58 mV | the same runs | loop |
-| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.54 to 0.80 | the same runs | loop |
-| startup_cm_mismatch | at most 10 mV | 3.36 to 5.55 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
-| power_fast: supply, reference and bias | at most 1.5 mW | 1.38 mW | tt, 25.6 MHz | loop |
-| power_slow | at most 0.5 mW | 0.36 mW | tt, 6.4 MHz | loop |
-| powerdown_current | at most 1 uA | 0.73 uA | ff, 1.32 V, 85 C | powerdown |
-| ota1_gain: the worst of both phases and bias modes | at least 50 dB | 59.7 to 62.9 dB | every corner | ota1_ac |
-| ota1_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 63.0 to 73.3 deg | every corner | ota1_ac |
-| ota1_cm_pm: probe in series with the switch to the sinks | at least 45 deg | 89.4 to 94.5 deg | every corner | ota1_ac |
-| ota2_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 78.7 to 83.6 deg | every corner | ota2_ac |
-| ota2_cm_pm | at least 45 deg | 82.2 to 85.9 deg | every corner | ota2_ac |
-| residue_held, residue_held_mismatch: held chopper's response to a slow error over 2 a1 a cycle | 0.9 to 1.1 (own row) | 1.034 to 1.055 | every corner and sample, both rates | model |
-| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0026 to 0.023% (worst at ss_hot); 0.0001 to 0.009% at three crossings in integrator1's configuration | every corner | i1_settle |
+| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 2.87 to 5.88 mV | the same runs | loop |
+| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.53 to 0.80 | the same runs | loop |
+| startup_cm_mismatch | at most 10 mV | 3.65 to 5.87 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
+| power_fast: supply, reference and bias | at most 1.5 mW | 1.41 mW | tt, 25.6 MHz | loop |
+| power_slow | at most 0.5 mW | 0.37 mW | tt, 6.4 MHz | loop |
+| powerdown_current | at most 1 uA | 0.72 uA | ff, 1.32 V, 85 C | powerdown |
+| ota1_gain: the worst of both phases and bias modes | at least 50 dB | 59.1 to 62.2 dB | every corner | ota1_ac |
+| ota1_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 63.2 to 73.6 deg | every corner | ota1_ac |
+| ota1_cm_pm: probe in series with the switch to the sinks | at least 45 deg | 91.2 to 94.2 deg | every corner | ota1_ac |
+| ota2_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 78.6 to 83.5 deg | every corner | ota2_ac |
+| ota2_cm_pm | at least 45 deg | 81.9 to 85.8 deg | every corner | ota2_ac |
+| residue_held, residue_held_mismatch: held chopper's response to a slow error over 2 a1 a cycle | 0.9 to 1.1 (own row) | 1.032 to 1.060 | every corner and sample, both rates | model |
+| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0018 to 0.022% (worst at ss_hot); 0.0019 to 0.013% at three crossings in integrator1's configuration | every corner | i1_settle |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | logic |
 | flow_setup, flow_hold: routed sequencer, 5% derate | at least 0 ns | 29.84 ns setup, 0.136 ns hold (worst of slow and fast) | slow and fast Liberty | flow |
 | flow_violations | 0 | 0 | routed database | flow |
 
 DRC has no error and LVS matches on the drawn first integrator. The four planted faults are caught: one
-integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail ota1_gain (-3.5 to 31.5 dB),
-ota1's tail device with a digit of its width lost fails sndr_model (64.0 to 77.0 dB at five of its eight points), and a reset counter that
+integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail ota1_gain (-0.9 to 30.7 dB),
+ota1's tail device with a digit of its width lost fails sndr_model (66.3 to 78.5 dB, six of its eight points under 78 dB), and a reset counter that
 releases one cycle early fails logic_bench. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
 (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with passives at their worst case on the slow corners and best case
 on the fast one. The model's figures come from the model, with parameters from the block simulations of the same

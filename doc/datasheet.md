@@ -60,44 +60,45 @@ ready. Enable low stops every switch and the bias asynchronously. `slow` is read
 
 ## Measured figures
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit d40d4cb (exit 0, SIGNOFF PASS for
-signoff/lirette.toml and for signoff/integrator1.toml, with the open items of signoff/pending printed): 26 minutes
-of wall time on 8 cores (1560 s) and 174 core-minutes of CPU time, children included. Every loop run went through
-on its first attempt. The same loop decks took 2052 s and 206 core-minutes, over CI's budget of 200,
-in the clean-clone run of commit 19e3500 (pending list, ci-cpu-budget). The first integrator is its extracted layout in i1_settle, powerdown, the model's offset run
-and integrator1's own configuration. The loop and agreement benches run its schematic, because with the extracted
-integrator the loop misses startup_cm at ff_cold and 6.4 MHz (10.51 mV) and its loop runs cost about twice as much;
-both stand in the pending list (ota1-cmfb-charge, integrator1-fingers, loop-extracted-integrator1). Every other
-block is its schematic.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 5925e33 (exit 0, SIGNOFF PASS for
+signoff/lirette.toml and for signoff/integrator1.toml, with the open items of signoff/pending printed): 29 minutes
+of wall time on 8 cores (1729 s) and 181 core-minutes of CPU time, children included. Every loop run went through
+on its first attempt. Earlier runs of the same kind took 174 to 206 core-minutes (pending list, ci-cpu-budget).
+The first integrator is its extracted layout, redrawn with 295 transistor fingers, in i1_settle, powerdown, the
+model's offset run and integrator1's own configuration. The loop and agreement benches run its schematic, because
+with the extracted integrator each loop run takes about 1.46 times as long, more than CI's budget holds, and
+copies of the extracted loop read startup_cm up to 10.10 mV at ff_cold and 6.4 MHz; both stand in the pending list
+(loop-extracted-integrator1, ota1-cmfb-charge), and `make loop-extracted` runs every loop row with the extracted
+integrator outside CI. Every other block is its schematic.
 
 | row of the specification | limit | figure | corners | bench |
 |---|---|---|---|---|
-| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.12 to 80.55 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
-| sndr_model_mismatch | at least 78 dB | 79.49 to 79.66 dB | tt, 5 samples, both rates | model |
-| sndr_model_stretch | at least 82 dB (stretch) | 79.12 dB, unmet | every corner, both rates | model |
-| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 0.46% | tt, 25.6 MHz | agreement |
-| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.12% at -0.5 FS, 0.24% at 0 | tt, 25.6 MHz | loop |
+| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.17 to 80.55 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
+| sndr_model_mismatch | at least 78 dB | 79.44 to 79.61 dB | tt, 5 samples, both rates | model |
+| sndr_model_stretch | at least 82 dB (stretch) | 79.17 dB, unmet | every corner, both rates | model |
+| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 0.45% | tt, 25.6 MHz | agreement |
+| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.12% at -0.5 FS, 0.12% at 0 | tt, 25.6 MHz | loop |
 | function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.12% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
-| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 3.03 to 5.58 mV | the same runs | loop |
-| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.54 to 0.80 | the same runs | loop |
-| startup_cm_mismatch | at most 10 mV | 3.36 to 5.55 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
-| power_fast: supply, reference and bias | at most 1.5 mW | 1.38 mW | tt, 25.6 MHz | loop |
-| power_slow | at most 0.5 mW | 0.36 mW | tt, 6.4 MHz | loop |
-| powerdown_current | at most 1 uA | 0.73 uA | ff, 1.32 V, 85 C | powerdown |
-| ota1_gain: the worst of both phases and bias modes | at least 50 dB | 59.7 to 62.9 dB | every corner | ota1_ac |
-| ota1_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 63.0 to 73.3 deg | every corner | ota1_ac |
-| ota1_cm_pm: probe in series with the switch to the sinks | at least 45 deg | 89.4 to 94.5 deg | every corner | ota1_ac |
-| ota2_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 78.7 to 83.6 deg | every corner | ota2_ac |
-| ota2_cm_pm | at least 45 deg | 82.2 to 85.9 deg | every corner | ota2_ac |
-| residue_held, residue_held_mismatch: held chopper's response to a slow error over 2 a1 a cycle | 0.9 to 1.1 (own row) | 1.034 to 1.055 | every corner and sample, both rates | model |
-| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0026 to 0.023% (worst at ss_hot); 0.0001 to 0.009% at three crossings in integrator1's configuration | every corner | i1_settle |
+| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 2.87 to 5.88 mV | the same runs | loop |
+| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.53 to 0.80 | the same runs | loop |
+| startup_cm_mismatch | at most 10 mV | 3.65 to 5.87 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
+| power_fast: supply, reference and bias | at most 1.5 mW | 1.41 mW | tt, 25.6 MHz | loop |
+| power_slow | at most 0.5 mW | 0.37 mW | tt, 6.4 MHz | loop |
+| powerdown_current | at most 1 uA | 0.72 uA | ff, 1.32 V, 85 C | powerdown |
+| ota1_gain: the worst of both phases and bias modes | at least 50 dB | 59.1 to 62.2 dB | every corner | ota1_ac |
+| ota1_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 63.2 to 73.6 deg | every corner | ota1_ac |
+| ota1_cm_pm: probe in series with the switch to the sinks | at least 45 deg | 91.2 to 94.2 deg | every corner | ota1_ac |
+| ota2_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 78.6 to 83.5 deg | every corner | ota2_ac |
+| ota2_cm_pm | at least 45 deg | 81.9 to 85.8 deg | every corner | ota2_ac |
+| residue_held, residue_held_mismatch: held chopper's response to a slow error over 2 a1 a cycle | 0.9 to 1.1 (own row) | 1.032 to 1.060 | every corner and sample, both rates | model |
+| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0018 to 0.022% (worst at ss_hot); 0.0019 to 0.013% at three crossings in integrator1's configuration | every corner | i1_settle |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | logic |
 | flow_setup, flow_hold: routed sequencer, 5% derate | at least 0 ns | 29.84 ns setup, 0.136 ns hold (worst of slow and fast) | slow and fast Liberty | flow |
 | flow_violations | 0 | 0 | routed database | flow |
 
 DRC has no error and LVS matches on the drawn first integrator. The four planted faults are caught: one
-integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail ota1_gain (-3.5 to 31.5 dB),
-ota1's tail device with a digit of its width lost fails sndr_model (64.0 to 77.0 dB at five of its eight points), and a reset counter that
+integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail ota1_gain (-0.9 to 30.7 dB),
+ota1's tail device with a digit of its width lost fails sndr_model (66.3 to 78.5 dB, six of its eight points under 78 dB), and a reset counter that
 releases one cycle early fails logic_bench. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
 (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with passives at their worst case on the slow corners and best case
 on the fast one. The model's figures come from the model, with parameters from the block simulations of the same
@@ -111,42 +112,42 @@ schematic or the extracted first integrator.
 
 | row | unit | source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| sndr_model | dB | model | 79.56 (25.6 MHz)<br>79.53 (6.4 MHz) | 79.12 (25.6 MHz)<br>79.23 (6.4 MHz) | 80.17 (25.6 MHz)<br>80.55 (6.4 MHz) | 80.04 (25.6 MHz)<br>80.22 (6.4 MHz) |
-| sndr_model_mismatch | dB | model | 79.49 (25.6 MHz, sample, 1)<br>79.55 (25.6 MHz, sample, 2)<br>79.54 (25.6 MHz, sample, 3)<br>79.51 (25.6 MHz, sample, 4)<br>79.65 (25.6 MHz, sample, 5)<br>79.6 (6.4 MHz, sample, 1)<br>79.52 (6.4 MHz, sample, 2)<br>79.66 (6.4 MHz, sample, 3)<br>79.63 (6.4 MHz, sample, 4)<br>79.65 (6.4 MHz, sample, 5) | - | - | - |
-| sndr_model_stretch | dB | model | 79.56 (25.6 MHz)<br>79.53 (6.4 MHz) | 79.12 (25.6 MHz)<br>79.23 (6.4 MHz) | 80.17 (25.6 MHz)<br>80.55 (6.4 MHz) | 80.04 (25.6 MHz)<br>80.22 (6.4 MHz) |
-| rms_agreement | % | model and schematic | 0.4561 | - | - | - |
-| i1_settle | % | extracted first integrator | 0.01201 | 0.02341 | 0.01553 | 0.002605 |
-| ota1_gain | dB | schematic | 61.86 | 59.74 | 60.44 | 62.93 |
-| ota1_pm | deg | schematic | 73.32 | 72.78 | 63 | 71.99 |
-| ota1_cm_pm | deg | schematic | 93.76 | 93.61 | 89.45 | 94.55 |
-| ota2_pm | deg | schematic | 81.16 | 83.57 | 83.37 | 78.7 |
-| ota2_cm_pm | deg | schematic | 85.72 | 85.91 | 82.21 | 85.17 |
-| function_tt | % of full scale | schematic | 0.122 (-0.5 FS)<br>0.2439 (0.0 FS) | - | - | - |
-| function_corners | % of full scale | schematic | 0.122 (25.6 MHz)<br>0.122 (6.4 MHz) | 0.122 (25.6 MHz)<br>0 (6.4 MHz) | 0.122 (25.6 MHz)<br>0.122 (6.4 MHz) | 0.122 (25.6 MHz)<br>0.122 (6.4 MHz) |
-| startup_cm | mV | schematic | 3.72 (25.6 MHz)<br>5.106 (6.4 MHz) | 4.071 (25.6 MHz)<br>5.577 (6.4 MHz) | 3.032 (25.6 MHz)<br>4.158 (6.4 MHz) | 3.996 (25.6 MHz)<br>3.751 (6.4 MHz) |
-| startup_swing |  | schematic | 0.5394 (25.6 MHz)<br>0.8011 (6.4 MHz) | 0.7904 (25.6 MHz)<br>0.538 (6.4 MHz) | 0.7946 (25.6 MHz)<br>0.8008 (6.4 MHz) | 0.5392 (25.6 MHz)<br>0.8019 (6.4 MHz) |
-| startup_cm_mismatch | mV | schematic | 3.951 (25.6 MHz, sample, 1)<br>4.478 (25.6 MHz, sample, 2)<br>5.552 (25.6 MHz, sample, 3)<br>3.365 (25.6 MHz, sample, 4)<br>4.206 (25.6 MHz, sample, 5) | - | - | - |
-| power_fast | mW | schematic | 1.384 (25.6 MHz) | - | - | - |
-| power_slow | mW | schematic | 0.3632 (6.4 MHz) | - | - | - |
-| powerdown_current | uA | extracted first integrator, schematic elsewhere | - | - | - | 0.7255 (85 C) |
+| sndr_model | dB | model | 79.49 (25.6 MHz)<br>79.54 (6.4 MHz) | 79.17 (25.6 MHz)<br>79.18 (6.4 MHz) | 80.13 (25.6 MHz)<br>80.55 (6.4 MHz) | 80.01 (25.6 MHz)<br>80.15 (6.4 MHz) |
+| sndr_model_mismatch | dB | model | 79.52 (25.6 MHz, sample, 1)<br>79.51 (25.6 MHz, sample, 2)<br>79.48 (25.6 MHz, sample, 3)<br>79.44 (25.6 MHz, sample, 4)<br>79.56 (25.6 MHz, sample, 5)<br>79.54 (6.4 MHz, sample, 1)<br>79.51 (6.4 MHz, sample, 2)<br>79.61 (6.4 MHz, sample, 3)<br>79.58 (6.4 MHz, sample, 4)<br>79.53 (6.4 MHz, sample, 5) | - | - | - |
+| sndr_model_stretch | dB | model | 79.49 (25.6 MHz)<br>79.54 (6.4 MHz) | 79.17 (25.6 MHz)<br>79.18 (6.4 MHz) | 80.13 (25.6 MHz)<br>80.55 (6.4 MHz) | 80.01 (25.6 MHz)<br>80.15 (6.4 MHz) |
+| rms_agreement | % | model and schematic | 0.4523 | - | - | - |
+| i1_settle | % | extracted first integrator | 0.00779 | 0.02183 | 0.005288 | 0.001814 |
+| ota1_gain | dB | schematic | 61.19 | 59.06 | 59.54 | 62.22 |
+| ota1_pm | deg | schematic | 73.62 | 72.96 | 63.2 | 72.4 |
+| ota1_cm_pm | deg | schematic | 93.44 | 93.5 | 91.15 | 94.16 |
+| ota2_pm | deg | schematic | 81.09 | 83.53 | 83.32 | 78.62 |
+| ota2_cm_pm | deg | schematic | 85.27 | 85.84 | 81.92 | 84.59 |
+| function_tt | % of full scale | schematic | 0.122 (-0.5 FS)<br>0.122 (0.0 FS) | - | - | - |
+| function_corners | % of full scale | schematic | 0.122 (25.6 MHz)<br>0.122 (6.4 MHz) | 0.122 (25.6 MHz)<br>0 (6.4 MHz) | 0 (25.6 MHz)<br>0.122 (6.4 MHz) | 0.122 (25.6 MHz)<br>0.122 (6.4 MHz) |
+| startup_cm | mV | schematic | 3.949 (25.6 MHz)<br>5.29 (6.4 MHz) | 4.546 (25.6 MHz)<br>5.883 (6.4 MHz) | 2.867 (25.6 MHz)<br>5.522 (6.4 MHz) | 3.747 (25.6 MHz)<br>4.104 (6.4 MHz) |
+| startup_swing |  | schematic | 0.5394 (25.6 MHz)<br>0.801 (6.4 MHz) | 0.7901 (25.6 MHz)<br>0.538 (6.4 MHz) | 0.535 (25.6 MHz)<br>0.8007 (6.4 MHz) | 0.5396 (25.6 MHz)<br>0.8017 (6.4 MHz) |
+| startup_cm_mismatch | mV | schematic | 4.319 (25.6 MHz, sample, 1)<br>4.412 (25.6 MHz, sample, 2)<br>5.871 (25.6 MHz, sample, 3)<br>3.646 (25.6 MHz, sample, 4)<br>4.13 (25.6 MHz, sample, 5) | - | - | - |
+| power_fast | mW | schematic | 1.412 (25.6 MHz) | - | - | - |
+| power_slow | mW | schematic | 0.3697 (6.4 MHz) | - | - | - |
+| powerdown_current | uA | extracted first integrator, schematic elsewhere | - | - | - | 0.724 (85 C) |
 | logic_bench |  | RTL | 0 | - | - | - |
 | logic_reset |  | RTL | 0 | - | - | - |
 | flow_setup | ns | routed gates | 29.84 | - | - | - |
 | flow_hold | ns | routed gates | 0.1358 | - | - | - |
 | flow_violations |  | routed gates | 0 | - | - | - |
-| residue_held |  | schematic | 1.039 (25.6 MHz)<br>1.042 (6.4 MHz) | 1.035 (25.6 MHz)<br>1.038 (6.4 MHz) | 1.055 (25.6 MHz)<br>1.034 (6.4 MHz) | 1.05 (25.6 MHz)<br>1.053 (6.4 MHz) |
-| residue_held_mismatch |  | schematic | 1.04 (25.6 MHz, sample, 1)<br>1.04 (25.6 MHz, sample, 2)<br>1.038 (25.6 MHz, sample, 3)<br>1.038 (25.6 MHz, sample, 4)<br>1.039 (25.6 MHz, sample, 5)<br>1.043 (6.4 MHz, sample, 1)<br>1.041 (6.4 MHz, sample, 2)<br>1.039 (6.4 MHz, sample, 3)<br>1.038 (6.4 MHz, sample, 4)<br>1.041 (6.4 MHz, sample, 5) | - | - | - |
+| residue_held |  | schematic | 1.038 (25.6 MHz)<br>1.042 (6.4 MHz) | 1.034 (25.6 MHz)<br>1.037 (6.4 MHz) | 1.06 (25.6 MHz)<br>1.032 (6.4 MHz) | 1.05 (25.6 MHz)<br>1.052 (6.4 MHz) |
+| residue_held_mismatch |  | schematic | 1.04 (25.6 MHz, sample, 1)<br>1.04 (25.6 MHz, sample, 2)<br>1.039 (25.6 MHz, sample, 3)<br>1.038 (25.6 MHz, sample, 4)<br>1.039 (25.6 MHz, sample, 5)<br>1.043 (6.4 MHz, sample, 1)<br>1.04 (6.4 MHz, sample, 2)<br>1.041 (6.4 MHz, sample, 3)<br>1.042 (6.4 MHz, sample, 4)<br>1.04 (6.4 MHz, sample, 5) | - | - | - |
 
 ### Unmet and open
 
 | item | best figure | limit | reason |
 |---|---|---|---|
-| sndr_model_stretch | 79.12 dB at ss_hot and 25.6 MHz (80.55 dB at ss_cold) | at least 82 dB, stretch | larger sampling capacitors and more OTA current are needed; left until every row is met |
-| startup_cm with the extracted first integrator in the loop | 10.51 mV at ff_cold, 6.4 MHz and +0.5 FS (copy d0 of the note "ota1 common-mode feedback on the drawn integrator") | at most 10 mV | the charge on ota1's held nodes; the change of the common-mode feedback waits for its review, and CI's loop bench runs the schematic |
-| extracted integrator in CI's loop runs | 450 extracted transistors against 110 schematic devices | | not yet drawn with fewer, wider fingers |
-| SNDR of 80 dB at every point (the project's aim) | 79.12 dB at ss_hot | | ota1's white noise costs 1.9 to 2.5 dB (noise budget below) |
-| ota1_pm of 65 deg at every corner and crossing (the project's aim) | 63.0 deg at ss_cold, 61.4 deg at ss_cold_bcs | | two attempts on the boosters broke i1_settle on the extracted integrator |
-| powerdown at -40 C, a crossing outside the row's corner | no operating point at -40 C, and a start from zero fails at 85 C | | the row itself reads 0.73 uA at ff, 85 C and 1.32 V (note "Corner crossings") |
+| sndr_model_stretch | 79.17 dB at ss_hot and 25.6 MHz (80.55 dB at ss_cold) | at least 82 dB, stretch | larger sampling capacitors and more OTA current are needed; left until every row is met |
+| startup_cm with the extracted first integrator in the loop | 10.10 mV at ff_cold, 6.4 MHz and +0.5 FS, on the redrawn integrator (note "ota1 common-mode feedback on the drawn integrator", section "Fourth attempt") | at most 10 mV | the charge on ota1's held nodes; the change of the common-mode feedback waits for its review, and CI's loop bench runs the schematic |
+| extracted integrator in CI's loop runs | redrawn with 295 extracted transistors (450 before); a loop run takes 1.46 times the schematic's | CI's 200 core-minutes | fifteen such runs would add 40 to 60 core-minutes; `make loop-extracted` runs them outside CI |
+| SNDR of 80 dB at every point (the project's aim) | 79.17 dB at ss_hot | | ota1's white noise costs 1.9 to 2.5 dB (noise budget below) |
+| ota1_pm of 65 deg at every corner and crossing (the project's aim) | 63.2 deg at ss_cold, 61.7 deg at ss_cold_bcs | | two attempts on the boosters broke i1_settle on the extracted integrator |
+| powerdown at -40 C, a crossing outside the row's corner | no operating point at -40 C, and a start from zero fails at 85 C | | the row itself reads 0.72 uA at ff, 85 C and 1.32 V (note "Corner crossings") |
 
 ![Loop states at the typical corner](figures/loop_tt.png)
 
@@ -171,22 +172,22 @@ on a slow error placed between ota1's choppers. Note "Model parameters from bloc
 parameter's source.
 
 The noise budget below removes one source at a time from each corner's parameters (scripts/noise_budget.py), from
-the model. The parameters come from the model bench of the clean-clone run of commit d40d4cb above. A column
+the model. The parameters come from the model bench of the clean-clone run of commit 5925e33 above. A column
 within about 0.1 dB of the first shows no measurable cost, since removing a source reorders the loop's limit
 cycles. The mismatch samples read like tt (note "Model parameters from block simulations").
 
 | point | all sources | no kT/C | no ota1 white | no ota1 flicker residue | no ota2 white | no comparator noise | no gain, slew or offset error | kT/C and quantization alone |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold, 25.6 MHz | 80.04 | 81.60 | 82.14 | 80.02 | 80.02 | 80.07 | 80.04 | 82.11 |
-| ff_cold, 6.4 MHz | 80.22 | 81.68 | 82.08 | 80.26 | 80.15 | 80.21 | 80.24 | 82.11 |
-| ss_cold, 25.6 MHz | 80.17 | 81.29 | 82.49 | 80.10 | 80.24 | 80.11 | 80.16 | 82.44 |
-| ss_cold, 6.4 MHz | 80.55 | 81.85 | 82.49 | 80.59 | 80.64 | 80.53 | 80.64 | 82.45 |
-| ss_hot, 25.6 MHz | 79.12 | 80.60 | 81.57 | 79.22 | 79.20 | 79.15 | 79.14 | 81.68 |
-| ss_hot, 6.4 MHz | 79.23 | 80.66 | 81.62 | 79.25 | 79.30 | 79.20 | 79.20 | 81.66 |
-| tt, 25.6 MHz | 79.56 | 81.03 | 81.75 | 79.58 | 79.60 | 79.52 | 79.53 | 81.81 |
-| tt, 6.4 MHz | 79.53 | 81.10 | 81.77 | 79.61 | 79.58 | 79.59 | 79.62 | 81.82 |
+| ff_cold, 25.6 MHz | 80.01 | 81.49 | 82.11 | 80.11 | 80.05 | 80.05 | 80.02 | 82.11 |
+| ff_cold, 6.4 MHz | 80.15 | 81.65 | 82.06 | 80.12 | 80.20 | 80.17 | 80.19 | 82.11 |
+| ss_cold, 25.6 MHz | 80.13 | 81.26 | 82.54 | 80.18 | 80.14 | 80.15 | 80.14 | 82.44 |
+| ss_cold, 6.4 MHz | 80.55 | 81.90 | 82.43 | 80.51 | 80.52 | 80.56 | 80.56 | 82.45 |
+| ss_hot, 25.6 MHz | 79.17 | 80.60 | 81.59 | 79.08 | 79.18 | 79.17 | 79.07 | 81.68 |
+| ss_hot, 6.4 MHz | 79.18 | 80.75 | 81.62 | 79.15 | 79.23 | 79.16 | 79.19 | 81.66 |
+| tt, 25.6 MHz | 79.49 | 80.96 | 81.81 | 79.46 | 79.45 | 79.54 | 79.50 | 81.81 |
+| tt, 6.4 MHz | 79.54 | 81.15 | 81.72 | 79.52 | 79.55 | 79.56 | 79.58 | 81.82 |
 
-ota1's white noise is the largest cost, 1.9 to 2.5 dB, and kT/C the next, 1.1 to 1.6 dB.
+ota1's white noise is the largest cost, 1.9 to 2.4 dB, and kT/C the next, 1.1 to 1.6 dB.
 
 ![Model SNDR against input level](figures/model_sndr.png)
 
@@ -208,7 +209,7 @@ removes. ota1's flicker left by the chopper (residue 0.0009 at tt) no longer sho
 | bias | 113 uA besides the 10 uA input (29 uA slow) | benches/bias_op.sp, schematic, tt |
 | clock generator | 112 uA at tt, measured before the p2 switch loads grew | benches/clock_generator.sp, schematic |
 | comparator, logic and reference | the rest of the measured total | |
-| total, supply, reference and bias | 1.38 mW at 1.2 V, 1153 uA (0.36 mW at 6.4 MHz) | loop bench, tt, schematic, clean-clone run below |
+| total, supply, reference and bias | 1.41 mW at 1.2 V, 1177 uA (0.37 mW at 6.4 MHz) | loop bench, tt, schematic, clean-clone run below |
 
 At 6.4 MHz the slow pin scales every bias current by a quarter.
 

@@ -434,14 +434,14 @@ multi-finger devices (note "Time step of the loop bench", section "Extracted fir
 The current sources had the fingers of the bias block's replicas: 3 um sinks like n4, about 6 um PMOS sources
 like the 6 um bias unit, and 2.3 um and 5.35 um cascodes. PSP makes the current density depend strongly on the
 finger width, so a mirror only holds its ratio over the corners where both sides have the same finger. A DC copy
-of one finger from a diode-connected reference finger (build/fw, tt, ss and ff at -40, 27 and 85 C, with the copy's
+of one finger from a diode-connected reference finger (hand runs at tt and 27 C, and at ss and ff at -40 and 85 C, with the copy's
 drain at 0.25 V for NMOS and 0.3 V below the supply for PMOS) gave:
 
 | reference | copy | copy's current density over the reference's |
 |---|---|---|
 | NMOS 3 um, L = 1 um | 6 um | 1.13 to 1.24 |
 | NMOS 3 um, L = 1 um | 12 um | 1.32 to 1.58 |
-| NMOS 12 um, L = 1 um | 10, 11, 13, 15 um | 0.93 to 0.95, 0.97 to 0.98, 1.02 to 1.03, 1.06 to 1.09 |
+| NMOS 12 um, L = 1 um, each copy's drain at its gate | 10, 11, 13, 15 um | 0.93 to 0.95, 0.97 to 0.98, 1.02 to 1.03, 1.06 to 1.09 |
 | PMOS 6 um, L = 0.5 um | 12 um | 0.973 to 0.980 |
 | PMOS 6 um, L = 0.5 um | 18 um, 20 um | 0.74 to 0.80, 0.56 to 0.65 |
 
