@@ -68,7 +68,7 @@ The planted layout fault (tests/faults/integrator1_array_unit.patch) names one c
 
 Total capacitance of each net's wiring in the extracted netlist of the first drawing, coupling included, against
 the estimates that the schematic carried before the layout existed. The redrawn cell (fewer fingers) reads within
-3 fF of these on every net of the table but f1 and f2 (66 and 71 fF), the tail (103 fF) and ctrl (82 fF), whose
+4 fF of these on every net of the table but f1 and f2 (66 and 71 fF), the tail (103 fF) and ctrl (82 fF), whose
 device rows are now shorter.
 
 | net | estimate (fF) | extracted (fF) |
@@ -474,7 +474,7 @@ The "before" figures are the clean-clone run of commit 19e3500; the "after" figu
 signoff/integrator1.toml` and `signoff sim` runs at each corner on the working tree of this change. The sources'
 extra 25 uA costs 28 uW.
 
-Two other sizes were tried on the way, each on the extracted netlist at the seven corners of integrator1's
+Three other versions were tried on the way, each on the extracted netlist at the seven corners of integrator1's
 configuration and in the AC bench:
 
 | version | i1_settle, worst | ota1_pm at ss_cold, at ss_cold_bcs |

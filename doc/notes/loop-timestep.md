@@ -230,8 +230,9 @@ and its extracted netlist started together on a machine that ran other simulatio
 | 310 fingers (a first version of the redraw), 4 runs on 8 cores | about 690 | 389 | 589 | 1.51 |
 | 295 fingers, about 10 runs on 8 cores | about 680 | 471 | 686 | 1.46 |
 
-The cost still follows the transistor count. All fifteen loop runs with the extracted integrator (`make
-loop-extracted`, seven at once on 8 cores) took 619 to 731 s each, about 165 core-minutes, against 442 to 560 s
+The cost still follows the transistor count. All fifteen loop runs with the extracted integrator (a configuration
+like the one `make loop-extracted` writes, seven at once on 8 cores, on the version with 100 fF refresh capacitors
+that was later reverted, note "ota1 common-mode feedback on the drawn integrator") took 619 to 731 s each, about 165 core-minutes, against 442 to 560 s
 each for the schematic in the good clean-clone runs, about 125 core-minutes. The clean-clone CI with the redrawn
 integrator and schematic loop runs took 169.2 core-minutes (commit 88a6a47, 1510 s) and 180.8 core-minutes
 (commit 5925e33, 1729 s). Adding 40 to 60 core-minutes would take CI past 200, so CI's loop and agreement benches
