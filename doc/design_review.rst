@@ -221,7 +221,7 @@ moved. Rows 17 and 19 belong to the next piece of work and have no fix here yet.
        reverted. The integrator is redrawn with 295 transistor fingers in place of 450, but its loop runs still
        cost about 1.46 times the schematic's, so CI's loop runs keep the schematic (pending list,
        loop-extracted-integrator1).
-     - Diagnostic copies of the extracted and schematic loops, and ``make loop-extracted`` (note "ota1
+     - Diagnostic copies of the extracted and schematic loops, and every loop row with the extracted integrator (note "ota1
        common-mode feedback on the drawn integrator", section "Fourth attempt: refresh capacitors of 100 fF").
    * - 14
      - ota1_ac and ota2_ac broke the common-mode loop across the series switch Xrs, outside the loop.

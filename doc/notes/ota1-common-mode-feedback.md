@@ -71,7 +71,7 @@ schematic's in ota1's cell):
 | extracted, tt, 25.6 MHz, mismatch sample 3 | | 5.49 mV | | 5.24 mV |
 
 The 100 fF, 2 um version was built in the cell and the drawing. With the extracted integrator every loop row was
-met (`make loop-extracted`: startup_cm 2.93 to 5.04 mV, 3.48 to 5.24 mV over the mismatch samples). The
+met (a configuration like the one `make loop-extracted` writes: startup_cm 2.93 to 5.04 mV, 3.48 to 5.24 mV over the mismatch samples). The
 clean-clone CI of commit 88a6a47 then failed on the schematic: startup_cm 8.39 to 10.75 mV, and 8.08 to 10.27 mV
 over the mismatch samples (exit 2, 1510 s, 169.2 core-minutes).
 
