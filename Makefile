@@ -5,11 +5,11 @@ CONFIG := signoff/lirette.toml
 # the fifteenth loop run would wait for a third round.
 JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
-.PHONY: all build gds sequencer gmid tt crossings loop-extracted test unit logic signoff pending clean
+.PHONY: all build packages gds merged sequencer gmid tt crossings test unit logic signoff pending clean
 
 all: build
 
-build: sequencer gmid gds
+build: sequencer gmid gds merged
 
 sequencer: build/sequencer/sequencer.spice
 
@@ -18,23 +18,35 @@ gds: build/gds/integrator1.gds
 build/gds/integrator1.gds: layout/integrator1.py
 	$(PYTHON) layout/integrator1.py build/gds/integrator1.gds
 
+# the Python packages of requirements.txt, the list that .ci/run installs too
+packages:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
+
+# The first integrator's extracted netlist with each transistor's drawn fingers merged into one device, which the
+# configurations simulate in place of Magic's finger-by-finger netlist (scripts/merge_fingers.py)
+merged: build/merged/integrator1.spice
+
+build/merged/integrator1.spice: build/gds/integrator1.gds scripts/merge_fingers.py cells/integrator1.spice \
+		cells/ota1.spice cells/switches.spice signoff/integrator1.toml
+	$(SIGNOFF) extract signoff/integrator1.toml integrator1
+	$(PYTHON) scripts/merge_fingers.py build/extracted/integrator1.spice $@
+
 build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.sh scripts/verilog_to_spice.py
 	bash scripts/synth_sequencer.sh build/sequencer
 
 gmid:
 	$(PYTHON) scripts/gmid.py build/gmid
 
-# whole circuit once at the typical corner, 25.6 MHz, -6 dBFS DC input
-tt: sequencer gds
-	@echo "tt: whole-circuit loop run at tt, 25.6 MHz, DC input at -6 dBFS (0.501 of full scale), 144 cycles"
-	@echo "tt: about 10 minutes of one core; run folder build/tt/spec/loop"
-	$(SIGNOFF) sim $(CONFIG) loop --corner tt --samples 0 --at fclk_mhz=25.6 --at vin_fs=0.501 -j 1 --out build/tt
-
-# every loop row with the first integrator's extracted netlist in place of its schematic, outside CI: 15 runs of
-# 10 to 12 minutes each (note "Time step of the loop bench", section "Loop runs with the redrawn integrator")
-loop-extracted: sequencer gds
-	$(PYTHON) scripts/extracted_loop_config.py $(CONFIG) build/loop_extracted.toml
-	$(SIGNOFF) sim build/loop_extracted.toml loop -j $(JOBS) --out build/loop_extracted
+# The whole circuit once at the typical corner, 25.6 MHz and +0.5 of full scale, with the first integrator's
+# extracted netlist, judged on the rows that this run makes (scripts/tt_config.py). The loop runs on one core, and
+# scripts/progress.py prints the cycles done every 30 seconds.
+tt: packages sequencer merged
+	$(PYTHON) scripts/tt_config.py $(CONFIG) build/tt.toml
+	@echo "tt: whole-circuit loop run at tt, 25.6 MHz, +0.5 of full scale, 144 cycles, extracted first integrator"
+	@echo "tt: about 9 minutes of one core; run folder build/tt/spec/loop"
+	@LIRETTE_PROGRESS=1 $(SIGNOFF) sim build/tt.toml loop -j 1 --out build/tt & run=$$!; \
+	$(PYTHON) scripts/progress.py build/tt/spec/loop 25.6 $$run & watch=$$!; \
+	wait $$run; status=$$?; kill $$watch 2>/dev/null; exit $$status
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: sequencer gds

@@ -4,17 +4,28 @@ clock generator and comparator timing at 25.6 MHz
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include ../cells/clock_generator.spice
 .include ../cells/comparator.spice
+.include ../cells/bias.spice
 
 .param vdd=1.2 vcm=0.6
 .param fclk=25.6e6 dv=10u
 .param per={1/fclk} t0={5n+2*per-2n} t1={5n+3*per-2n}
-* The bias block holds vcmi near 0.3 V. It is taken as vcm/2 so that it follows the corner supply.
-.param vcmi={vcm/2}
 
 * SUPPLY
 Vdd vdd 0 {vdd}
 Vclkgen vdd vdd_clk 0
 Vcomp vdd vdd_comp 0
+
+* BIAS
+* vcmi comes from the bias block, as in the circuit: 10 uA through a bench PMOS mirror, enabled, with slow high at
+* 6.4 MHz. It loads the switch gates' channels below and sets the comparator's input common mode.
+Vbs vbs 0 {vdd}
+Iref mref 0 10u
+XMref mref mref vbs vbs sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMout ibias mref vbs vbs sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Vbias_en bias_en 0 {vdd}
+Vbias_slow bias_slow 0 {fclk < 10e6 ? vdd : 0}
+Xbias vdd 0 ibias bias_en bias_slow vbp vbpc vbnc vbn cmi bias
+Ecmi cmi_ref 0 cmi 0 1
 
 * STIMULUS
 Vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p {per/2-200p} {per})
@@ -22,8 +33,9 @@ Rclk clk_src clk 50
 Ven en_src 0 pwl(0 0 30n 0 30.2n {vdd})
 Ren en_src enable 50
 * The input sign flips in the middle of every phi2, so every decision changes the latch.
-Vinp inp_src 0 pulse({vcmi-dv/2} {vcmi+dv/2} {5n+0.75*per} 100p 100p {per-100p} {2*per})
-Vinn inn_src 0 pulse({vcmi+dv/2} {vcmi-dv/2} {5n+0.75*per} 100p 100p {per-100p} {2*per})
+* The adder's nodes sit at vcmi, so the input steps ride on the bias block's vcmi through a bench buffer.
+Vinp inp_src cmi_ref pulse({-dv/2} {dv/2} {5n+0.75*per} 100p 100p {per-100p} {2*per})
+Vinn inn_src cmi_ref pulse({dv/2} {-dv/2} {5n+0.75*per} 100p 100p {per-100p} {2*per})
 Rinp inp_src inp 500
 Rinn inn_src inn 500
 XCinp inp 0 cap_cmim w=19.15u l=19.15u $ adder node, 0.55 pF
@@ -38,7 +50,7 @@ Xclk vdd_clk 0 clk enable v vb p1 p1b p2 p2b p1d p1db p2d p2db e1 e1d e1db o1 o1
 * Each line drives one device per kind of switch on it, of the summed width, with source and drain at the voltage
 * that kind of switch passes: vcmi for the summing-node and plate NMOS switches, vcm for transmission gates and
 * the chopper's output gates, the references for the DAC switches.
-Vlcmi lcmi 0 {vcmi}
+Vlcmi lcmi cmi 0
 Vlcm lcm 0 {vcm}
 Vlrefp lrefp 0 {vcm+0.4}
 Vlrefn lrefn 0 {vcm-0.4}

@@ -4,12 +4,11 @@ comparator behind a capacitive adder, driven by the clock generator
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include ../cells/clock_generator.spice
 .include ../cells/comparator.spice
+.include ../cells/bias.spice
 
 .param vdd=1.2 vcm=0.6
 .param fclk=25.6e6 vin=1m
 .param per={1/fclk} t3={5n+3*per} t4={5n+4*per}
-* The bias block holds vcmi near 0.3 V. It is taken as vcm/2 so that it follows the corner supply.
-.param vcmi={vcm/2}
 * The 0.5 pF plate moves by vin times the node capacitance over 0.5 pF, so the comparator sees about vin.
 .param vstep={vin*1.1}
 
@@ -25,8 +24,17 @@ Ren en_src enable 50
 * REFERENCES
 Vcm cm_src 0 {vcm}
 Rcm cm_src cm 50
-Vcmi cmi_src 0 {vcmi}
-Rcmi cmi_src cmi 50
+
+* BIAS
+* vcmi comes from the bias block, as in the circuit: 10 uA through a bench PMOS mirror, enabled, with slow high at
+* 6.4 MHz
+Vbs vbs 0 {vdd}
+Iref mref 0 10u
+XMref mref mref vbs vbs sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMout ibias mref vbs vbs sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Vbias_en bias_en 0 {vdd}
+Vbias_slow bias_slow 0 {fclk < 10e6 ? vdd : 0}
+Xbias vdd 0 ibias bias_en bias_slow vbp vbpc vbnc vbn cmi bias
 
 * ADDER INPUT STEP
 * The plus-side x2 plate steps up in phi1 of odd cycles and down in phi1 of even cycles, and returns to vcm in phi2.

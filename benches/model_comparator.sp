@@ -3,21 +3,29 @@ model comparator: comparator behind the adder's x2 branch, x2 stepped up and the
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
 .lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
 .include ../cells/switches.spice
+.include ../cells/bias.spice
 .include ../cells/comparator.spice
 
 .param vdd=1.2 vcm=0.6 fclk_mhz=25.6 cycles=20
 .param per={1u/fclk_mhz} t0=2n gap=0.8n lag=1n edge=200p
 * The clock generator's delay line strobes about 3 ns into phi1.
 .param tstrobe=3n
-* The bias block holds vcmi near 0.3 V. It is taken as vcm/2 so that it follows the corner supply.
-.param vcmi={vcm/2}
 
 * SUPPLY AND REFERENCES
 Vdd vdd 0 {vdd}
 Vcm cms 0 {vcm}
 Rcm cms cm 50
-Vcmi cmis 0 {vcmi}
-Rcmi cmis cmi 50
+
+* BIAS
+* vcmi comes from the bias block, as in the circuit: 10 uA through a bench PMOS mirror, enabled, with slow high at
+* 6.4 MHz
+Vbs vbs 0 {vdd}
+Iref mref 0 10u
+XMref mref mref vbs vbs sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMout ibias mref vbs vbs sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+Vbias_en bias_en 0 {vdd}
+Vbias_slow bias_slow 0 {fclk_mhz < 10 ? vdd : 0}
+Xbias vdd 0 ibias bias_en bias_slow vbp vbpc vbnc vbn cmi bias
 
 * PHASES AND STROBE
 Vp1 p1s 0 pulse(0 {vdd} {t0+gap} {edge} {edge} {per/2-gap-lag-edge} {per})

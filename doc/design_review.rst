@@ -215,14 +215,19 @@ moved. Rows 17 and 19 belong to the next piece of work and have no fix here yet.
        switches and the layout's clock lines leave on ota1's held nodes sets the output common mode through the
        2 x 50 fF refresh capacitors.
      - blocks a release
-     - Not built yet. A change of ota1's common-mode feedback at the cause waits for its review (pending list,
-       ota1-cmfb-charge). A fourth attempt by size, 100 fF refresh capacitors with 2 um cmfb-side switches, met
-       the row with the extracted integrator (2.93 to 5.24 mV) but took the schematic to 10.75 mV, and was
-       reverted. The integrator is redrawn with 295 transistor fingers in place of 450, but its loop runs still
-       cost about 1.46 times the schematic's, so CI's loop runs keep the schematic (pending list,
-       loop-extracted-integrator1).
-     - Diagnostic copies of the extracted and schematic loops, and every loop row with the extracted integrator (note "ota1
-       common-mode feedback on the drawn integrator", section "Fourth attempt: refresh capacitors of 100 fF").
+     - The drawn refresh switches took their held node up beside their own clock's gate stub; grounded Metal2
+       shields now stand between them, which took the clock coupling on the held nodes from 46.7 to 6.9 fF (fifth
+       attempt, a change of floorplan). With it, copies of the extracted loop read startup_cm 5.21 mV at tt,
+       7.50 and 7.68 mV at ff_cold and ss_cold at 25.6 MHz, and 5.77 mV at ff_cold and 6.4 MHz (10.10 mV before).
+       The aim of 7 mV is not met at the cold corners: the cmfb-side switches' channel charge is left, and the
+       change of ota1's common-mode feedback that removes it waits for its review (pending list,
+       ota1-cmfb-charge). A fourth attempt by size (100 fF refresh capacitors with 2 um switches) had met the
+       row on the extracted integrator but took the schematic to 10.75 mV, and was reverted. Every loop and
+       agreement run now simulates the extracted integrator, with each transistor's fingers merged into copies
+       (m) of one finger, which costs about three quarters of Magic's finger-by-finger netlist.
+     - Diagnostic copies with the held nodes' clock coupling taken out (3.03 mV against 9.41 mV), hand loop runs
+       with the shields (note "ota1 common-mode feedback on the drawn integrator", section "Fifth attempt"), and
+       the loop rows of CI on the extracted integrator.
    * - 14
      - ota1_ac and ota2_ac broke the common-mode loop across the series switch Xrs, outside the loop.
      - minor
@@ -252,8 +257,12 @@ moved. Rows 17 and 19 belong to the next piece of work and have no fix here yet.
    * - 17
      - ``make tt`` fails on a fresh machine and judges power_slow on a 25.6 MHz run.
      - major for users
-     - Not built yet.
-     - 
+     - ``make tt`` installs requirements.txt, the list that ``.ci/run`` installs, and runs a configuration that
+       scripts/tt_config.py writes with the typical corner and the four rows that its one loop run makes
+       (function_corners, startup_cm, startup_swing and power_fast at 25.6 MHz and +0.5 FS), on the extracted
+       integrator. It prints the cycles done every 30 seconds from ngspice's own progress line.
+     - ``make tt`` in a working tree: exit 0, 7 min 34 s with seven other runs on the machine; the clean-clone
+       run is in the README.
    * - 18
      - The AC benches held slow low, so the quarter-bias mode was never measured, and ota1_pm had 3 deg of margin
        at ss_cold (61.4 deg at the ss_cold_bcs crossing).

@@ -193,6 +193,11 @@ SPINE = 1.2  # Metal4 spines, one per net that reaches two channels
 QUIET = ("sp", "sn", "outp", "outn", "g1", "g2", "f1", "f2", "d1", "d2", "bq1", "bq2", "gb1", "gb2", "bm1", "bm2",
          "cmfb", "ctrl", "ap", "an", "bp", "bn")
 SLOT_MARGIN = 0.4
+# The common-mode feedback's switches take their held node (drain, and the source of s3b and s4b) up beside their
+# own clocked gate stub. A grounded Metal2 stub between them keeps the clock's edges off the held node, whose
+# charge would otherwise stay on the refresh capacitors and move the output common mode.
+HELD = ("cmfb", "ctrl", "ap", "an", "bp", "bn")
+CLOCKED = ("p1", "p1b", "p2", "p2b")
 WELL_GAP = 2.0  # NWell space between different bodies is 1.8 um
 
 
@@ -205,7 +210,7 @@ class Stub:
     net: str
     x: float
     y: float  # where it leaves its bar
-    layer: str = "m2"  # m2 for devices, m4 for capacitors
+    layer: str = "m2"  # m2 for devices, m4 for capacitors, shield for a grounded Metal2 stub with no lower via
 
 
 @dataclass
@@ -289,13 +294,22 @@ def draw_unit(drawing, row, name, fingers, x, cells, geometry):
         drain, source = source, drain
     cell = variant_name(kind, finger, length, fingers)
     shape = geometry[cell]
-    content = max(shape["width"], 3 * STUB)
+    # stub order left to right: source, drain, gate, with a grounded shield where a held node meets a clock
+    order = ["source", "drain", "gate"]
+    if gate in CLOCKED and drain in HELD:
+        order.insert(2, "shield")
+    if gate in CLOCKED and source in HELD:
+        order.insert(0, "shield")
+    slots = len(order)
+    content = max(shape["width"], slots * STUB)
     left = x + SLOT_MARGIN + (content - shape["width"]) / 2
     bottom = row.y0
     height = shape["height"]
     drawing.place(cells[cell], left, bottom)
 
-    stubs = [x + SLOT_MARGIN + STUB / 2 + i * STUB + (content - 3 * STUB) / 2 for i in range(3)]
+    places = [x + SLOT_MARGIN + STUB / 2 + i * STUB + (content - slots * STUB) / 2 for i in range(slots)]
+    stubs = [places[order.index(role)] for role in ("source", "drain", "gate")]
+    shields = [place for place, role in zip(places, order) if role == "shield"]
     stripes = [(left + a, left + b) for a, b in shape["stripes"]]
     gates = [(left + a, left + b) for a, b in shape["gates"]]
 
@@ -325,6 +339,8 @@ def draw_unit(drawing, row, name, fingers, x, cells, geometry):
 
     row.stubs += [Stub(source, stubs[0], bottom - 0.7), Stub(drain, stubs[1], bottom + height + 0.7),
                   Stub(gate, stubs[2], bottom + height + 1.25)]
+    # a shield starts level with the lower of its neighbours' vias and has no via of its own below
+    row.stubs += [Stub("vss", place, bottom - 0.7, "shield") for place in shields]
     row.top = max(row.top, bottom + height + 1.4)
     return content + 2 * SLOT_MARGIN
 
@@ -429,6 +445,9 @@ def draw_channel(drawing, row):
         y = row.tracks[stub.net]
         if stub.layer == "m2":
             drawing.via(VIA1, stub.x, stub.y, 0.19)
+            drawing.box(METAL2, stub.x - 0.15, stub.y - 0.2, stub.x + 0.15, y + 0.2)
+            drawing.via(VIA2, stub.x, y, 0.19)
+        elif stub.layer == "shield":
             drawing.box(METAL2, stub.x - 0.15, stub.y - 0.2, stub.x + 0.15, y + 0.2)
             drawing.via(VIA2, stub.x, y, 0.19)
         else:

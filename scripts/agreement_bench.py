@@ -45,7 +45,8 @@ def main():
 
     # MODEL REPLAY
     # The first integrator's gain and settling come from the model bench's block simulations, run again here.
-    # Its offset is left out, since the offset run needs the integrator that this loop runs as a schematic.
+    # Its offset is left out, as it was while this loop ran the integrator's schematic. The loop now runs the same
+    # extracted integrator as the offset run; a replay with that offset has not been tried.
     try:
         blocks = model_bench.Parameters()
         model_bench.first_integrator(model_bench.Bench(parameters["fclk"] / 1e6), blocks)

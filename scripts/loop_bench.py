@@ -1,5 +1,7 @@
 import os
 import re
+import shlex
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -61,6 +63,27 @@ def compile_sequencer(folder):
         raise SystemExit(f"loop_bench: the sequencer did not compile, see {folder / 'sequencer_iverilog.log'}")
 
 
+def ngspice_command(deck, folder):
+    """ngspice in batch mode, and the environment it runs in. With LIRETTE_PROGRESS set (make tt), it runs on a
+    pseudo-terminal, where ngspice writes the time it has reached ("Reference value") into the log as it goes. The
+    sign-off's ngspice start-up file turns that line off (set norefvalue), so the run takes a copy of the file
+    without that line; the solver and its settings are the same either way."""
+    command, environment = ["ngspice", "-b", deck], dict(os.environ)
+    if os.environ.get("LIRETTE_PROGRESS"):
+        if shutil.which("script") is None:
+            raise SystemExit("loop_bench: LIRETTE_PROGRESS needs the command script (util-linux)")
+        given = Path(os.environ.get("SPICE_USERINIT_DIR", "")) / ".spiceinit"
+        if not given.is_file():
+            raise SystemExit(f"loop_bench: LIRETTE_PROGRESS found no ngspice start-up file at {given}")
+        copy = Path(folder) / "progress_init"
+        copy.mkdir(exist_ok=True)
+        lines = [line for line in given.read_text().splitlines() if line.strip() != "set norefvalue"]
+        (copy / ".spiceinit").write_text("\n".join(lines) + "\n")
+        environment["SPICE_USERINIT_DIR"] = str(copy)
+        command = ["script", "-q", "-e", "-c", shlex.join(command), "/dev/null"]
+    return command, environment
+
+
 def simulate(folder, header, netlist, edit=lambda text: text):
     """Runs the loop deck in folder until an attempt goes through; returns its number, or None."""
     written = re.search(r"(?m)^\.options .*$", DECK.read_text())[0]
@@ -73,7 +96,8 @@ def simulate(folder, header, netlist, edit=lambda text: text):
         for stale in ("loop.txt", "loop_params.txt"):
             (folder / stale).unlink(missing_ok=True)
         with open(log, "w") as output:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
+            command, environment = ngspice_command(deck.name, folder)
+            done = subprocess.run(command, cwd=folder, env=environment, stdout=output, stderr=subprocess.STDOUT)
         if done.returncode == 0 and not STALLED.search(log.read_text()):
             return number
         print(f"loop_bench: attempt {number} ({name}) stalled, see {log}", file=sys.stderr)

@@ -101,10 +101,15 @@ run. Everything that is unmet or not built stands in signoff/pending.
 
 ## Commands
 
-One whole-circuit run at the typical corner (25.6 MHz, a -6 dBFS DC input), with its figures printed, in about
-ten minutes of one core:
+One whole-circuit run at the typical corner (25.6 MHz, a DC input of +0.5 of full scale, 144 cycles), with the
+first integrator's extracted layout in the loop:
 
     make tt
+
+It installs the Python packages of requirements.txt (the list that `.ci/run` installs), synthesises the sequencer,
+draws and extracts the first integrator, and runs the loop on one core, printing the cycles done every 30 seconds.
+It judges the four rows that this one run makes (function_corners, startup_cm, startup_swing and power_fast at
+25.6 MHz; scripts/tt_config.py writes its configuration) and exits 0 when they are met. TTTIME
 
 The tests and the whole sign-off, as CI runs them:
 
@@ -116,7 +121,7 @@ prints signoff/pending. The project needs `signoff`, the sign-off command instal
 together with ngspice, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout,
 Magic, netgen and the IHP SG13G2 PDK under `$PDK_ROOT`.
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the
-pending list, which CI prints. `.ci/run` installs what the machine lacks (numpy, pytest, gdstk and klayout from
+pending list, which CI prints. `.ci/run` installs what the machine lacks (the packages of requirements.txt from
 PyPI), calls `make test`, and prints its wall time and CPU time.
 
 Each block's shortest bench at the crossings of the specification's ranges, outside CI (note "Corner crossings"):

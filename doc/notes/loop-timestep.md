@@ -251,3 +251,39 @@ Two solver options were tried on the schematic deck, each against the deck as wr
 A larger charge tolerance loosens the truncation error of every node that holds less than that charge, which
 includes the clock generator's delay and latch nodes, and the phases then go missing. Neither option is kept.
 These were hand runs outside CI, timed while other runs shared the machine.
+
+## Merged fingers
+
+Magic writes each drawn finger as a transistor of its own, so the extracted first integrator holds 295 transistors
+where its schematic has 110 devices, and ngspice evaluates every one at every time point. scripts/merge_fingers.py
+(`make merged`) writes the same netlist with the fingers of each transistor merged: fingers of one model, length
+and finger width, with the same gate and bulk nets and the same pair of diffusion nets, become one device of that
+finger with m copies, whose as, ad, ps and pd are the fingers' sums on each net over m. The 22 shorted MIM dummies
+go, and every wiring capacitor stays. 295 fingers become 96 devices. signoff/lirette.toml gives it as integrator1's
+`extracted` netlist, which signoff matches against the schematic (110 devices and 42 ports) and whose capacitance it
+compares with Magic's (3124 fF both); signoff/integrator1.toml keeps Magic's own netlist.
+
+A first version merged each transistor into one device of m x the width with ng fingers, as the schematic writes
+them. Its DC currents were exact, but the kit's PSP model gives a multi-finger device less gate-drain charge than
+the same fingers apart: a step on the gate of ota1's sinks (9 fingers) moved 20% less charge, and a loop run at tt
+read 1.417 mW against 1.426 mW with Magic's netlist, in runs with tight tolerances as well. Copies of one finger
+carry exactly the separate fingers' current and charge (tests/test_merge_fingers.py: DC, a gate edge and its
+charge within 1e-6, where the ng form is 4 to 8% off).
+
+Loop runs at tt, 25.6 MHz and +0.501 FS on the integrator with the drawn shields (note "ota1 common-mode feedback on
+the drawn integrator", section "Fifth attempt"), each pair started together:
+
+| netlist | tolerances | startup_cm | startup_swing | power | DC error | CPU |
+|---|---|---|---|---|---|---|
+| Magic's, 295 fingers | as written (reltol 2e-4, trtol 20) | 5.43 mV | 0.5413 | 1.4285 mW | 0.1% | 644 s |
+| merged, 96 devices | as written | 5.21 mV | 0.5421 | 1.4283 mW | 0.1% | 478 s |
+| Magic's | tight (reltol 5e-5, trtol 7) | 5.40 mV | 0.5443 | 1.4287 mW | 0.1% | |
+| merged | tight | 5.19 mV | 0.5443 | 1.4284 mW | 0.1% | |
+
+With either tolerance the merged netlist keeps the swing, the power and the DC error of Magic's netlist within
+0.05%, but reads startup_cm 0.21 mV lower (4% of the figure, 2% of the row's 10 mV). The tolerances move each
+netlist's startup_cm by only 0.02 to 0.03 mV, so the difference comes from the netlists, not the solver; its
+cause is not yet found. The merged netlist costs 0.74 of Magic's. Against the schematic integrator the loop run costs about 1.04 times as much (548 s
+against 529 s in two runs of the first, ng form started together), so every loop and agreement run of CI now
+simulates the extracted integrator. make tt runs it too: 7 min 34 s on one core, with seven other runs on the
+machine.

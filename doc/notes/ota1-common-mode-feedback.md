@@ -81,3 +81,60 @@ only the channel charge is there. The 2 um switches offset the layout's charge i
 what the first three attempts did too, and no size of these switches serves both netlists: with 1 um the
 schematic reads 3 to 4 mV and the extracted integrator up to 10.65 mV. The whole change was reverted, so the cell
 keeps 50 fF and 1 um. The item ota1-cmfb-charge stays open, and the change at the cause waits for its review.
+
+## Fifth attempt: grounded shields between the held nodes and their clocks
+
+### Cause, shown with copies
+
+Copies of the loop deck at ff_cold, 6.4 MHz and +0.5 FS, each with one change to the extracted netlist of the
+integrator as drawn in commit 5925e33 (the netlist's fingers merged into devices of ng fingers, a form that later
+proved not to be exact, section "Merged fingers" of the note "Time step of the loop bench"; the copies compare with
+each other in that one form):
+
+| copy | wiring capacitors taken out | startup_cm |
+|---|---|---|
+| as drawn | none | 9.41 mV |
+| no wiring on the held nodes | 183, every one on cmfb, ctrl, ap, an, bp and bn | 3.35 mV |
+| no clock coupling on the held nodes | 71, between those nodes and the clock, select and reset lines | 3.03 mV |
+| no clock coupling on the outputs | 29, between outp or outn and the clock and select lines | 9.04 mV |
+| the schematic integrator | (no wiring) | 4.10 mV |
+
+The whole excess of the drawn integrator over its schematic is the clock coupling on the held nodes; the outputs'
+coupling and the held nodes' capacitance to the rails and to other nets do not move the figure. Of the 46.7 fF of
+clock and select coupling on the held nodes (rst and rstb, which stand still while the loop runs, left out), about
+40 fF came from the twelve refresh switches' own Metal2 stubs: each switch takes its held node (its drain, as drawn) up beside its
+own gate stub at 0.6 um pitch, so bp met p1 with 4.78 fF and p2 with 4.58 fF, bn 4.21 and 4.31 fF, ap and an 1.7
+to 3.8 fF with each of p1, p2, p1b and p2b.
+
+### Change
+
+layout/integrator1.py now draws a grounded Metal2 stub (vss, from the source bar's level up to the vss track)
+between a held node's stub and a clocked gate stub of the same switch: between drain and gate in s1an, s1ap, s2an,
+s2ap, s3an, s3ap, s4an, s4ap, s1b, s2b, s3b and s4b, and left of the source in s3b and s4b, whose source is cmfb.
+Nothing else moves but the units to their right, by 0.6 um a shield. The cell and its sizes are unchanged, and so is
+the schematic. This is a change of the floorplan, not of the common-mode feedback's topology.
+
+DRC is clean and LVS matches (110 devices, 42 ports). Clock coupling on the held nodes falls from 46.7 fF to
+6.9 fF, the largest now ctrl to chop (0.65 fF) and an to chopb (0.35 fF); each held node gains about 10 fF to the
+rails. The outputs' coupling to p2 falls from 3.15 to 1.85 fF (outp) and from 1.55 to 0.27 fF (outn). i1_settle on
+the extracted integrator (signoff sim signoff/integrator1.toml i1_settle, seven corners) reads 0.0016 to 0.0208%,
+worst at ss_hot, against the issue's 0.025%.
+
+### Loop runs
+
+Extracted integrator with the shields, fingers merged into copies (m), +0.5 FS unless given:
+
+| run | before (Magic's netlist, commit 5925e33) | with the shields |
+|---|---|---|
+| tt, 25.6 MHz, +0.501 FS | 7.04 mV | 5.21 mV (Magic's own netlist: 5.43 mV) |
+| tt, 25.6 MHz (make tt) | | 5.27 mV |
+| ss_cold, 25.6 MHz | stalled once; 10.65 mV with 100 fF | 7.68 mV |
+| ff_cold, 25.6 MHz | | 7.50 mV |
+| ff_cold, 6.4 MHz | 10.10 mV | 5.77 mV |
+
+The row's 10 mV is met at these points with 2.3 mV to spare or more, but the issue's aim of 7 mV is not at the cold
+corners of 25.6 MHz. The fifth attempt is kept: it removes the layout's part of the charge at its cause, and what
+is left is about the schematic's own (2.9 to 5.9 mV over the corners in the clean-clone CI of 5925e33) plus 1.5 to
+2 mV. The rest of the aim needs the change of topology that removes the switches' channel charge, which still
+waits for its review; ota1-cmfb-charge stays open with these figures. The runs in CI's loop bench, which now
+simulates the extracted integrator, give the figures at every corner and sample.
