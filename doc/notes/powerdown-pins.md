@@ -1,0 +1,37 @@
+# Power-down current at every pin
+
+## What failed
+
+The powerdown bench counted only the supply's current, 0.72 uA at ff, 1.32 V and 85 C against the row's 1 uA.
+Counting every pin of the modulator with the clock stopped (the supply, vcm, both references, both inputs, ibias,
+clk, enable and slow, each through its own source or a 0 V ammeter) gives 1.53 uA there, and 1.34 uA at the
+ff_hot_low crossing (ff, 1.08 V, 85 C, `signoff sim crossings/crossings.toml powerdown`):
+
+| run | vdd | vcm | ibias | every other pin | sum (powerdown.idd_ua) |
+|---|---|---|---|---|---|
+| ff, 1.32 V, 85 C (the row's worst) | 0.725 uA | 0.772 uA | 0.027 uA | under 0.005 uA | 1.528 uA |
+| tt, 1.2 V, 85 C | 0.145 uA | 0.215 uA | 0.006 uA | under 0.002 uA | 0.367 uA |
+| ss, 1.08 V, 85 C | 0.031 uA | 0.048 uA | 0.001 uA | under 0.002 uA | 0.081 uA |
+| ff_hot_low crossing | 0.599 uA | 0.707 uA | 0.023 uA | under 0.013 uA | 1.344 uA |
+| tt_bcs and tt_wcs crossings (27 C) | 0.022 uA | 0.033 uA | | | 0.056 uA |
+| ss_cold_bcs crossing (-40 C) | no operating point | | | | |
+
+These are hand runs of commit 8ae9ddc (`signoff sim signoff/lirette.toml powerdown --corner tt,ss_hot,ss_cold,ff_cold`;
+the row's runs are all at 85 C).
+
+## Cause
+
+While enable is low the sequencer holds rst high, and the reset switches of both OTAs tie their outputs to vcm.
+A copy of the ff, 85 C deck that fed those eight switches from sources of their own (build/xm/pdd) put 0.686 uA
+into ota1's and 0.088 uA into ota2's, which is the whole vcm current. In ota1 the outputs reach the cascode drains
+d1 and d2 (0.66 V) through the output chopper, which stands with chop low and chopb high. The NMOS cascodes' gates
+(the boosters' outputs gb1 and gb2) sit at 3 mV and the fold nodes f1 and f2 at 12 mV, so the leak is the
+subthreshold current of the two 41.4 um NMOS cascodes (L 0.26 um) with 0.65 V across them, on top of the off sinks.
+
+## Fix
+
+Not built. The leak stops only where the held outputs no longer see the NMOS cascodes with 0.65 V across them: the
+outputs held to a rail rather than to vcm while enable is low, or the cascodes' gates or the fold nodes clamped in
+power-down. Each is a change of the OTAs' or the sequencer's topology, which waits for its review; a longer cascode
+would cut the leak at the cost of ota1's phase margin, which is already under its aim (ota1-pm-aim). The row stands
+in the pending list with its figure. The -40 C operating point (crossing-powerdown-cold) is open as before.
