@@ -282,8 +282,8 @@ the drawn integrator", section "Fifth attempt"), each pair started together:
 
 With either tolerance the merged netlist keeps the swing, the power and the DC error of Magic's netlist within
 0.05%, but reads startup_cm 0.21 mV lower (4% of the figure, 2% of the row's 10 mV). The tolerances move each
-netlist's startup_cm by only 0.02 to 0.03 mV, so the difference comes from the netlists, not the solver; its
-cause is not yet found. The merged netlist costs 0.74 of Magic's. Against the schematic integrator the loop run costs about 1.04 times as much (548 s
+netlist's startup_cm by only 0.02 to 0.03 mV, so the difference comes from the netlists, not the solver. The
+shorted MIM dummies are not its cause (the merged netlist with them kept reads 5.21 mV too); its cause is not yet
+found. The merged netlist costs 0.74 of Magic's. Against the schematic integrator the loop run costs about 1.04 times as much (548 s
 against 529 s in two runs of the first, ng form started together), so every loop and agreement run of CI now
-simulates the extracted integrator. make tt runs it too: 7 min 34 s on one core, with seven other runs on the
-machine.
+simulates the extracted integrator. make tt runs it too: 7 min 23 s on one core in a clean clone.
