@@ -5,7 +5,7 @@ CONFIG := signoff/lirette.toml
 # the fifteenth loop run would wait for a third round.
 JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
-.PHONY: all build packages gds merged sequencer gmid tt crossings test unit logic signoff pending clean
+.PHONY: all build packages gds merged sequencer gmid tt power crossings test unit logic signoff pending clean
 
 all: build
 
@@ -47,6 +47,12 @@ tt: packages sequencer merged
 	@LIRETTE_PROGRESS=1 $(SIGNOFF) sim build/tt.toml loop -j 1 --out build/tt & run=$$!; \
 	$(PYTHON) scripts/progress.py build/tt/spec/loop 25.6 $$run & watch=$$!; \
 	wait $$run; status=$$?; kill $$watch 2>/dev/null; exit $$status
+
+# the loop run at tt, 25.6 MHz and +0.5 of full scale with every block's supply current measured apart, for the
+# datasheet's power table; outside CI, about 8 minutes of one core (scripts/power_blocks.py)
+power: packages sequencer merged
+	$(PYTHON) scripts/power_config.py $(CONFIG) build/power.toml
+	$(SIGNOFF) sim build/power.toml power_blocks -j 1 --out build/power
 
 # each block's shortest bench at the crossings of the specification's ranges, outside CI
 crossings: sequencer gds

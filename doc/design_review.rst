@@ -276,5 +276,11 @@ moved. Rows 17 and 19 belong to the next piece of work and have no fix here yet.
    * - 19
      - The powerdown bench counts vdd's current alone, and its operating point fails at -40 C.
      - minor
-     - Not built yet (pending list, crossing-powerdown-cold).
-     - 
+     - The bench now counts every pin (supply, vcm, references, inputs, ibias, clk, enable, slow), and the row's
+       figure is their sum: 1.53 uA at ff, 1.32 V and 85 C against 1 uA, of which vcm carries 0.77 uA into the
+       OTAs' NMOS cascodes behind their reset switches. The fix, outputs held to a rail or clamps in power-down,
+       changes the OTAs' or the sequencer's topology and waits for its review (pending list,
+       lirette:spec:powerdown_current). The -40 C operating point is not mended (pending list,
+       crossing-powerdown-cold).
+     - Hand runs of the powerdown bench at the row's corners and the crossings, and a copy that fed the reset
+       switches from sources of their own (note "Power-down current at every pin"); the row in CI.

@@ -46,9 +46,12 @@ PARAMETER_NAMES = tuple(DEFAULTS)
 # ideal values that are not finite
 INFINITE_ALLOWED = ("ota1_gain_db", "ota2_gain_db", "ota1_slew_v_per_s", "ota2_slew_v_per_s")
 POSITIVE = ("cap_scale", "window_s", "ota1_slew_v_per_s", "ota2_slew_v_per_s")
+# The comparator's hysteresis keeps its sign: a negative value moves the threshold towards the last decision, a
+# memory that the comparator bench can show once vcmi comes from the bias block (-60 uV, one step of the fine
+# staircase, at tt, 6.4 MHz and mismatch sample 3).
 NOT_NEGATIVE = (
     "ota1_tau_s", "ota2_tau_s", "ota1_white_v2_hz", "ota1_flicker_v2", "ota2_white_v2_hz",
-    "chopper_unchopped_fraction", "comparator_hysteresis_v", "comparator_noise_v_rms",
+    "chopper_unchopped_fraction", "comparator_noise_v_rms",
 )
 
 

@@ -29,7 +29,14 @@ vcmi. OTA1 is chopped at fs/2, and its chopper toggles in the gap before phi1, w
 
 Enable starts the bias at once. The sequencer synchronises enable to clk, holds both integrators, the d2 plates and
 both common-mode feedback networks in reset until the 17th rising clock edge, then releases the loop and raises
-ready. Enable low stops every switch and the bias asynchronously. `slow` is read only while enable is low.
+ready. Enable low stops every switch and the bias asynchronously.
+
+As the bias block is drawn, `slow` is not latched: it acts at once, also while enable is high. Raising it closes
+the switch Xslsw, which puts three more reference pairs (Xrefslt, Xrefsl) beside the one that takes the 10 uA
+input, so every mirrored current falls to a quarter, and it opens Xpcbsw and Xncbsw, which lengthens the cascode
+bias dividers for the quarter current; lowering it undoes both. Nothing resets or holds the loop when `slow`
+changes, and the bias's settling after such a change is not simulated. Change `slow` with enable low, together
+with the clock rate.
 
 ## Ports
 
