@@ -7,8 +7,12 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 # what each row's figure comes from, schematic where not named
 SOURCES = {
     "sndr_model": "model", "sndr_model_mismatch": "model", "sndr_model_stretch": "model",
-    "rms_agreement": "model and schematic", "i1_settle": "extracted first integrator",
+    "rms_agreement": "model and extracted first integrator, schematic elsewhere",
+    "i1_settle": "extracted first integrator",
     "powerdown_current": "extracted first integrator, schematic elsewhere",
+    **{row: "extracted first integrator, schematic elsewhere" for row in (
+        "function_tt", "function_corners", "startup_cm", "startup_swing", "startup_cm_mismatch", "power_fast",
+        "power_slow")},
     "logic_bench": "RTL", "logic_reset": "RTL", "flow_setup": "routed gates", "flow_hold": "routed gates",
     "flow_violations": "routed gates",
 }

@@ -209,16 +209,41 @@ removes. ota1's flicker left by the chopper (residue 0.0009 at tt) no longer sho
 
 ## Power by block
 
-| block | supply current at 25.6 MHz | source |
-|---|---|---|
-| ota1 | about 738 uA (345 uA tail, 2 x 187.5 uA top sources, 18 uA boosters) | sizing of cells/ota1.spice, schematic |
-| ota2 | about 165 uA (80 uA tail, 2 x 40 uA, 5 uA boosters) | sizing of cells/ota2.spice, schematic |
-| bias | 113 uA besides the 10 uA input (29 uA slow) | benches/bias_op.sp, schematic, tt |
-| clock generator | 112 uA at tt, measured before the p2 switch loads grew | benches/clock_generator.sp, schematic |
-| comparator, logic and reference | the rest of the measured total | |
-| total, supply, reference and bias | 1.41 mW at 1.2 V, 1177 uA (0.37 mW at 6.4 MHz) | loop bench, tt, schematic, clean-clone run below |
+From one loop run at tt, 1.2 V, 25.6 MHz and +0.5 FS with each block's supply pin behind an ammeter of its own
+(`make power`, scripts/power_blocks.py, a hand run of commit c66b1c1 outside CI), the means over cycles 64 to 144
+after enable. The first integrator is its extracted netlist, every other block its schematic, and the clock
+generator drives the switches of the drawn and schematic blocks as they are.
 
-At 6.4 MHz the slow pin scales every bias current by a quarter.
+| block | supply current | share of vdd |
+|---|---|---|
+| integrator1 (ota1, its switches and reset) | 781.0 uA | 66.7% |
+| integrator2 (ota2, its switches and reset) | 176.5 uA | 15.1% |
+| bias | 113.5 uA | 9.7% |
+| clock generator | 97.1 uA | 8.3% |
+| comparator | 2.9 uA | 0.2% |
+| sequencer, reset inverter, adder switches, output inverter | 0.06 uA | |
+| vdd pin | 1171.1 uA | |
+
+| other pin | current | power |
+|---|---|---|
+| vrefp (1.0 V), into the modulator | 13.2 uA | 13.2 uW |
+| vrefn (0.2 V), out of the modulator | 12.3 uA | -2.5 uW |
+| vcm (0.6 V) | 0.07 uA out | |
+| ibias (10 uA from a mirror on vdd) | 10.1 uA | 12.1 uW |
+| total, as power_fast counts it | | 1.428 mW |
+
+The total at every corner, from the loop runs of the clean-clone CI named in the table of every row below (the
+power figure of each loop run at +0.5 FS):
+
+| corner | 25.6 MHz | 6.4 MHz |
+|---|---|---|
+| tt, 1.2 V, 27 C | 1.428 mW (mismatch samples 1.390 to 1.471 mW) | 0.374 mW |
+| ss_hot, 1.08 V, 85 C | 1.226 mW | 0.325 mW |
+| ss_cold, 1.08 V, -40 C | 1.226 mW | 0.324 mW |
+| ff_cold, 1.32 V, -40 C | 1.652 mW | 0.429 mW |
+
+power_fast and power_slow are judged at tt only, as the specification gives them. At 6.4 MHz the slow pin scales every bias current by a
+quarter.
 
 ## Layout
 
@@ -233,7 +258,7 @@ integrator layout" compares its extracted wiring with the estimates that it repl
 |---|---|---|---|
 | clock_generator | non-overlap | 0.51 to 1.16 ns | benches/clock_generator.sp, schematic, tt, ss_cold, ss_hot, ff_cold (note "Clock generator supply current") |
 | clock_generator | strobe after p1 | 1.98 to 4.27 ns | same |
-| clock_generator | supply current at 25.6 MHz | 97 to 129 uA, 112 uA at tt (28 uA at 6.4 MHz) | same, with the real switch gates as loads |
+| clock_generator | supply current at 25.6 MHz | 97 to 129 uA, 112 uA at tt (28 uA at 6.4 MHz); 97.1 uA at tt in the whole loop | same, with the switch gates as loads; the loop figure from `make power` (section "Power by block") |
 | comparator | decision at 10 uV | 0.46 to 1.90 ns | same |
 | comparator | behind the adder, 10 uV | right at both signs, 1.87 ns at ss_cold | benches/comparator_adder.sp, schematic |
 | switch_tg | worst on-resistance | 0.94 kohm at ss_cold | benches/tgate_sweep.sp, schematic |
