@@ -25,7 +25,6 @@ XMout ibias mref vbs vbs sg13_lv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u 
 Vbias_en bias_en 0 {vdd}
 Vbias_slow bias_slow 0 {fclk < 10e6 ? vdd : 0}
 Xbias vdd 0 ibias bias_en bias_slow vbp vbpc vbnc vbn cmi bias
-Ecmi cmi_ref 0 cmi 0 1
 
 * STIMULUS
 Vclk clk_src 0 pulse(0 {vdd} 5n 200p 200p {per/2-200p} {per})
@@ -33,9 +32,9 @@ Rclk clk_src clk 50
 Ven en_src 0 pwl(0 0 30n 0 30.2n {vdd})
 Ren en_src enable 50
 * The input sign flips in the middle of every phi2, so every decision changes the latch.
-* The adder's nodes sit at vcmi, so the input steps ride on the bias block's vcmi through a bench buffer.
-Vinp inp_src cmi_ref pulse({-dv/2} {dv/2} {5n+0.75*per} 100p 100p {per-100p} {2*per})
-Vinn inn_src cmi_ref pulse({dv/2} {-dv/2} {5n+0.75*per} 100p 100p {per-100p} {2*per})
+* The adder's nodes sit at vcmi, so the input steps are sources in series from the bias block's vcmi.
+Vinp inp_src cmi pulse({-dv/2} {dv/2} {5n+0.75*per} 100p 100p {per-100p} {2*per})
+Vinn inn_src cmi pulse({dv/2} {-dv/2} {5n+0.75*per} 100p 100p {per-100p} {2*per})
 Rinp inp_src inp 500
 Rinn inn_src inn 500
 XCinp inp 0 cap_cmim w=19.15u l=19.15u $ adder node, 0.55 pF

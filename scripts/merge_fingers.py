@@ -9,7 +9,9 @@ same become one device of the finger's width with m copies. Its as, ad, ps and p
 perimeters on each of its two diffusion nets over m, so that the m copies hold the drawn junctions' sums. The kit's
 model draws one mismatch for the device, scaled by the whole area, which has the spread of the mean of m fingers.
 Merging into one device of m x the width with ng fingers instead gave the same DC current but up to a fifth less
-gate-drain charge on a clock edge (kit's PSP model, tt), so the copies are kept as copies.
+gate-drain charge on a clock edge (kit's PSP model, tt), so the copies are kept as copies. The m goes on the kit's
+own device subcircuit, which declares it and hands it to the model as its multiplier; tests/test_merge_fingers.py
+shows the copies carrying the fingers' current and charge.
 
 MIM capacitors with both plates on one net (the array's dummies) carry no charge and are left out. Every other
 line, the wiring capacitance among them, is copied unchanged. Nothing else is reduced.

@@ -287,3 +287,11 @@ shorted MIM dummies are not its cause (the merged netlist with them kept reads 5
 found. The merged netlist costs 0.74 of Magic's. Against the schematic integrator the loop run costs about 1.04 times as much (548 s
 against 529 s in two runs of the first, ng form started together), so every loop and agreement run of CI now
 simulates the extracted integrator. make tt runs it too: 7 min 23 s on one core in a clean clone.
+
+With the project's own extracted netlist, signoff checks that netlist against the schematic in every run, so the
+planted fault ota1_tail_width, which changed only the schematic, left sndr_model with no figure instead of a
+failing one (clean-clone CI of commit bc3fff4). The patch now makes the same slip in the drawing too (tail fingers
+of 1.175 um), and the fault's build step redraws, extracts and merges the integrator in the copy; a run of
+`signoff run signoff/lirette.toml --only faults` read sndr_model 66.3 to 78.5 dB under the fault, six of its eight
+points under 78 dB (the run was stopped in its clean baseline, after the faults had run).
+

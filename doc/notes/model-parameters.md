@@ -230,3 +230,25 @@ and sources to half their gm at the same current and the boosters to four times 
 39%, which leaves no margin, and the input pair would need more gm for the rest. With power_fast at 1.38 mW against the 1.45 mW that the design
 keeps, there is 70 uW of room, which does not pay for the input pair's share, so no circuit change was made for it
 yet. The row is met with 1.1 dB to spare on a figure whose spread is under 0.1 dB.
+
+## Comparator hysteresis with vcmi from the bias block
+
+### What failed
+
+The comparator bench (benches/model_comparator.sp) took vcmi from a 50 ohm source at vcm/2. With vcmi from the
+bias block, as in the circuit, the clean-clone CI of commit bc3fff4 measured comparator_hysteresis_v = -60 uV at
+tt, 6.4 MHz and mismatch sample 3, one step of the fine staircase, and the model refused the negative value, so
+sndr_model_mismatch and residue_held_mismatch had no figure at that point.
+
+### Cause
+
+The threshold going up read one step lower than the threshold going down: the last decision moves the threshold
+towards itself by up to one 60 uV step. The bias block's vcmi node is now the one that the adder's reset switches
+return their charge to, as in the circuit, so a decision can leave a trace on it for the next one; the bench's
+fine step cannot tell whether the shift is that memory or a threshold that fell near a step of the grid.
+
+### Fix
+
+The model keeps the hysteresis's sign (lirette/model.py): a negative value moves the threshold towards the last
+decision, which is what the bench measured. At 60 uV against a comparator offset of 6.6 mV it does not move the
+SNDR within the figure's spread.
