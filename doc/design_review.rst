@@ -217,8 +217,9 @@ moved. Rows 17 and 19 belong to the next piece of work and have no fix here yet.
      - blocks a release
      - The drawn refresh switches took their held node up beside their own clock's gate stub; grounded Metal2
        shields now stand between them, which took the clock coupling on the held nodes from 46.7 to 6.9 fF (fifth
-       attempt, a change of floorplan). With it, copies of the extracted loop read startup_cm 5.21 mV at tt,
-       7.50 and 7.68 mV at ff_cold and ss_cold at 25.6 MHz, and 5.77 mV at ff_cold and 6.4 MHz (10.10 mV before).
+       attempt, a change of floorplan). With it, the loop runs of CI on the extracted integrator read startup_cm
+       2.70 to 7.68 mV, worst at ss_cold and 25.6 MHz, and 2.64 to 6.96 mV over the mismatch samples; ff_cold at
+       6.4 MHz reads 5.77 mV (10.10 mV before).
        The aim of 7 mV is not met at the cold corners: the cmfb-side switches' channel charge is left, and the
        change of ota1's common-mode feedback that removes it waits for its review (pending list,
        ota1-cmfb-charge). A fourth attempt by size (100 fF refresh capacitors with 2 um switches) had met the
@@ -227,7 +228,8 @@ moved. Rows 17 and 19 belong to the next piece of work and have no fix here yet.
        (m) of one finger, which costs about three quarters of Magic's finger-by-finger netlist.
      - Diagnostic copies with the held nodes' clock coupling taken out (3.03 mV against 9.41 mV), hand loop runs
        with the shields (note "ota1 common-mode feedback on the drawn integrator", section "Fifth attempt"), and
-       the loop rows of CI on the extracted integrator.
+       the loop rows of the clean-clone CI of commit 1873c4b on the extracted integrator (1758 s, 197
+       core-minutes).
    * - 14
      - ota1_ac and ota2_ac broke the common-mode loop across the series switch Xrs, outside the loop.
      - minor
@@ -261,8 +263,8 @@ moved. Rows 17 and 19 belong to the next piece of work and have no fix here yet.
        scripts/tt_config.py writes with the typical corner and the four rows that its one loop run makes
        (function_corners, startup_cm, startup_swing and power_fast at 25.6 MHz and +0.5 FS), on the extracted
        integrator. It prints the cycles done every 30 seconds from ngspice's own progress line.
-     - ``make tt`` in a working tree: exit 0, 7 min 34 s with seven other runs on the machine; the clean-clone
-       run is in the README.
+     - ``make tt`` in a clean clone with an empty HOME on commit 6dec8ca: exit 0 in 7 min 23 s, with startup_cm
+       5.27 mV and 1.428 mW.
    * - 18
      - The AC benches held slow low, so the quarter-bias mode was never measured, and ota1_pm had 3 deg of margin
        at ss_cold (61.4 deg at the ss_cold_bcs crossing).
@@ -282,5 +284,6 @@ moved. Rows 17 and 19 belong to the next piece of work and have no fix here yet.
        changes the OTAs' or the sequencer's topology and waits for its review (pending list,
        lirette:spec:powerdown_current). The -40 C operating point is not mended (pending list,
        crossing-powerdown-cold).
-     - Hand runs of the powerdown bench at the row's corners and the crossings, and a copy that fed the reset
-       switches from sources of their own (note "Power-down current at every pin"); the row in CI.
+     - Hand runs of the powerdown bench at the row's corners and the crossings, a copy that fed the reset
+       switches from sources of their own (note "Power-down current at every pin"), and the row in the
+       clean-clone CI of commit 1873c4b (1.528 uA, open).

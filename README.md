@@ -55,49 +55,52 @@ a pure delay and both integrators carry only shaped quantization noise.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 5925e33 (exit 0, SIGNOFF PASS for
-signoff/lirette.toml and for signoff/integrator1.toml, with the open items of signoff/pending printed): 29 minutes
-of wall time on 8 cores (1729 s) and 181 core-minutes of CPU time, children included. Every loop run went through
-on its first attempt. Earlier runs of the same kind took 174 to 206 core-minutes (pending list, ci-cpu-budget).
-The first integrator is its extracted layout, redrawn with 295 transistor fingers, in i1_settle, powerdown, the
-model's offset run and integrator1's own configuration. The loop and agreement benches run its schematic, because
-with the extracted integrator each loop run takes about 1.46 times as long, more than CI's budget holds, and
-copies of the extracted loop read startup_cm up to 10.10 mV at ff_cold and 6.4 MHz; both stand in the pending list
-(loop-extracted-integrator1, ota1-cmfb-charge), and `make loop-extracted` runs every loop row with the extracted
-integrator outside CI. Every other block is its schematic.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 1873c4b (exit 0), unless a row names a
+hand run. signoff/integrator1.toml ended SIGNOFF PASS. signoff/lirette.toml ended SIGNOFF OPEN, with
+powerdown_current its only failure, which stands in signoff/pending. The run took 29 minutes of wall time on 8 cores
+(1758 s) and 197 core-minutes of CPU time, children included, and every loop run went through on its first attempt.
+The run before it, on commit bc3fff4 with the same loop decks, took 1517 s and 183 core-minutes (pending list,
+ci-cpu-budget).
+
+The first integrator is its extracted layout wherever a bench simulates it: the loop and agreement runs, i1_settle,
+powerdown, the model's offset run and integrator1's own configuration. The loop configuration simulates Magic's
+netlist with each transistor's drawn fingers merged into copies of one finger (`make merged`), which costs three
+quarters of the finger-by-finger netlist and keeps its figures (note "Time step of the loop bench", section "Merged
+fingers"). Every other block is its schematic.
 
 | row of the specification | limit | figure | corners | bench |
 |---|---|---|---|---|
-| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.17 to 80.55 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
-| sndr_model_mismatch | at least 78 dB | 79.44 to 79.61 dB | tt, 5 samples, both rates | model |
-| sndr_model_stretch | at least 82 dB (stretch) | 79.17 dB, unmet | every corner, both rates | model |
-| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 0.45% | tt, 25.6 MHz | agreement |
-| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.12% at -0.5 FS, 0.12% at 0 | tt, 25.6 MHz | loop |
-| function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.12% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
-| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 2.87 to 5.88 mV | the same runs | loop |
-| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.53 to 0.80 | the same runs | loop |
-| startup_cm_mismatch | at most 10 mV | 3.65 to 5.87 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
-| power_fast: supply, reference and bias | at most 1.5 mW | 1.41 mW | tt, 25.6 MHz | loop |
-| power_slow | at most 0.5 mW | 0.37 mW | tt, 6.4 MHz | loop |
-| powerdown_current | at most 1 uA | 0.72 uA | ff, 1.32 V, 85 C | powerdown |
+| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.09 to 80.62 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
+| sndr_model_mismatch | at least 78 dB | 79.43 to 79.64 dB | tt, 5 samples, both rates | model |
+| sndr_model_stretch | at least 82 dB (stretch) | 79.09 dB, unmet | every corner, both rates | model |
+| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 1.32% | tt, 25.6 MHz | agreement |
+| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.37% at -0.5 FS, 0 at 0 | tt, 25.6 MHz | loop |
+| function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.24% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
+| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 2.70 to 7.68 mV (worst at ss_cold, 25.6 MHz) | the same runs | loop |
+| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.53 to 0.81 | the same runs | loop |
+| startup_cm_mismatch | at most 10 mV | 2.64 to 6.96 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
+| power_fast: supply, reference and bias | at most 1.5 mW | 1.428 mW | tt, 25.6 MHz | loop |
+| power_slow | at most 0.5 mW | 0.374 mW | tt, 6.4 MHz | loop |
+| powerdown_current: every pin, clock stopped | at most 1 uA | 1.53 uA, unmet (vdd 0.72, vcm 0.77, ibias 0.03 uA) | ff, 1.32 V, 85 C | powerdown |
 | ota1_gain: the worst of both phases and bias modes | at least 50 dB | 59.1 to 62.2 dB | every corner | ota1_ac |
 | ota1_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 63.2 to 73.6 deg | every corner | ota1_ac |
 | ota1_cm_pm: probe in series with the switch to the sinks | at least 45 deg | 91.2 to 94.2 deg | every corner | ota1_ac |
 | ota2_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 78.6 to 83.5 deg | every corner | ota2_ac |
 | ota2_cm_pm | at least 45 deg | 81.9 to 85.8 deg | every corner | ota2_ac |
 | residue_held, residue_held_mismatch: held chopper's response to a slow error over 2 a1 a cycle | 0.9 to 1.1 (own row) | 1.032 to 1.060 | every corner and sample, both rates | model |
-| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0018 to 0.022% (worst at ss_hot); 0.0019 to 0.013% at three crossings in integrator1's configuration | every corner | i1_settle |
+| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0014 to 0.022% (worst at ss_hot); 0.0021 to 0.012% at three crossings in integrator1's configuration | every corner | i1_settle |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | logic |
 | flow_setup, flow_hold: routed sequencer, 5% derate | at least 0 ns | 29.84 ns setup, 0.136 ns hold (worst of slow and fast) | slow and fast Liberty | flow |
 | flow_violations | 0 | 0 | routed database | flow |
 
 DRC has no error and LVS matches on the drawn first integrator. The four planted faults are caught: one
 integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail ota1_gain (-0.9 to 30.7 dB),
-ota1's tail device with a digit of its width lost fails sndr_model (66.3 to 78.5 dB, six of its eight points under 78 dB), and a reset counter that
-releases one cycle early fails logic_bench. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
-(1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with passives at their worst case on the slow corners and best case
-on the fast one. The model's figures come from the model, with parameters from the block simulations of the same
-run. Everything that is unmet or not built stands in signoff/pending.
+ota1's tail device with a digit of its width lost, in the schematic and the drawing alike, fails sndr_model (66.3 to
+78.5 dB, six of its eight points under 78 dB), and a reset counter that releases one cycle early fails logic_bench.
+The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C),
+with passives at their worst case on the slow corners and best case on the fast one. The model's figures come from
+the model, with parameters from the block simulations of the same run. Everything that is unmet or not built
+stands in signoff/pending.
 
 ## Commands
 
@@ -108,23 +111,29 @@ first integrator's extracted layout in the loop:
 
 It installs the Python packages of requirements.txt (the list that `.ci/run` installs), synthesises the sequencer,
 draws and extracts the first integrator, and runs the loop on one core, printing the cycles done every 30 seconds.
-It judges the four rows that this one run makes (function_corners, startup_cm, startup_swing and power_fast at
-25.6 MHz; scripts/tt_config.py writes its configuration) and exits 0 when they are met. Its last run in a clean clone, with an empty HOME, on commit 6dec8ca, took 7 min 23 s
-of wall time (7 min 17 s of one core) and exited 0 with startup_cm 5.27 mV, startup_swing 0.81, a DC error of 0.12% of
-full scale and 1.428 mW.
+It judges the four rows that this one run makes (function_corners, startup_cm, startup_swing and power_fast at 25.6
+MHz; scripts/tt_config.py writes its configuration) and exits 0 when they are met. Its last run in a clean clone,
+with an empty HOME, on commit 6dec8ca, took 7 min 23 s of wall time (7 min 17 s of one core) and exited 0 with
+startup_cm 5.27 mV, startup_swing 0.81, a DC error of 0.12% of full scale and 1.428 mW.
 
 The tests and the whole sign-off, as CI runs them:
 
     make test
 
-`make test` synthesises the sequencer, draws the first integrator (build/gds/integrator1.gds), runs the Python
-tests and the sequencer testbench, then `signoff run` on signoff/lirette.toml and signoff/integrator1.toml, and
-prints signoff/pending. The project needs `signoff`, the sign-off command installed on the design machines,
-together with ngspice, Yosys, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout,
-Magic, netgen and the IHP SG13G2 PDK under `$PDK_ROOT`.
+`make test` synthesises the sequencer, draws the first integrator (build/gds/integrator1.gds), extracts it and
+merges its fingers (build/merged/integrator1.spice), runs the Python tests and the sequencer testbench, then
+`signoff run` on signoff/lirette.toml and signoff/integrator1.toml, and prints signoff/pending. The project needs
+`signoff`, the sign-off command installed on the design machines, together with ngspice, Yosys, Icarus Verilog,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic, netgen and the IHP SG13G2 PDK under
+`$PDK_ROOT`.
 Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failure on the
 pending list, which CI prints. `.ci/run` installs what the machine lacks (the packages of requirements.txt from
 PyPI), calls `make test`, and prints its wall time and CPU time.
+
+Every block's supply current from one loop run at tt and 25.6 MHz, outside CI, about 8 minutes of one core
+(the datasheet's power table):
+
+    make power
 
 Each block's shortest bench at the crossings of the specification's ranges, outside CI (note "Corner crossings"):
 

@@ -67,49 +67,52 @@ with the clock rate.
 
 ## Measured figures
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 5925e33 (exit 0, SIGNOFF PASS for
-signoff/lirette.toml and for signoff/integrator1.toml, with the open items of signoff/pending printed): 29 minutes
-of wall time on 8 cores (1729 s) and 181 core-minutes of CPU time, children included. Every loop run went through
-on its first attempt. Earlier runs of the same kind took 174 to 206 core-minutes (pending list, ci-cpu-budget).
-The first integrator is its extracted layout, redrawn with 295 transistor fingers, in i1_settle, powerdown, the
-model's offset run and integrator1's own configuration. The loop and agreement benches run its schematic, because
-with the extracted integrator each loop run takes about 1.46 times as long, more than CI's budget holds, and
-copies of the extracted loop read startup_cm up to 10.10 mV at ff_cold and 6.4 MHz; both stand in the pending list
-(loop-extracted-integrator1, ota1-cmfb-charge), and `make loop-extracted` runs every loop row with the extracted
-integrator outside CI. Every other block is its schematic.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 1873c4b (exit 0), unless a row names a
+hand run. signoff/integrator1.toml ended SIGNOFF PASS. signoff/lirette.toml ended SIGNOFF OPEN, with
+powerdown_current its only failure, which stands in signoff/pending. The run took 29 minutes of wall time on 8 cores
+(1758 s) and 197 core-minutes of CPU time, children included, and every loop run went through on its first attempt.
+The run before it, on commit bc3fff4 with the same loop decks, took 1517 s and 183 core-minutes (pending list,
+ci-cpu-budget).
+
+The first integrator is its extracted layout wherever a bench simulates it: the loop and agreement runs, i1_settle,
+powerdown, the model's offset run and integrator1's own configuration. The loop configuration simulates Magic's
+netlist with each transistor's drawn fingers merged into copies of one finger (`make merged`), which costs three
+quarters of the finger-by-finger netlist and keeps its figures (note "Time step of the loop bench", section "Merged
+fingers"). Every other block is its schematic.
 
 | row of the specification | limit | figure | corners | bench |
 |---|---|---|---|---|
-| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.17 to 80.55 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
-| sndr_model_mismatch | at least 78 dB | 79.44 to 79.61 dB | tt, 5 samples, both rates | model |
-| sndr_model_stretch | at least 82 dB (stretch) | 79.17 dB, unmet | every corner, both rates | model |
-| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 0.45% | tt, 25.6 MHz | agreement |
-| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.12% at -0.5 FS, 0.12% at 0 | tt, 25.6 MHz | loop |
-| function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.12% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
-| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 2.87 to 5.88 mV | the same runs | loop |
-| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.53 to 0.80 | the same runs | loop |
-| startup_cm_mismatch | at most 10 mV | 3.65 to 5.87 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
-| power_fast: supply, reference and bias | at most 1.5 mW | 1.41 mW | tt, 25.6 MHz | loop |
-| power_slow | at most 0.5 mW | 0.37 mW | tt, 6.4 MHz | loop |
-| powerdown_current | at most 1 uA | 0.72 uA | ff, 1.32 V, 85 C | powerdown |
+| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.09 to 80.62 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
+| sndr_model_mismatch | at least 78 dB | 79.43 to 79.64 dB | tt, 5 samples, both rates | model |
+| sndr_model_stretch | at least 82 dB (stretch) | 79.09 dB, unmet | every corner, both rates | model |
+| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 1.32% | tt, 25.6 MHz | agreement |
+| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.37% at -0.5 FS, 0 at 0 | tt, 25.6 MHz | loop |
+| function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.24% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
+| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 2.70 to 7.68 mV (worst at ss_cold, 25.6 MHz) | the same runs | loop |
+| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.53 to 0.81 | the same runs | loop |
+| startup_cm_mismatch | at most 10 mV | 2.64 to 6.96 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
+| power_fast: supply, reference and bias | at most 1.5 mW | 1.428 mW | tt, 25.6 MHz | loop |
+| power_slow | at most 0.5 mW | 0.374 mW | tt, 6.4 MHz | loop |
+| powerdown_current: every pin, clock stopped | at most 1 uA | 1.53 uA, unmet (vdd 0.72, vcm 0.77, ibias 0.03 uA) | ff, 1.32 V, 85 C | powerdown |
 | ota1_gain: the worst of both phases and bias modes | at least 50 dB | 59.1 to 62.2 dB | every corner | ota1_ac |
 | ota1_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 63.2 to 73.6 deg | every corner | ota1_ac |
 | ota1_cm_pm: probe in series with the switch to the sinks | at least 45 deg | 91.2 to 94.2 deg | every corner | ota1_ac |
 | ota2_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 78.6 to 83.5 deg | every corner | ota2_ac |
 | ota2_cm_pm | at least 45 deg | 81.9 to 85.8 deg | every corner | ota2_ac |
 | residue_held, residue_held_mismatch: held chopper's response to a slow error over 2 a1 a cycle | 0.9 to 1.1 (own row) | 1.032 to 1.060 | every corner and sample, both rates | model |
-| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0018 to 0.022% (worst at ss_hot); 0.0019 to 0.013% at three crossings in integrator1's configuration | every corner | i1_settle |
+| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0014 to 0.022% (worst at ss_hot); 0.0021 to 0.012% at three crossings in integrator1's configuration | every corner | i1_settle |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | logic |
 | flow_setup, flow_hold: routed sequencer, 5% derate | at least 0 ns | 29.84 ns setup, 0.136 ns hold (worst of slow and fast) | slow and fast Liberty | flow |
 | flow_violations | 0 | 0 | routed database | flow |
 
 DRC has no error and LVS matches on the drawn first integrator. The four planted faults are caught: one
 integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail ota1_gain (-0.9 to 30.7 dB),
-ota1's tail device with a digit of its width lost fails sndr_model (66.3 to 78.5 dB, six of its eight points under 78 dB), and a reset counter that
-releases one cycle early fails logic_bench. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold
-(1.08 V, -40 C) and ff_cold (1.32 V, -40 C), with passives at their worst case on the slow corners and best case
-on the fast one. The model's figures come from the model, with parameters from the block simulations of the same
-run. Everything that is unmet or not built stands in signoff/pending.
+ota1's tail device with a digit of its width lost, in the schematic and the drawing alike, fails sndr_model (66.3 to
+78.5 dB, six of its eight points under 78 dB), and a reset counter that releases one cycle early fails logic_bench.
+The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C),
+with passives at their worst case on the slow corners and best case on the fast one. The model's figures come from
+the model, with parameters from the block simulations of the same run. Everything that is unmet or not built
+stands in signoff/pending.
 
 ### Every row at every corner
 
@@ -119,24 +122,24 @@ schematic or the extracted first integrator.
 
 | row | unit | source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| sndr_model | dB | model | 79.49 (25.6 MHz)<br>79.54 (6.4 MHz) | 79.17 (25.6 MHz)<br>79.18 (6.4 MHz) | 80.13 (25.6 MHz)<br>80.55 (6.4 MHz) | 80.01 (25.6 MHz)<br>80.15 (6.4 MHz) |
-| sndr_model_mismatch | dB | model | 79.52 (25.6 MHz, sample, 1)<br>79.51 (25.6 MHz, sample, 2)<br>79.48 (25.6 MHz, sample, 3)<br>79.44 (25.6 MHz, sample, 4)<br>79.56 (25.6 MHz, sample, 5)<br>79.54 (6.4 MHz, sample, 1)<br>79.51 (6.4 MHz, sample, 2)<br>79.61 (6.4 MHz, sample, 3)<br>79.58 (6.4 MHz, sample, 4)<br>79.53 (6.4 MHz, sample, 5) | - | - | - |
-| sndr_model_stretch | dB | model | 79.49 (25.6 MHz)<br>79.54 (6.4 MHz) | 79.17 (25.6 MHz)<br>79.18 (6.4 MHz) | 80.13 (25.6 MHz)<br>80.55 (6.4 MHz) | 80.01 (25.6 MHz)<br>80.15 (6.4 MHz) |
-| rms_agreement | % | model and schematic | 0.4523 | - | - | - |
-| i1_settle | % | extracted first integrator | 0.00779 | 0.02183 | 0.005288 | 0.001814 |
+| sndr_model | dB | model | 79.5 (25.6 MHz)<br>79.56 (6.4 MHz) | 79.09 (25.6 MHz)<br>79.22 (6.4 MHz) | 80.04 (25.6 MHz)<br>80.62 (6.4 MHz) | 80.02 (25.6 MHz)<br>80.21 (6.4 MHz) |
+| sndr_model_mismatch | dB | model | 79.45 (25.6 MHz, sample, 1)<br>79.49 (25.6 MHz, sample, 2)<br>79.51 (25.6 MHz, sample, 3)<br>79.43 (25.6 MHz, sample, 4)<br>79.44 (25.6 MHz, sample, 5)<br>79.6 (6.4 MHz, sample, 1)<br>79.52 (6.4 MHz, sample, 2)<br>79.64 (6.4 MHz, sample, 3)<br>79.56 (6.4 MHz, sample, 4)<br>79.55 (6.4 MHz, sample, 5) | - | - | - |
+| sndr_model_stretch | dB | model | 79.5 (25.6 MHz)<br>79.56 (6.4 MHz) | 79.09 (25.6 MHz)<br>79.22 (6.4 MHz) | 80.04 (25.6 MHz)<br>80.62 (6.4 MHz) | 80.02 (25.6 MHz)<br>80.21 (6.4 MHz) |
+| rms_agreement | % | model and extracted first integrator, schematic elsewhere | 1.321 | - | - | - |
+| i1_settle | % | extracted first integrator | 0.008186 | 0.02166 | 0.005519 | 0.00142 |
 | ota1_gain | dB | schematic | 61.19 | 59.06 | 59.54 | 62.22 |
 | ota1_pm | deg | schematic | 73.62 | 72.96 | 63.2 | 72.4 |
 | ota1_cm_pm | deg | schematic | 93.44 | 93.5 | 91.15 | 94.16 |
 | ota2_pm | deg | schematic | 81.09 | 83.53 | 83.32 | 78.62 |
 | ota2_cm_pm | deg | schematic | 85.27 | 85.84 | 81.92 | 84.59 |
-| function_tt | % of full scale | schematic | 0.122 (-0.5 FS)<br>0.122 (0.0 FS) | - | - | - |
-| function_corners | % of full scale | schematic | 0.122 (25.6 MHz)<br>0.122 (6.4 MHz) | 0.122 (25.6 MHz)<br>0 (6.4 MHz) | 0 (25.6 MHz)<br>0.122 (6.4 MHz) | 0.122 (25.6 MHz)<br>0.122 (6.4 MHz) |
-| startup_cm | mV | schematic | 3.949 (25.6 MHz)<br>5.29 (6.4 MHz) | 4.546 (25.6 MHz)<br>5.883 (6.4 MHz) | 2.867 (25.6 MHz)<br>5.522 (6.4 MHz) | 3.747 (25.6 MHz)<br>4.104 (6.4 MHz) |
-| startup_swing |  | schematic | 0.5394 (25.6 MHz)<br>0.801 (6.4 MHz) | 0.7901 (25.6 MHz)<br>0.538 (6.4 MHz) | 0.535 (25.6 MHz)<br>0.8007 (6.4 MHz) | 0.5396 (25.6 MHz)<br>0.8017 (6.4 MHz) |
-| startup_cm_mismatch | mV | schematic | 4.319 (25.6 MHz, sample, 1)<br>4.412 (25.6 MHz, sample, 2)<br>5.871 (25.6 MHz, sample, 3)<br>3.646 (25.6 MHz, sample, 4)<br>4.13 (25.6 MHz, sample, 5) | - | - | - |
-| power_fast | mW | schematic | 1.412 (25.6 MHz) | - | - | - |
-| power_slow | mW | schematic | 0.3697 (6.4 MHz) | - | - | - |
-| powerdown_current | uA | extracted first integrator, schematic elsewhere | - | - | - | 0.724 (85 C) |
+| function_tt | % of full scale | extracted first integrator, schematic elsewhere | 0.3659 (-0.5 FS)<br>0 (0.0 FS) | - | - | - |
+| function_corners | % of full scale | extracted first integrator, schematic elsewhere | 0.122 (25.6 MHz)<br>0.2439 (6.4 MHz) | 0 (25.6 MHz)<br>0 (6.4 MHz) | 0.122 (25.6 MHz)<br>0.122 (6.4 MHz) | 0.122 (25.6 MHz)<br>0.122 (6.4 MHz) |
+| startup_cm | mV | extracted first integrator, schematic elsewhere | 5.267 (25.6 MHz)<br>4.207 (6.4 MHz) | 3.086 (25.6 MHz)<br>2.697 (6.4 MHz) | 7.68 (25.6 MHz)<br>3.36 (6.4 MHz) | 7.497 (25.6 MHz)<br>5.767 (6.4 MHz) |
+| startup_swing |  | extracted first integrator, schematic elsewhere | 0.8145 (25.6 MHz)<br>0.8117 (6.4 MHz) | 0.5341 (25.6 MHz)<br>0.5707 (6.4 MHz) | 0.8135 (25.6 MHz)<br>0.8131 (6.4 MHz) | 0.7444 (25.6 MHz)<br>0.7204 (6.4 MHz) |
+| startup_cm_mismatch | mV | extracted first integrator, schematic elsewhere | 5.493 (25.6 MHz, sample, 1)<br>6.829 (25.6 MHz, sample, 2)<br>2.641 (25.6 MHz, sample, 3)<br>5.76 (25.6 MHz, sample, 4)<br>6.959 (25.6 MHz, sample, 5) | - | - | - |
+| power_fast | mW | extracted first integrator, schematic elsewhere | 1.428 (25.6 MHz) | - | - | - |
+| power_slow | mW | extracted first integrator, schematic elsewhere | 0.3738 (6.4 MHz) | - | - | - |
+| powerdown_current | uA | extracted first integrator, schematic elsewhere | - | - | - | 1.528 (85 C) |
 | logic_bench |  | RTL | 0 | - | - | - |
 | logic_reset |  | RTL | 0 | - | - | - |
 | flow_setup | ns | routed gates | 29.84 | - | - | - |
@@ -149,12 +152,30 @@ schematic or the extracted first integrator.
 
 | item | best figure | limit | reason |
 |---|---|---|---|
-| sndr_model_stretch | 79.17 dB at ss_hot and 25.6 MHz (80.55 dB at ss_cold) | at least 82 dB, stretch | larger sampling capacitors and more OTA current are needed; left until every row is met |
-| startup_cm with the extracted first integrator in the loop | 10.10 mV at ff_cold, 6.4 MHz and +0.5 FS, on the redrawn integrator (note "ota1 common-mode feedback on the drawn integrator", section "Fourth attempt") | at most 10 mV | the charge on ota1's held nodes; the change of the common-mode feedback waits for its review, and CI's loop bench runs the schematic |
-| extracted integrator in CI's loop runs | redrawn with 295 extracted transistors (450 before); a loop run takes 1.46 times the schematic's | CI's 200 core-minutes | fifteen such runs would add 40 to 60 core-minutes; `make loop-extracted` runs them outside CI |
-| SNDR of 80 dB at every point (the project's aim) | 79.17 dB at ss_hot | | ota1's white noise costs 1.9 to 2.5 dB (noise budget below) |
+| powerdown_current, every pin counted | 1.53 uA at ff, 1.32 V and 85 C (vdd 0.72, vcm 0.77, ibias 0.03 uA); 1.34 uA at the ff_hot_low crossing | at most 1 uA | ota1's and ota2's NMOS cascodes leak from the outputs, which the reset switches hold at vcm while enable is low; the fix changes the OTAs' or the sequencer's topology and waits for its review (note "Power-down current at every pin") |
+| sndr_model_stretch | 79.09 dB at ss_hot and 25.6 MHz (80.62 dB at ss_cold, 6.4 MHz) | at least 82 dB, stretch | larger sampling capacitors and more OTA current are needed; left until every row is met |
+| startup_cm of 7 mV on the extracted integrator (the project's aim) | 7.68 mV at ss_cold and 7.50 mV at ff_cold, 25.6 MHz | | the cmfb-side switches' channel charge; the layout's part is removed by the shields of the fifth attempt, and the change of the common-mode feedback waits for its review |
+| SNDR of 80 dB at every point (the project's aim) | 79.09 dB at ss_hot | | ota1's white noise costs 1.9 to 2.5 dB (noise budget below) |
 | ota1_pm of 65 deg at every corner and crossing (the project's aim) | 63.2 deg at ss_cold, 61.7 deg at ss_cold_bcs | | two attempts on the boosters broke i1_settle on the extracted integrator |
-| powerdown at -40 C, a crossing outside the row's corner | no operating point at -40 C, and a start from zero fails at 85 C | | the row itself reads 0.72 uA at ff, 85 C and 1.32 V (note "Corner crossings") |
+| powerdown at -40 C, a crossing outside the row's corner | no operating point at -40 C, and a start from zero fails at 85 C | | note "Corner crossings" |
+| CI's CPU time | 197 core-minutes in the run above, 183 in the one before | 200 core-minutes | holds only when the machine shares its cores well (pending list, ci-cpu-budget) |
+
+### Powered-down current at every pin
+
+The row's corners are all at 85 C. Each pin's share is the magnitude of its mean current over the last
+microsecond of the bench, with enable low and the clock stopped. The row's corner (ff) comes from the clean-clone
+run above, the other corners and the crossings from hand runs of commit 8ae9ddc (`signoff sim
+signoff/lirette.toml powerdown --corner tt,ss_hot,ss_cold,ff_cold` and `signoff sim crossings/crossings.toml
+powerdown`), whose powerdown bench is the one of the run above.
+
+| run | vdd | vcm | ibias | every other pin | sum |
+|---|---|---|---|---|---|
+| ff, 1.32 V, 85 C (the row's corner) | 0.725 uA | 0.772 uA | 0.027 uA | under 0.005 uA | 1.528 uA |
+| tt, 1.2 V, 85 C | 0.145 uA | 0.215 uA | 0.006 uA | under 0.002 uA | 0.367 uA |
+| ss, 1.08 V, 85 C (ss_hot and ss_cold alike) | 0.031 uA | 0.048 uA | 0.001 uA | under 0.002 uA | 0.081 uA |
+| ff_hot_low crossing (ff, 1.08 V, 85 C) | 0.599 uA | 0.707 uA | 0.023 uA | under 0.013 uA | 1.344 uA |
+| tt_bcs and tt_wcs crossings (27 C) | 0.022 uA | 0.033 uA | under 0.001 uA | under 0.001 uA | 0.056 uA |
+| ss_cold_bcs crossing (-40 C) | no operating point | | | | |
 
 ![Loop states at the typical corner](figures/loop_tt.png)
 
@@ -179,22 +200,22 @@ on a slow error placed between ota1's choppers. Note "Model parameters from bloc
 parameter's source.
 
 The noise budget below removes one source at a time from each corner's parameters (scripts/noise_budget.py), from
-the model. The parameters come from the model bench of the clean-clone run of commit 5925e33 above. A column
+the model. The parameters come from the model bench of the clean-clone run of commit 1873c4b above. A column
 within about 0.1 dB of the first shows no measurable cost, since removing a source reorders the loop's limit
 cycles. The mismatch samples read like tt (note "Model parameters from block simulations").
 
 | point | all sources | no kT/C | no ota1 white | no ota1 flicker residue | no ota2 white | no comparator noise | no gain, slew or offset error | kT/C and quantization alone |
 |---|---|---|---|---|---|---|---|---|
-| ff_cold, 25.6 MHz | 80.01 | 81.49 | 82.11 | 80.11 | 80.05 | 80.05 | 80.02 | 82.11 |
-| ff_cold, 6.4 MHz | 80.15 | 81.65 | 82.06 | 80.12 | 80.20 | 80.17 | 80.19 | 82.11 |
-| ss_cold, 25.6 MHz | 80.13 | 81.26 | 82.54 | 80.18 | 80.14 | 80.15 | 80.14 | 82.44 |
-| ss_cold, 6.4 MHz | 80.55 | 81.90 | 82.43 | 80.51 | 80.52 | 80.56 | 80.56 | 82.45 |
-| ss_hot, 25.6 MHz | 79.17 | 80.60 | 81.59 | 79.08 | 79.18 | 79.17 | 79.07 | 81.68 |
-| ss_hot, 6.4 MHz | 79.18 | 80.75 | 81.62 | 79.15 | 79.23 | 79.16 | 79.19 | 81.66 |
-| tt, 25.6 MHz | 79.49 | 80.96 | 81.81 | 79.46 | 79.45 | 79.54 | 79.50 | 81.81 |
-| tt, 6.4 MHz | 79.54 | 81.15 | 81.72 | 79.52 | 79.55 | 79.56 | 79.58 | 81.82 |
+| ff_cold, 25.6 MHz | 80.02 | 81.43 | 82.09 | 80.00 | 80.01 | 80.03 | 80.02 | 82.11 |
+| ff_cold, 6.4 MHz | 80.21 | 81.69 | 82.10 | 80.17 | 80.14 | 80.20 | 80.19 | 82.11 |
+| ss_cold, 25.6 MHz | 80.04 | 81.27 | 82.48 | 80.09 | 80.07 | 80.03 | 80.14 | 82.44 |
+| ss_cold, 6.4 MHz | 80.62 | 81.83 | 82.47 | 80.53 | 80.56 | 80.67 | 80.56 | 82.45 |
+| ss_hot, 25.6 MHz | 79.09 | 80.64 | 81.61 | 79.11 | 79.12 | 79.14 | 79.07 | 81.68 |
+| ss_hot, 6.4 MHz | 79.22 | 80.59 | 81.61 | 79.12 | 79.24 | 79.26 | 79.19 | 81.66 |
+| tt, 25.6 MHz | 79.50 | 81.03 | 81.79 | 79.46 | 79.51 | 79.54 | 79.50 | 81.81 |
+| tt, 6.4 MHz | 79.57 | 81.05 | 81.79 | 79.62 | 79.55 | 79.56 | 79.58 | 81.82 |
 
-ota1's white noise is the largest cost, 1.9 to 2.4 dB, and kT/C the next, 1.1 to 1.6 dB.
+ota1's white noise is the largest cost, 1.9 to 2.5 dB, and kT/C the next, 1.2 to 1.6 dB.
 
 ![Model SNDR against input level](figures/model_sndr.png)
 

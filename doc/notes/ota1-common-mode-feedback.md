@@ -136,5 +136,8 @@ The row's 10 mV is met at these points with 2.3 mV to spare or more, but the iss
 corners of 25.6 MHz. The fifth attempt is kept: it removes the layout's part of the charge at its cause, and what
 is left is about the schematic's own (2.9 to 5.9 mV over the corners in the clean-clone CI of 5925e33) plus 1.5 to
 2 mV. The rest of the aim needs the change of topology that removes the switches' channel charge, which still
-waits for its review; ota1-cmfb-charge stays open with these figures. The runs in CI's loop bench, which now
-simulates the extracted integrator, give the figures at every corner and sample.
+waits for its review; ota1-cmfb-charge stays open with these figures.
+
+The clean-clone CI of commit 1873c4b, whose loop bench now simulates the extracted integrator, read startup_cm
+5.27 and 4.21 mV at tt (25.6 and 6.4 MHz), 3.09 and 2.70 mV at ss_hot, 7.68 and 3.36 mV at ss_cold, 7.50 and
+5.77 mV at ff_cold, 5.30 and 4.57 mV at tt with -0.5 and 0 FS, and 2.64 to 6.96 mV over the five mismatch samples.
