@@ -1,25 +1,8 @@
-"""Merge the parallel transistor fingers of a flat extracted netlist into one device each.
-
-Usage: python3 scripts/merge_fingers.py EXTRACTED.spice MERGED.spice
-
-Magic writes every drawn finger as a device of its own, and ngspice evaluates each one, so the extracted first
-integrator (295 fingers) made a loop run about 1.5 times as long as its schematic (110 devices). Fingers of one
-model, length and finger width whose drain and source nets are the same pair and whose gate and bulk nets are the
-same become one device of the finger's width with m copies. Its as, ad, ps and pd are the fingers' areas and
-perimeters on each of its two diffusion nets over m, so that the m copies hold the drawn junctions' sums. The kit's
-model draws one mismatch for the device, scaled by the whole area, which has the spread of the mean of m fingers.
-Merging into one device of m x the width with ng fingers instead gave the same DC current but up to a fifth less
-gate-drain charge on a clock edge (kit's PSP model, tt), so the copies are kept as copies. The m goes on the kit's
-own device subcircuit, which declares it and hands it to the model as its multiplier; tests/test_merge_fingers.py
-shows the copies carrying the fingers' current and charge.
-
-MIM capacitors with both plates on one net (the array's dummies) carry no charge and are left out. Every other
-line, the wiring capacitance among them, is copied unchanged. Nothing else is reduced.
-"""
-
 import os
 import re
 import sys
+
+USAGE = "Usage: python3 scripts/merge_fingers.py EXTRACTED.spice MERGED.spice"
 
 MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 AREA_KEYS = ("as", "ad", "ps", "pd")
@@ -41,6 +24,21 @@ def format_value(value, unit):
     return f"{value / 1e-6:.9g}u"
 
 
+# Merge the parallel transistor fingers of a flat extracted netlist into one device each.
+#
+# Magic writes every drawn finger as a device of its own, and ngspice evaluates each one, so the extracted first
+# integrator (295 fingers) made a loop run about 1.5 times as long as its schematic (110 devices). Fingers of one
+# model, length and finger width whose drain and source nets are the same pair and whose gate and bulk nets are the
+# same become one device of the finger's width with m copies. Its as, ad, ps and pd are the fingers' areas and
+# perimeters on each of its two diffusion nets over m, so that the m copies hold the drawn junctions' sums. The kit's
+# model draws one mismatch for the device, scaled by the whole area, which has the spread of the mean of m fingers.
+# Merging into one device of m x the width with ng fingers instead gave the same DC current but up to a fifth less
+# gate-drain charge on a clock edge (kit's PSP model, tt), so the copies are kept as copies. The m goes on the kit's
+# own device subcircuit, which declares it and hands it to the model as its multiplier; tests/test_merge_fingers.py
+# shows the copies carrying the fingers' current and charge.
+#
+# MIM capacitors with both plates on one net (the array's dummies) carry no charge and are left out. Every other
+# line, the wiring capacitance among them, is copied unchanged. Nothing else is reduced.
 def merge(lines):
     """Return the merged netlist's lines and a count of what was merged."""
     out = []
@@ -110,7 +108,7 @@ def merge(lines):
 
 def main(argv):
     if len(argv) != 3:
-        print(__doc__.strip().splitlines()[2], file=sys.stderr)
+        print(USAGE, file=sys.stderr)
         return 2
     with open(argv[1]) as handle:
         lines = handle.read().splitlines()

@@ -1,10 +1,3 @@
-"""Power by block: the loop run of the loop bench with each block's supply pin behind an ammeter of its own.
-
-Run by signoff as a command bench (make power writes its configuration, scripts/power_config.py). The deck is
-benches/loop.sp with the modulator's top cell taken from cells/lirette.spice, renamed lirette_blocks, and every
-block instance that has a vdd pin fed through a 0 V source; the circuit is otherwise the same. The bench prints each
-block's mean supply current over the loop figures' window (cycles 64 to 144 after enable), the reference, vcm and
-ibias pins' currents, and the total power as the loop bench computes it."""
 import os
 import re
 import sys
@@ -66,6 +59,13 @@ def editor(names, body):
 
 
 def main():
+    """Power by block: the loop run of the loop bench with each block's supply pin behind an ammeter of its own.
+
+    Run by signoff as a command bench (make power writes its configuration, scripts/power_config.py). The deck is
+    benches/loop.sp with the modulator's top cell taken from cells/lirette.spice, renamed lirette_blocks, and every
+    block instance that has a vdd pin fed through a 0 V source; the circuit is otherwise the same. The bench prints each
+    block's mean supply current over the loop figures' window (cycles 64 to 144 after enable), the reference, vcm and
+    ibias pins' currents, and the total power as the loop bench computes it."""
     folder = Path(os.environ["SIGNOFF_DIR"])
     body, names = blocks_cell(TOP.read_text())
     (folder / "power_blocks.txt").unlink(missing_ok=True)

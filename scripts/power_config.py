@@ -1,11 +1,3 @@
-"""Writes the configuration of `make power`: the loop run at the typical corner, 25.6 MHz and +0.5 of full scale,
-with every block's supply current measured apart (scripts/power_blocks.py).
-
-Usage: python3 scripts/power_config.py signoff/lirette.toml build/power.toml
-
-It holds the limits file's typical corner and no row, since the figures go to the datasheet's power table and the
-rows of power are judged by `make signoff`. The cells and the loop bench's cell list come from the project's
-configuration, so the first integrator is its extracted netlist as in the loop bench."""
 import re
 import sys
 from pathlib import Path
@@ -13,10 +5,18 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from tt_config import blocks, name_of, project_part  # noqa: E402
 
+USAGE = "Usage: python3 scripts/power_config.py signoff/lirette.toml build/power.toml"
+
 
 def main():
+    """Writes the configuration of `make power`: the loop run at the typical corner, 25.6 MHz and +0.5 of full scale,
+    with every block's supply current measured apart (scripts/power_blocks.py).
+
+    It holds the limits file's typical corner and no row, since the figures go to the datasheet's power table and the
+    rows of power are judged by `make signoff`. The cells and the loop bench's cell list come from the project's
+    configuration, so the first integrator is its extracted netlist as in the loop bench."""
     if len(sys.argv) != 3:
-        raise SystemExit(__doc__.splitlines()[3])
+        raise SystemExit(USAGE)
     source, target = map(Path, sys.argv[1:3])
     project = source.read_text()
     include = re.search(r'(?m)^include = "([^"]+)"$', project)

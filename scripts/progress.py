@@ -1,16 +1,10 @@
-"""Prints how far the loop runs under a folder have come, until the command it watches ends.
-
-Usage: python3 scripts/progress.py FOLDER FCLK_MHZ PID
-
-The loop bench, run with LIRETTE_PROGRESS set, leaves ngspice's "Reference value" lines (the simulated time it has
-reached) in each attempt's log. The loop deck enables the modulator three clock periods after its start, so the
-cycles done are the simulated time in clock periods, less three. A line is printed every 30 seconds while the
-process PID lives."""
 import os
 import re
 import sys
 import time
 from pathlib import Path
+
+USAGE = "Usage: python3 scripts/progress.py FOLDER FCLK_MHZ PID"
 
 REACHED = re.compile(rb"Reference value\s*:\s*([-+0-9.eE]+)")
 ENABLE_CYCLES = 3
@@ -46,8 +40,14 @@ def alive(pid):
 
 
 def main():
+    """Prints how far the loop runs under a folder have come, until the command it watches ends.
+
+    The loop bench, run with LIRETTE_PROGRESS set, leaves ngspice's "Reference value" lines (the simulated time it has
+    reached) in each attempt's log. The loop deck enables the modulator three clock periods after its start, so the
+    cycles done are the simulated time in clock periods, less three. A line is printed every 30 seconds while the
+    process PID lives."""
     if len(sys.argv) != 4:
-        raise SystemExit(__doc__.splitlines()[2])
+        raise SystemExit(USAGE)
     folder, fclk_mhz, pid = sys.argv[1], float(sys.argv[2]), int(sys.argv[3])
     start = time.monotonic()
     while alive(pid):

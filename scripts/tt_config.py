@@ -1,16 +1,8 @@
-"""Writes the configuration of `make tt`: the whole circuit once at the typical corner, 25.6 MHz and +0.5 of full
-scale, with the first integrator's extracted netlist in the loop.
-
-Usage: python3 scripts/tt_config.py signoff/lirette.toml build/tt.toml
-
-The written file holds the limits file's typical corner and the rows that this one loop run makes, each with its limit as
-the limits file gives it and its clock rate narrowed to 25.6 MHz: function_corners, startup_cm, startup_swing and
-power_fast. Every other row needs another clock rate, input, corner or sample (power_slow is a 6.4 MHz row), so it
-is left to `make signoff`. From the project's configuration it takes the cells and the loop bench, which lists
-integrator1, so that the loop runs its extracted netlist."""
 import re
 import sys
 from pathlib import Path
+
+USAGE = "Usage: python3 scripts/tt_config.py signoff/lirette.toml build/tt.toml"
 
 ROWS = ("function_corners", "startup_cm", "startup_swing", "power_fast")
 POINT = "at = {fclk_mhz = 25.6}"
@@ -69,8 +61,16 @@ def project_part(text):
 
 
 def main():
+    """Writes the configuration of `make tt`: the whole circuit once at the typical corner, 25.6 MHz and +0.5 of full
+    scale, with the first integrator's extracted netlist in the loop.
+
+    The written file holds the limits file's typical corner and the rows that this one loop run makes, each with its
+    limit as the limits file gives it and its clock rate narrowed to 25.6 MHz: function_corners, startup_cm,
+    startup_swing and power_fast. Every other row needs another clock rate, input, corner or sample (power_slow
+    is a 6.4 MHz row), so it is left to `make signoff`. From the project's configuration it takes the cells and
+    the loop bench, which lists integrator1, so that the loop runs its extracted netlist."""
     if len(sys.argv) != 3:
-        raise SystemExit(__doc__.splitlines()[3])
+        raise SystemExit(USAGE)
     source, target = map(Path, sys.argv[1:3])
     project = source.read_text()
     include = re.search(r'(?m)^include = "([^"]+)"$', project)
