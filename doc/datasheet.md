@@ -71,8 +71,9 @@ Every figure below comes from one clean-clone run of `.ci/run` on commit 1873c4b
 hand run. signoff/integrator1.toml ended SIGNOFF PASS. signoff/lirette.toml ended SIGNOFF OPEN, with
 powerdown_current its only failure, which stands in signoff/pending. The run took 29 minutes of wall time on 8 cores
 (1758 s) and 197 core-minutes of CPU time, children included, and every loop run went through on its first attempt.
-The run before it, on commit bc3fff4 with the same loop decks, took 1517 s and 183 core-minutes (pending list,
-ci-cpu-budget).
+The run before it, on commit bc3fff4 with the same loop decks, took 1517 s and 183 core-minutes, and the run after
+it, on commit 79acb67, whose changes touch no deck or cell that CI runs, gave the same table of every row in 1715 s
+and 184 core-minutes (pending list, ci-cpu-budget).
 
 The first integrator is its extracted layout wherever a bench simulates it: the loop and agreement runs, i1_settle,
 powerdown, the model's offset run and integrator1's own configuration. The loop configuration simulates Magic's
