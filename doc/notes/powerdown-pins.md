@@ -35,3 +35,24 @@ outputs held to a rail rather than to vcm while enable is low, or the cascodes' 
 power-down. Each is a change of the OTAs' or the sequencer's topology, which waits for its review; a longer cascode
 would cut the leak at the cost of ota1's phase margin, which is already under its aim (ota1-pm-aim). The row stands
 in the pending list with its figure. The -40 C operating point (crossing-powerdown-cold) is open as before.
+
+## Nodes that float in power-down
+
+At -40 C (the ss_cold_bcs crossing) the bench finds no operating point. Copies of that deck (build/xm/fl) solved
+the operating point alone with a shunt from every node to ground: it converges with 100 Gohm and 10 Gohm, and fails
+with 1 Tohm. A node whose voltage follows the shunt is held by nothing else. Between the 10 and 100 Gohm solutions,
+91 of the 3497 nodes move by more than 10 mV, the largest by 0.1 to 0.54 V:
+
+| nodes | block | with 100 Gohm, with 10 Gohm |
+|---|---|---|
+| vddo, vddp (gated supplies) | clock generator | 0.85 and 0.31 V, 0.33 and 0.07 V |
+| s1, s2 (between the PMOS sources and cascodes, both off) | ota1, ota2 | 0.64 and 0.19 V, 0.38 and 0.09 V |
+| yp4, yp2, yp5, ypc | bias | 0.07 to 0.54 V, 0.01 to 0.14 V |
+| lap, lan, lbp, lbn, ldp, ldn (left plates of the input and DAC capacitors, every switch off) | integrator1 | 0.31 to 0.34 V, 0.07 V |
+| lap, lan, lbp, lbn, lxp, lxn; lcp, lcn | adder; integrator2 | 0.15 V, 0.03 V |
+| tail | comparator | 0.13 V, 0.02 V |
+
+These are the nodes that a hold in power-down must reach: the plates through their switches (a clock state in
+power-down that closes them to vcm or vcmi), and the gated supplies and mirror nodes through a pull to a rail. Each
+is a change of a block's topology or of the clock generator's power-down state, which waits for its review. The
+crossing stays open in the pending list (crossing-powerdown-cold).
