@@ -43,7 +43,6 @@ def merge(lines):
     """Return the merged netlist's lines and a count of what was merged."""
     out = []
     groups = {}
-    order = []
     counts = {"fingers": 0, "devices": 0, "dummies": 0}
     for line in lines:
         fields = line.split()
@@ -66,7 +65,6 @@ def merge(lines):
                 groups[key] = {"name": name, "drain": drain, "source": source, "gate": gate, "bulk": bulk,
                                "model": model, "w": parse_value(params["w"]), "rest": rest, "n": 0,
                                "area": {}, "perim": {}}
-                order.append(key)
                 out.append(key)
             group = groups[key]
             group["n"] += 1

@@ -8,7 +8,6 @@ from lirette import loop_figures
 
 ROOT = Path(__file__).resolve().parent.parent
 TOP = ROOT / "cells" / "lirette.spice"
-FIRST, LAST = 64, 144
 
 
 def blocks_cell(text):
@@ -44,7 +43,8 @@ def editor(names, body):
             raise SystemExit("power_blocks: the loop deck has no Xdut ... lirette line")
         saves = " ".join(f"i(v.xdut.vp{name})" for name in names)
         text = text.replace("+ i(Vdd) i(Vrps)", f"+ {saves} i(Vdd) i(Vrps)", 1)
-        lines = [f"let pb_from = tenablev + {FIRST}/fclk", f"let pb_to = tenablev + {LAST}/fclk"]
+        lines = [f"let pb_from = tenablev + {loop_figures.FIRST_CYCLE}/fclk",
+                 f"let pb_to = tenablev + {loop_figures.LAST_CYCLE}/fclk"]
         window = "from=$&pb_from to=$&pb_to"
         # a block's ammeter carries its current from vdd into the block, so it reads positive
         lines += [f"meas tran block_{name} avg i(v.xdut.vp{name}) {window}" for name in names]

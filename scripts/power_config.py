@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from tt_config import blocks, name_of, project_part  # noqa: E402
+from tt_config import blocks, name_of, project_part, read  # noqa: E402
 
 USAGE = "Usage: python3 scripts/power_config.py signoff/lirette.toml build/power.toml"
 
@@ -18,11 +18,8 @@ def main():
     if len(sys.argv) != 3:
         raise SystemExit(USAGE)
     source, target = map(Path, sys.argv[1:3])
-    project = source.read_text()
-    include = re.search(r'(?m)^include = "([^"]+)"$', project)
-    if not include:
-        raise SystemExit(f"power_config: {source} includes no limits file")
-    kept = [block for block in blocks(Path(include[1]).read_text())
+    project, limits, included = read(source)
+    kept = [block for block in blocks(limits)
             if not block.startswith("[[spec]]") and not (block.startswith("[[corner]]") and name_of(block) != "tt")]
     bench = project_part(project)
     bench, count = re.subn(r'(?m)^name = "loop"\ncommand = "[^"]+"$',
@@ -31,7 +28,7 @@ def main():
     if count != 1:
         raise SystemExit("power_config: the loop bench's name and command lines are not as expected")
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(f"# Written by scripts/power_config.py from {source} and {include[1]}; not committed.\n"
+    target.write_text(f"# Written by scripts/power_config.py from {source} and {included}; not committed.\n"
                       'name = "lirette-power"\n' + "".join(kept) + "\n" + bench)
 
 

@@ -60,6 +60,15 @@ def project_part(text):
     return head + "".join(rest)
 
 
+def read(source):
+    """The project's configuration and the limits file that it includes, as text, and that file's path."""
+    project = Path(source).read_text()
+    include = re.search(r'(?m)^include = "([^"]+)"$', project)
+    if not include:
+        raise SystemExit(f"{Path(sys.argv[0]).stem}: {source} includes no limits file")
+    return project, Path(include[1]).read_text(), include[1]
+
+
 def main():
     """Writes the configuration of `make tt`: the whole circuit once at the typical corner, 25.6 MHz and +0.5 of full
     scale, with the first integrator's extracted netlist in the loop.
@@ -72,13 +81,9 @@ def main():
     if len(sys.argv) != 3:
         raise SystemExit(USAGE)
     source, target = map(Path, sys.argv[1:3])
-    project = source.read_text()
-    include = re.search(r'(?m)^include = "([^"]+)"$', project)
-    if not include:
-        raise SystemExit(f"tt_config: {source} includes no limits file")
-    limits = Path(include[1]).read_text()
+    project, limits, included = read(source)
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(f"# Written by scripts/tt_config.py from {source} and {include[1]}; not committed.\n"
+    target.write_text(f"# Written by scripts/tt_config.py from {source} and {included}; not committed.\n"
                       f'name = "lirette-tt"\n' + limits_part(limits) + "\n" + project_part(project))
 
 
