@@ -11,6 +11,7 @@ PARAMETERS = ("fclk", "vin_fs", "vdd", "vcm", "full_scale", "t_enable", "cycles"
 
 FIRST_CYCLE = 64
 LAST_CYCLE = 144
+RELEASE_CYCLE = 17  # the sequencer's 2 synchroniser and 15 count edges after enable
 END_GUARD = 0.5e-9  # s before the p2 half-supply crossing
 
 
@@ -118,6 +119,11 @@ def figures(waveforms, parameters):
     ends = falls[falls >= start] - END_GUARD
     sample = {name: np.interp(ends, time, waveforms[name]) for name in ("x1p", "x1n", "x2p", "x2n", "bit")}
     vcm = parameters["vcm"]
+
+    # common mode at the end of the last phi2 of the reset, the state that the loop starts from
+    release = falls[RELEASE_CYCLE - 1] - END_GUARD
+    held = {name: np.interp(release, time, waveforms[name]) for name in ("x1p", "x1n", "x2p", "x2n")}
+
     cm_error = max(
         np.max(np.abs((sample["x1p"] + sample["x1n"]) / 2 - vcm)),
         np.max(np.abs((sample["x2p"] + sample["x2n"]) / 2 - vcm)),
@@ -152,6 +158,8 @@ def figures(waveforms, parameters):
 
     return {
         "cm_error_mv": 1e3 * cm_error,
+        "release_cm1_mv": 1e3 * ((held["x1p"] + held["x1n"]) / 2 - vcm),
+        "release_cm2_mv": 1e3 * ((held["x2p"] + held["x2n"]) / 2 - vcm),
         "swing_ratio": swing_ratio,
         "dc_error_pct": dc_error,
         "power_mw": 1e3 * power_mean,

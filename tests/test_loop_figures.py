@@ -167,6 +167,25 @@ def test_common_mode_error_written_and_read(tmp_path):
     assert values["cycles_run"] == CYCLES
 
 
+# COMMON MODE AT RELEASE
+def test_common_mode_at_release_reads_cycle_17():
+    cm1 = np.zeros(CYCLES)
+    cm2 = np.zeros(CYCLES)
+    cm1[15], cm1[16], cm1[17] = 50e-3, -12e-3, 80e-3
+    cm2[15], cm2[16], cm2[17] = -40e-3, 31e-3, -90e-3
+    values = loop_figures.figures(make_run(cm1=cm1, cm2=cm2), parameters())
+    assert values["release_cm1_mv"] == pytest.approx(-12.0, abs=1e-6)
+    assert values["release_cm2_mv"] == pytest.approx(31.0, abs=1e-6)
+
+
+def test_common_mode_at_release_keeps_each_integrator_apart(tmp_path):
+    cm1 = one_cycle(25e-3, at=16)
+    write_run(tmp_path, make_run(cm1=cm1, cm2=one_cycle(-6e-3, at=16), x1=one_cycle(0.2, at=16)), parameters())
+    values = read_figures(tmp_path)
+    assert values["release_cm1_mv"] == pytest.approx(25.0, abs=1e-4)
+    assert values["release_cm2_mv"] == pytest.approx(-6.0, abs=1e-4)
+
+
 # SWING
 def test_known_swing():
     x1 = one_cycle(0.3, at=100, before=0.6)
@@ -286,8 +305,8 @@ def good_run(tmp_path):
 
 def test_good_run_prints_every_figure(good_run):
     values = read_figures(good_run)
-    assert set(values) == {"cm_error_mv", "swing_ratio", "dc_error_pct", "power_mw",
-                           "latch_margin_ns", "cycles_run"}
+    assert set(values) == {"cm_error_mv", "release_cm1_mv", "release_cm2_mv", "swing_ratio", "dc_error_pct",
+                           "power_mw", "latch_margin_ns", "cycles_run"}
 
 
 @pytest.mark.parametrize("name", ["loop.txt", "loop_params.txt"])
