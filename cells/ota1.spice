@@ -71,8 +71,8 @@ Xrs cmfb rstb ctrl vss sg13_lv_nmos w=10u l=0.13u ng=1 as=3p ad=3p ps=20.6u pd=2
 * RESET
 Xr1 ctrl rst vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ controlled sinks at their nominal bias
 Xr2 cmfb rst vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ sense plates at vbn
-Xr3n outp rst vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ outputs to vcm, sense capacitors at nominal charge
-Xr3p outp rstb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ pair of the above
-Xr4n outn rst vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ same
-Xr4p outn rstb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ pair of the above
+Xr3n outp rst vcm vss sg13_lv_nmos w=24u l=0.13u ng=2 as=6.96p ad=6.96p ps=50.3u pd=50.3u $ outputs to vcm against the sinks' imbalance at vbn, 116 mV off at ss_cold with 2 um; 12 um fingers
+Xr3p outp rstb vcm vdd sg13_lv_pmos w=24u l=0.13u ng=2 as=6.96p ad=6.96p ps=50.3u pd=50.3u $ pair of the above
+Xr4n outn rst vcm vss sg13_lv_nmos w=24u l=0.13u ng=2 as=6.96p ad=6.96p ps=50.3u pd=50.3u $ same
+Xr4p outn rstb vcm vdd sg13_lv_pmos w=24u l=0.13u ng=2 as=6.96p ad=6.96p ps=50.3u pd=50.3u $ pair of the above
 .ends ota1

@@ -55,8 +55,8 @@ Xrs cmfb rstb ctrl vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u p
 * RESET
 Xr1 ctrl rst vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ controlled sinks at their nominal bias
 Xr2 cmfb rst vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ sense plates at vbn
-Xr3n outp rst vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ outputs to vcm, sense capacitors at nominal charge
-Xr3p outp rstb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ pair of the above
-Xr4n outn rst vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ same
-Xr4p outn rstb vcm vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u $ pair of the above
+Xr3n outp rst vcm vss sg13_lv_nmos w=12u l=0.13u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u $ outputs to vcm against the sinks' imbalance at vbn, 71 mV off at ss_cold with 2 um
+Xr3p outp rstb vcm vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u $ pair of the above
+Xr4n outn rst vcm vss sg13_lv_nmos w=12u l=0.13u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u $ same
+Xr4p outn rstb vcm vdd sg13_lv_pmos w=12u l=0.13u ng=1 as=3.6p ad=3.6p ps=24.6u pd=24.6u $ pair of the above
 .ends ota2

@@ -93,10 +93,10 @@ DEVICES = {
     # ota1 reset
     "r1": ("n", 1, 0.13, 1, "ctrl", "rst", "vbn", "vss"),
     "r2": ("n", 1, 0.13, 1, "cmfb", "rst", "vbn", "vss"),
-    "r3n": ("n", 2, 0.13, 1, "outp", "rst", "vcm", "vss"),
-    "r3p": ("p", 2, 0.13, 1, "outp", "rstb", "vcm", "vdd"),
-    "r4n": ("n", 2, 0.13, 1, "outn", "rst", "vcm", "vss"),
-    "r4p": ("p", 2, 0.13, 1, "outn", "rstb", "vcm", "vdd"),
+    "r3n": ("n", 12, 0.13, 2, "outp", "rst", "vcm", "vss"),
+    "r3p": ("p", 12, 0.13, 2, "outp", "rstb", "vcm", "vdd"),
+    "r4n": ("n", 12, 0.13, 2, "outn", "rst", "vcm", "vss"),
+    "r4p": ("p", 12, 0.13, 2, "outn", "rstb", "vcm", "vdd"),
 }
 
 # switch cells: (a, b, on, onb) for switch_tg, (a, b, on) for switch_n, (a, b, onb) for switch_p
@@ -160,14 +160,15 @@ SUMMING = [("sap4", 1), ("sbp4", 1), ("sdp5", 1), ("srp", 1), ("srn", 1), ("sdn5
 ROWS = [
     ("c", ["cs1", "cc1", "|", "cc2", "cs2"]),
     ("p", [("sdp4", 4)] + [(name + "p", 5) for name in ("sap1", "sap3", "sbp1", "sbp3", "sdp1")]
-     + [("s1ap", 1), ("r3p", 1), ("s3ap", 1), ("co1p", 7), ("co3p", 7), ("srop", 5), ("co2p", 7), ("co4p", 7),
-        ("s4ap", 1), ("r4p", 1), ("s2ap", 1)]
+     + [("s1ap", 1), ("r3p", 2), ("s3ap", 1), ("co1p", 7), ("co3p", 7), ("srop", 5), ("co2p", 7), ("co4p", 7),
+        ("s4ap", 1), ("r4p", 2), ("s2ap", 1)]
      + [(name + "p", 5) for name in ("sdn1", "sbn3", "sbn1", "san3", "san1")] + [("sdn3", 4)]),
     ("n", [(name, 1) for name in ("sap2", "sbp2", "sdp2", "sdp3")]
      + [(name + "n", 3) for name in ("sap1", "sap3", "sbp1", "sbp3", "sdp1")]
-     + [(name, 1) for name in ("s1an", "s1b", "s3b", "r1", "rs", "r2", "r3n", "s3an")] + [("co1n", 4), ("co3n", 4)]
+     + [(name, 1) for name in ("s1an", "s1b", "s3b", "r1", "rs", "r2")] + [("r3n", 2), ("s3an", 1)]
+     + [("co1n", 4), ("co3n", 4)]
      + SUMMING[:4] + [("ci1", 1), ("ci3", 1), ("ci2", 1), ("ci4", 1)] + SUMMING[4:]
-     + [("co2n", 4), ("co4n", 4), ("s4an", 1), ("r4n", 1), ("sron", 3), ("s4b", 1), ("s2b", 1), ("s2an", 1)]
+     + [("co2n", 4), ("co4n", 4), ("s4an", 1), ("r4n", 2), ("sron", 3), ("s4b", 1), ("s2b", 1), ("s2an", 1)]
      + [(name + "n", 3) for name in ("sdn1", "sbn3", "sbn1", "san3", "san1")]
      + [(name, 1) for name in ("sdn4", "sdn2", "sbn2", "san2")]),
     ("p", [("tail", 9)] + alternate("in1", "in2", 3, 4) + [("tail", 9)]),
