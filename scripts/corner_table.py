@@ -1,22 +1,14 @@
 import csv
+import re
 import sys
+import tomllib
 from pathlib import Path
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
-# what each row's figure comes from, schematic where not named
-SOURCES = {
-    "sndr_model": "model", "sndr_model_mismatch": "model", "sndr_model_stretch": "model",
-    "rms_agreement": "model and extracted first integrator, schematic elsewhere",
-    "i1_settle": "extracted first integrator",
-    "powerdown_current": "extracted first integrator, schematic elsewhere",
-    **{row: "extracted first integrator, schematic elsewhere" for row in (
-        "function_tt", "function_corners", "startup_cm", "startup_swing", "startup_cm_mismatch", "power_fast",
-        "power_slow")},
-    "logic_bench": "RTL", "logic_reset": "RTL", "flow_setup": "routed gates", "flow_hold": "routed gates",
-    "flow_violations": "routed gates",
-}
-
+# benches whose figure comes from something other than a SPICE netlist
+NOT_SPICE = {"logic": "RTL", "flow": "routed gates"}
+MODEL_BENCHES = {"model"}
 
 LABELS = {"fclk_mhz": "{} MHz", "vin_fs": "{} FS", "temp": "{} C"}
 
@@ -24,13 +16,72 @@ LABELS = {"fclk_mhz": "{} MHz", "vin_fs": "{} FS", "temp": "{} C"}
 def column(where):
     fields = where.split()
     labels = []
-    for field in fields[1:]:
-        name, _, value = field.partition("=")
-        labels.append(LABELS[name].format(value) if name in LABELS and value else field)
+    index = 1
+    while index < len(fields):
+        name, _, value = fields[index].partition("=")
+        if name == "sample" and not value and index + 1 < len(fields):
+            labels.append(f"sample {fields[index + 1]}")
+            index += 2
+            continue
+        labels.append(LABELS[name].format(value) if name in LABELS and value else fields[index])
+        index += 1
     return fields[0], ", ".join(labels)
 
 
-def main(path):
+# CONFIGURATION
+def benches_of_rows(config):
+    """Row name to bench name, from the [[spec]] rows of the configuration and the files it includes."""
+    config = Path(config)
+    if not config.is_file():
+        raise SystemExit(f"corner_table: {config} is missing")
+    data = tomllib.loads(config.read_text())
+    includes = data.get("include", [])
+    rows = {}
+    # include paths are relative to the project's root, the folder above signoff/
+    for include in [includes] if isinstance(includes, str) else includes:
+        rows.update(benches_of_rows(config.resolve().parent.parent / include))
+    for spec in data.get("spec", []):
+        rows[spec["name"]] = spec["figure"].split(".")[0]
+    return rows
+
+
+# NETLISTS
+def run_netlist(folder):
+    """What the run in folder simulated, from the cell list at the head of its cells.spice."""
+    path = folder / "cells.spice"
+    if not path.is_file():
+        raise SystemExit(f"corner_table: {path} is missing")
+    extracted = []
+    cells = 0
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".subckt"):
+            cells += 1
+        match = re.match(r"\*\s*(\S+), extracted\b", line)
+        if match:
+            extracted.append(match[1])
+    if cells == 0:
+        raise SystemExit(f"corner_table: {path} holds no subcircuit")
+    if not extracted:
+        return "schematic"
+    return f"extracted {', '.join(extracted)}, schematic elsewhere"
+
+
+def run_folder(spec, bench, where):
+    folder = spec / bench / re.sub(r"[ =]+", "_", where.strip())
+    if not folder.is_dir():
+        raise SystemExit(f"corner_table: no run folder {folder} for '{where}'")
+    return folder
+
+
+def source(bench, netlists):
+    if bench in NOT_SPICE:
+        return NOT_SPICE[bench]
+    netlist = " / ".join(sorted(netlists))
+    return f"model, block runs on the {netlist}" if bench in MODEL_BENCHES else netlist
+
+
+# TABLE
+def main(path, config):
     path = Path(path)
     if not path.is_file():
         raise SystemExit(f"corner_table: {path} is missing")
@@ -38,14 +89,26 @@ def main(path):
         rows = list(csv.DictReader(handle))
     if not rows or not {"row", "where", "value", "unit", "netlist"} <= set(rows[0]):
         raise SystemExit(f"corner_table: {path} has no row, where, value, unit and netlist columns")
+    benches = benches_of_rows(config)
 
     table = {}
     units = {}
-    for row in rows:
+    netlists = {}
+    for number, row in enumerate(rows, start=2):
+        if None in row or None in row.values():
+            raise SystemExit(f"corner_table: {path}:{number}: wrong number of fields")
+        try:
+            value = float(row["value"])
+        except ValueError:
+            raise SystemExit(f"corner_table: {path}:{number}: not a number in '{row['value']}'") from None
         corner, rest = column(row["where"])
         if corner not in CORNERS:
             raise SystemExit(f"corner_table: unknown corner in '{row['where']}'")
-        value = float(row["value"])
+        if row["row"] not in benches:
+            raise SystemExit(f"corner_table: row {row['row']} is not in {config}")
+        bench = benches[row["row"]]
+        if bench not in NOT_SPICE:
+            netlists.setdefault(row["row"], set()).add(run_netlist(run_folder(path.parent, bench, row["where"])))
         entry = f"{value:.4g}" + (f" ({rest})" if rest else "")
         table.setdefault(row["row"], {}).setdefault(corner, []).append(entry)
         units[row["row"]] = row["unit"]
@@ -54,10 +117,11 @@ def main(path):
     print("|---|---|---|" + "---|" * len(CORNERS))
     for name, cells in table.items():
         values = " | ".join("<br>".join(cells.get(corner, ["-"])) for corner in CORNERS)
-        print(f"| {name} | {units[name]} | {SOURCES.get(name, 'schematic')} | {values} |")
+        print(f"| {name} | {units[name]} | {source(benches[name], netlists.get(name, set()))} | {values} |")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        raise SystemExit("usage: python3 scripts/corner_table.py build/signoff/lirette/spec/values.csv")
-    main(sys.argv[1])
+    if len(sys.argv) not in (2, 3):
+        raise SystemExit("usage: python3 scripts/corner_table.py build/signoff/lirette/spec/values.csv "
+                         "[signoff/lirette.toml]")
+    main(sys.argv[1], sys.argv[2] if len(sys.argv) == 3 else "signoff/lirette.toml")
