@@ -287,3 +287,80 @@ moved. Rows 17 and 19 belong to the next piece of work and have no fix here yet.
      - Hand runs of the powerdown bench at the row's corners and the crossings, a copy that fed the reset
        switches from sources of their own (note "Power-down current at every pin"), and the row in the
        clean-clone CI of commit 1873c4b (1.528 uA, open).
+
+Review of the drawn loop and the power-down state
+-------------------------------------------------
+
+The circuit of commit 754a516 was read with its clean-clone sign-off, the loop waveforms of that run were read at
+the end of both phases, copies of its ff_cold, 25.6 MHz loop deck were run with chosen switches made ideal, and the
+power-down state and both common-mode feedback networks were worked through by hand. Rows 20, 24 and 25 and the
+power-down rows 21 and 22 each need a change of topology, which is built only after a fresh review of the changed
+plan; none of them is built yet. Row 23 is mended by size.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - 20
+     - startup_cm samples the integrator outputs only at the end of phi2. At the end of phi1 the second
+       integrator's common mode reads 32.1 mV at ff_cold and 25.6 MHz (33.1 mV at 6.4 MHz), where the end of phi2
+       reads 3.5 mV. With ideal switches ota2's feedback leaves a static error near 20 mV that the real switches'
+       charge cancels at the end of phi2, the cmfb-side switches' charge at the fall of p2 adds about 20 mV through
+       phi1, and the adder's switches move the phi1 level by about 50 mV.
+     - blocks a release
+     - Not built. The causes are to be removed in ota2, ota1 and the adder, and the figure taken at the end of
+       both phases; each is a change of topology that waits for its review.
+     - The copies of the ff_cold, 25.6 MHz deck of the clean-clone CI of commit 754a516 with chosen switches
+       ideal. Open in the pending list (startup-cm-end-of-phi1).
+   * - 21
+     - powerdown_current with every pin counted reads 1.53 uA at ff, 85 C and 1.32 V against 1 uA (vcm 0.77 uA,
+       vdd 0.72 uA). With enable low rst is high, so the reset switches tie both OTAs' outputs to vcm, and the NMOS
+       cascodes leak from 0.66 V to ground. Holding the outputs at vss and driving the vcm reset switches only
+       while enable is high would leave about 0.85 uA (hand estimate), so the clock generator's 0.31 uA of gated
+       drivers also needs cutting for margin.
+     - blocks a release
+     - Not built. The change, worked through plate by plate, is in the note "Power-down current at every pin",
+       section "Change planned for its review", and waits for that review.
+     - The powerdown bench at ff, 1.32 V and 85 C in the clean-clone CI of commit 754a516 (1.528 uA, open), and
+       again with the widened reset gates of row 23 (1.528 uA). Open in the pending list
+       (lirette:spec:powerdown_current).
+   * - 22
+     - In power-down the plates of integrator1, integrator2 and the adder, and ap, an, bp and bn of both OTAs,
+       have no DC path, and the operating point fails at -40 C. A disabled state of the clock generator with p2,
+       p2d, o1, o1d, o2 and o2d high closes one switch on every plate.
+     - major
+     - Not built. The same planned change holds each plate (table in the note "Power-down current at every
+       pin"), and waits for its review.
+     - Open in the pending list (crossing-powerdown-cold).
+   * - 23
+     - The reset does not hold the integrator outputs at vcm. At the end of the last reset phase x1's common mode
+       reads +116.2 mV at ss_cold and 25.6 MHz and x2's +71.1 mV, because the sinks, held at vbn, do not match
+       the PMOS currents and the difference flows through 2 um transmission gates with little gate drive at
+       mid-supply.
+     - minor
+     - ota1's reset gates are 24 um (two 12 um fingers) and ota2's 12 um, and the first integrator is redrawn
+       with them (DRC clean, LVS matched, i1_settle 0.00099 to 0.0200% over integrator1's seven corners). The
+       loop bench prints both common modes at release. x2 still steps below target for about ten cycles after the
+       release, because ota2's common-mode feedback is held at vbn through the reset (note "Integrator outputs
+       during the reset").
+     - release_cm1_mv and release_cm2_mv of every loop run; copies of the ss_cold, 25.6 MHz deck with the gates
+       widened step by step.
+   * - 24
+     - The cmfb-side switches' charge in both OTAs: transmission gates do not cancel at ss_cold, a dummy on cmfb
+       gives back each cycle what it takes, and larger refresh capacitors only divide the error and slowed
+       i1_settle.
+     - major
+     - Not built. The proposed phases (ap and an gates on p1 and p2, bp and bn switches on p1d and p2d) are a
+       change of topology that waits for its review.
+     - Open in the pending list (ota1-cmfb-charge).
+   * - 25
+     - vcmi swings 23 mV between phases at ff_cold and 25.6 MHz, because several pF of switched plates return to
+       a node with a 25 kohm source and 4 pF of decoupling.
+     - major
+     - Not built. A held vcmi is a change of the bias block's topology that waits for its review.
+     - Open in the pending list (vcmi-between-phases).

@@ -56,3 +56,43 @@ These are the nodes that a hold in power-down must reach: the plates through the
 power-down that closes them to vcm or vcmi), and the gated supplies and mirror nodes through a pull to a rail. Each
 is a change of a block's topology or of the clock generator's power-down state, which waits for its review. The
 crossing stays open in the pending list (crossing-powerdown-cold).
+
+## Change planned for its review
+
+Not built. The change below touches the sequencer, both OTAs, the clock generator's disabled state and the first
+integrator's drawing, and each part is a change of topology that is built only after a fresh review of this plan.
+No helper for that review could be started in the sessions that wrote it, so the row and the crossing stay open.
+
+- The OTAs' vcm reset gates (Xr3 and Xr4) take a reset that is high only while enable is high and the sequencer's
+  count runs. Every other reset switch keeps rst, so the summing nodes, ctrl, cmfb and the second integrator's d2
+  plates are still tied to vcmi or vbn, which the bias block pulls to ground through its resistors and pull-downs
+  while disabled.
+- While enable is low each OTA's outputs are held at vss by a small NMOS switch driven from the bias block's
+  disabled state. With the outputs at vss the NMOS cascodes see no voltage, and the leak moves to the off PMOS
+  stacks (a hand estimate in the design review, row 21: about 60 nA more from vdd, vcm down to about 30 nA).
+- The clock generator's disabled state has p2, p2d, o1, o1d, o2 and o2d high and every other phase low, with v
+  cleared as now, so fbn follows p2d high and fbp stays low. Worked through the cells as they stand, every capacitor plate then has
+  a closed switch to a driven net, and no plate has two switches to different nets:
+
+| block | plate | closed switch and net |
+|---|---|---|
+| integrator1 | lap, lan | o2d to vcm |
+| integrator1 | rap, ran | o2 to the summing node, which rst ties to vcmi |
+| integrator1 | lbp, lbn | o1d to vinn and vinp |
+| integrator1 | rbp, rbn | o1 to vcmi |
+| integrator1 | ldp, ldn | fbnb to vrefp, fbn to vrefn |
+| integrator1 | rdp, rdn | p2 to the summing node |
+| integrator1 | integrating capacitors | summing node and the held output |
+| ota1, ota2 | ap, an, bp, bn | p2 to the held output and to cmfb, which rst ties to vbn |
+| integrator2 | lcp, lcn | p2d to vcm |
+| integrator2 | rcp, rcn | p2 to the summing node |
+| integrator2 | rdp, rdn | rst to vcmi, and p2 to the summing node on the same net |
+| adder | lxp, lxn | p2 to vcm |
+| adder | qp, qn and rap, ran | p2 to vcmi, o1 to qp and qn |
+| adder | lap, lan | o1d to vcm |
+| adder | lbp, lbn, rbp, rbn | o1d to vinn and vinp, o1 to vcmi |
+
+The cases that the review must still work through are the clock generator's header and footer, whose outputs that
+are high while disabled change, the even and odd flags that o1 and o2 now depend on, the first phase after enable
+from this state, and the stack nodes (s1, s2, the bias mirror nodes, the comparator's tail), which are left between
+off devices because a hold to a rail there adds leakage.
