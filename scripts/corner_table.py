@@ -8,7 +8,7 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 # benches whose figure comes from something other than a SPICE netlist
 NOT_SPICE = {"logic": "RTL", "flow": "routed gates"}
-MODEL_BENCHES = {"model"}
+MODEL_BENCH = "model"
 
 LABELS = {"fclk_mhz": "{} MHz", "vin_fs": "{} FS", "temp": "{} C"}
 
@@ -77,7 +77,7 @@ def source(bench, netlists):
     if bench in NOT_SPICE:
         return NOT_SPICE[bench]
     netlist = " / ".join(sorted(netlists))
-    return f"model, block runs on the {netlist}" if bench in MODEL_BENCHES else netlist
+    return f"model, block runs on the {netlist}" if bench == MODEL_BENCH else netlist
 
 
 # TABLE
