@@ -348,8 +348,9 @@ plan; none of them is built yet. Row 23 is mended by size.
        loop bench prints both common modes at release. x2 still steps below target for about ten cycles after the
        release, because ota2's common-mode feedback is held at vbn through the reset (note "Integrator outputs
        during the reset").
-     - release_cm1_mv and release_cm2_mv of every loop run; copies of the ss_cold, 25.6 MHz deck with the gates
-       widened step by step.
+     - release_cm1_mv and release_cm2_mv of every loop run: 0.5 to 12.6 mV for x1 and 0.5 to 8.2 mV for x2 in
+       the clean-clone CI of commit 6cf9d47 (worst at ss_cold and 25.6 MHz), against 116.2 and 71.1 mV in that of
+       commit 754a516; copies of the ss_cold, 25.6 MHz deck with the gates widened step by step.
    * - 24
      - The cmfb-side switches' charge in both OTAs: transmission gates do not cancel at ss_cold, a dummy on cmfb
        gives back each cycle what it takes, and larger refresh capacitors only divide the error and slowed

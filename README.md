@@ -55,13 +55,12 @@ a pure delay and both integrators carry only shaped quantization noise.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 1873c4b (exit 0), unless a row names a
+Every figure below comes from one clean-clone run of `.ci/run` on commit 6cf9d47 (exit 0), unless a row names a
 hand run. signoff/integrator1.toml ended SIGNOFF PASS. signoff/lirette.toml ended SIGNOFF OPEN, with
-powerdown_current its only failure, which stands in signoff/pending. The run took 29 minutes of wall time on 8 cores
-(1758 s) and 197 core-minutes of CPU time, children included, and every loop run went through on its first attempt.
-The run before it, on commit bc3fff4 with the same loop decks, took 1517 s and 183 core-minutes, and the run after
-it, on commit 79acb67, whose changes touch no deck or cell that CI runs, gave the same table of every row in 1715 s
-and 184 core-minutes (pending list, ci-cpu-budget).
+powerdown_current its only failure, which stands in signoff/pending. The run took 37 minutes of wall time on 8 cores
+(2207 s) and 252 core-minutes of CPU time, children included, over the budget of 200, and every loop run went through
+on its first attempt. The same machine ran the unchanged commit 754a516 in 2582 s and 282 core-minutes, where runs of
+the same loop decks took 183 to 197 core-minutes before (pending list, ci-cpu-budget).
 
 The first integrator is its extracted layout wherever a bench simulates it: the loop and agreement runs, i1_settle,
 powerdown, the model's offset run and integrator1's own configuration. The loop configuration simulates Magic's
@@ -71,31 +70,35 @@ fingers"). Every other block is its schematic.
 
 | row of the specification | limit | figure | corners | bench |
 |---|---|---|---|---|
-| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.09 to 80.62 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
-| sndr_model_mismatch | at least 78 dB | 79.43 to 79.64 dB | tt, 5 samples, both rates | model |
+| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.09 to 80.56 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
+| sndr_model_mismatch | at least 78 dB | 79.46 to 79.63 dB | tt, 5 samples, both rates | model |
 | sndr_model_stretch | at least 82 dB (stretch) | 79.09 dB, unmet | every corner, both rates | model |
-| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 1.32% | tt, 25.6 MHz | agreement |
+| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 1.31% | tt, 25.6 MHz | agreement |
 | function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.37% at -0.5 FS, 0 at 0 | tt, 25.6 MHz | loop |
 | function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.24% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
-| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 2.70 to 7.68 mV (worst at ss_cold, 25.6 MHz) | the same runs | loop |
-| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.53 to 0.81 | the same runs | loop |
-| startup_cm_mismatch | at most 10 mV | 2.64 to 6.96 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
+| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 2.71 to 7.50 mV (worst at ff_cold, 25.6 MHz) | the same runs | loop |
+| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.55 to 0.82 | the same runs | loop |
+| startup_cm_mismatch | at most 10 mV | 2.21 to 6.64 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
 | power_fast: supply, reference and bias | at most 1.5 mW | 1.428 mW | tt, 25.6 MHz | loop |
 | power_slow | at most 0.5 mW | 0.374 mW | tt, 6.4 MHz | loop |
 | powerdown_current: every pin, clock stopped | at most 1 uA | 1.53 uA, unmet (vdd 0.72, vcm 0.77, ibias 0.03 uA) | ff, 1.32 V, 85 C | powerdown |
 | ota1_gain: the worst of both phases and bias modes | at least 50 dB | 59.1 to 62.2 dB | every corner | ota1_ac |
-| ota1_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 63.2 to 73.6 deg | every corner | ota1_ac |
-| ota1_cm_pm: probe in series with the switch to the sinks | at least 45 deg | 91.2 to 94.2 deg | every corner | ota1_ac |
-| ota2_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 78.6 to 83.5 deg | every corner | ota2_ac |
-| ota2_cm_pm | at least 45 deg | 81.9 to 85.8 deg | every corner | ota2_ac |
-| residue_held, residue_held_mismatch: held chopper's response to a slow error over 2 a1 a cycle | 0.9 to 1.1 (own row) | 1.032 to 1.060 | every corner and sample, both rates | model |
-| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0014 to 0.022% (worst at ss_hot); 0.0021 to 0.012% at three crossings in integrator1's configuration | every corner | i1_settle |
+| ota1_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 63.5 to 73.8 deg | every corner | ota1_ac |
+| ota1_cm_pm: probe in series with the switch to the sinks | at least 45 deg | 91.1 to 94.2 deg | every corner | ota1_ac |
+| ota2_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 78.7 to 83.5 deg | every corner | ota2_ac |
+| ota2_cm_pm | at least 45 deg | 81.9 to 85.9 deg | every corner | ota2_ac |
+| residue_held, residue_held_mismatch: held chopper's response to a slow error over 2 a1 a cycle | 0.9 to 1.1 (own row) | 1.029 to 1.052 | every corner and sample, both rates | model |
+| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0017 to 0.021% (worst at ss_hot); 0.0010 to 0.012% at three crossings in integrator1's configuration | every corner | i1_settle |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | logic |
 | flow_setup, flow_hold: routed sequencer, 5% derate | at least 0 ns | 29.84 ns setup, 0.136 ns hold (worst of slow and fast) | slow and fast Liberty | flow |
 | flow_violations | 0 | 0 | routed database | flow |
 
+The loop bench also prints both integrators' common mode at the end of the reset, the state that every conversion
+starts from: 0.5 to 12.6 mV off target for x1 and 0.5 to 8.2 mV for x2 over the 15 loop runs, worst at ss_cold and
+25.6 MHz (note "Integrator outputs during the reset").
+
 DRC has no error and LVS matches on the drawn first integrator. The four planted faults are caught: one
-integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail ota1_gain (-0.9 to 30.7 dB),
+integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail ota1_gain (-19.0 to 25.4 dB),
 ota1's tail device with a digit of its width lost, in the schematic and the drawing alike, fails sndr_model (66.3 to
 78.5 dB, six of its eight points under 78 dB), and a reset counter that releases one cycle early fails logic_bench.
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C),
@@ -141,7 +144,8 @@ Each block's shortest bench at the crossings of the specification's ranges, outs
     make crossings
 
 The datasheet's plots, from the parameters that the model bench writes in each run folder, and its table of every
-row at every corner (the plots need matplotlib, which CI does not install):
+row at every corner, which names the netlist of each row's runs from their cells.spice, since signoff's own table
+calls every row of this configuration schematic (the plots need matplotlib, which CI does not install):
 
     PYTHONPATH=. python3 scripts/plot_model.py build/plots --fast tt=build/signoff/lirette/spec/model/tt_fclk_mhz_25.6/parameters.json
     PYTHONPATH=. python3 scripts/plot_loop.py build/signoff/lirette/spec/loop/tt_fclk_mhz_25.6 build/loop_tt.png "tt"

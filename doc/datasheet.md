@@ -29,7 +29,8 @@ vcmi. OTA1 is chopped at fs/2, and its chopper toggles in the gap before phi1, w
 
 Enable starts the bias at once. The sequencer synchronises enable to clk, holds both integrators, the d2 plates and
 both common-mode feedback networks in reset until the 17th rising clock edge, then releases the loop and raises
-ready. Enable low stops every switch and the bias asynchronously.
+ready. At release both integrators' common modes lie within 13 mV of vcm at every corner and rate (12.6 mV at ss_cold
+and 25.6 MHz, 3 mV at tt). Enable low stops every switch and the bias asynchronously.
 
 As the bias block is drawn, `slow` is not latched: it acts at once, also while enable is high. Raising it closes
 the switch Xslsw, which puts three more reference pairs (Xrefslt, Xrefsl) beside the one that takes the 10 uA
@@ -67,13 +68,12 @@ with the clock rate.
 
 ## Measured figures
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 1873c4b (exit 0), unless a row names a
+Every figure below comes from one clean-clone run of `.ci/run` on commit 6cf9d47 (exit 0), unless a row names a
 hand run. signoff/integrator1.toml ended SIGNOFF PASS. signoff/lirette.toml ended SIGNOFF OPEN, with
-powerdown_current its only failure, which stands in signoff/pending. The run took 29 minutes of wall time on 8 cores
-(1758 s) and 197 core-minutes of CPU time, children included, and every loop run went through on its first attempt.
-The run before it, on commit bc3fff4 with the same loop decks, took 1517 s and 183 core-minutes, and the run after
-it, on commit 79acb67, whose changes touch no deck or cell that CI runs, gave the same table of every row in 1715 s
-and 184 core-minutes (pending list, ci-cpu-budget).
+powerdown_current its only failure, which stands in signoff/pending. The run took 37 minutes of wall time on 8 cores
+(2207 s) and 252 core-minutes of CPU time, children included, over the budget of 200, and every loop run went through
+on its first attempt. The same machine ran the unchanged commit 754a516 in 2582 s and 282 core-minutes, where runs of
+the same loop decks took 183 to 197 core-minutes before (pending list, ci-cpu-budget).
 
 The first integrator is its extracted layout wherever a bench simulates it: the loop and agreement runs, i1_settle,
 powerdown, the model's offset run and integrator1's own configuration. The loop configuration simulates Magic's
@@ -83,31 +83,31 @@ fingers"). Every other block is its schematic.
 
 | row of the specification | limit | figure | corners | bench |
 |---|---|---|---|---|
-| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.09 to 80.62 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
-| sndr_model_mismatch | at least 78 dB | 79.43 to 79.64 dB | tt, 5 samples, both rates | model |
+| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.09 to 80.56 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
+| sndr_model_mismatch | at least 78 dB | 79.46 to 79.63 dB | tt, 5 samples, both rates | model |
 | sndr_model_stretch | at least 82 dB (stretch) | 79.09 dB, unmet | every corner, both rates | model |
-| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 1.32% | tt, 25.6 MHz | agreement |
+| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 1.31% | tt, 25.6 MHz | agreement |
 | function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.37% at -0.5 FS, 0 at 0 | tt, 25.6 MHz | loop |
 | function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.24% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
-| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 2.70 to 7.68 mV (worst at ss_cold, 25.6 MHz) | the same runs | loop |
-| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.53 to 0.81 | the same runs | loop |
-| startup_cm_mismatch | at most 10 mV | 2.64 to 6.96 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
+| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 2.71 to 7.50 mV (worst at ff_cold, 25.6 MHz) | the same runs | loop |
+| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.55 to 0.82 | the same runs | loop |
+| startup_cm_mismatch | at most 10 mV | 2.21 to 6.64 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
 | power_fast: supply, reference and bias | at most 1.5 mW | 1.428 mW | tt, 25.6 MHz | loop |
 | power_slow | at most 0.5 mW | 0.374 mW | tt, 6.4 MHz | loop |
 | powerdown_current: every pin, clock stopped | at most 1 uA | 1.53 uA, unmet (vdd 0.72, vcm 0.77, ibias 0.03 uA) | ff, 1.32 V, 85 C | powerdown |
 | ota1_gain: the worst of both phases and bias modes | at least 50 dB | 59.1 to 62.2 dB | every corner | ota1_ac |
-| ota1_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 63.2 to 73.6 deg | every corner | ota1_ac |
-| ota1_cm_pm: probe in series with the switch to the sinks | at least 45 deg | 91.2 to 94.2 deg | every corner | ota1_ac |
-| ota2_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 78.6 to 83.5 deg | every corner | ota2_ac |
-| ota2_cm_pm | at least 45 deg | 81.9 to 85.8 deg | every corner | ota2_ac |
-| residue_held, residue_held_mismatch: held chopper's response to a slow error over 2 a1 a cycle | 0.9 to 1.1 (own row) | 1.032 to 1.060 | every corner and sample, both rates | model |
-| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0014 to 0.022% (worst at ss_hot); 0.0021 to 0.012% at three crossings in integrator1's configuration | every corner | i1_settle |
+| ota1_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 63.5 to 73.8 deg | every corner | ota1_ac |
+| ota1_cm_pm: probe in series with the switch to the sinks | at least 45 deg | 91.1 to 94.2 deg | every corner | ota1_ac |
+| ota2_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 78.7 to 83.5 deg | every corner | ota2_ac |
+| ota2_cm_pm | at least 45 deg | 81.9 to 85.9 deg | every corner | ota2_ac |
+| residue_held, residue_held_mismatch: held chopper's response to a slow error over 2 a1 a cycle | 0.9 to 1.1 (own row) | 1.029 to 1.052 | every corner and sample, both rates | model |
+| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0017 to 0.021% (worst at ss_hot); 0.0010 to 0.012% at three crossings in integrator1's configuration | every corner | i1_settle |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | logic |
 | flow_setup, flow_hold: routed sequencer, 5% derate | at least 0 ns | 29.84 ns setup, 0.136 ns hold (worst of slow and fast) | slow and fast Liberty | flow |
 | flow_violations | 0 | 0 | routed database | flow |
 
 DRC has no error and LVS matches on the drawn first integrator. The four planted faults are caught: one
-integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail ota1_gain (-0.9 to 30.7 dB),
+integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail ota1_gain (-19.0 to 25.4 dB),
 ota1's tail device with a digit of its width lost, in the schematic and the drawing alike, fails sndr_model (66.3 to
 78.5 dB, six of its eight points under 78 dB), and a reset counter that releases one cycle early fails logic_bench.
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C),
@@ -118,48 +118,53 @@ stands in signoff/pending.
 ### Every row at every corner
 
 The table below is generated by scripts/corner_table.py from the values file of the same clean-clone run
-(build/signoff/lirette/spec/values.csv). The source column says whether a figure comes from the model, the
-schematic or the extracted first integrator.
+(build/signoff/lirette/spec/values.csv). The source column names the model, or the netlist that each row's runs
+simulated, read from the cell list (cells.spice) in each run's folder. signoff's own table calls every row of this
+configuration schematic, also where the first integrator's extracted netlist ran (pending list,
+signoff-netlist-label). The model bench lists the extracted integrator for its offset run, and its residue run
+simulates a schematic copy of the first integrator with an error source.
 
 | row | unit | source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| sndr_model | dB | model | 79.5 (25.6 MHz)<br>79.56 (6.4 MHz) | 79.09 (25.6 MHz)<br>79.22 (6.4 MHz) | 80.04 (25.6 MHz)<br>80.62 (6.4 MHz) | 80.02 (25.6 MHz)<br>80.21 (6.4 MHz) |
-| sndr_model_mismatch | dB | model | 79.45 (25.6 MHz, sample, 1)<br>79.49 (25.6 MHz, sample, 2)<br>79.51 (25.6 MHz, sample, 3)<br>79.43 (25.6 MHz, sample, 4)<br>79.44 (25.6 MHz, sample, 5)<br>79.6 (6.4 MHz, sample, 1)<br>79.52 (6.4 MHz, sample, 2)<br>79.64 (6.4 MHz, sample, 3)<br>79.56 (6.4 MHz, sample, 4)<br>79.55 (6.4 MHz, sample, 5) | - | - | - |
-| sndr_model_stretch | dB | model | 79.5 (25.6 MHz)<br>79.56 (6.4 MHz) | 79.09 (25.6 MHz)<br>79.22 (6.4 MHz) | 80.04 (25.6 MHz)<br>80.62 (6.4 MHz) | 80.02 (25.6 MHz)<br>80.21 (6.4 MHz) |
-| rms_agreement | % | model and extracted first integrator, schematic elsewhere | 1.321 | - | - | - |
-| i1_settle | % | extracted first integrator | 0.008186 | 0.02166 | 0.005519 | 0.00142 |
+| sndr_model | dB | model, block runs on the extracted integrator1, schematic elsewhere | 79.48 (25.6 MHz)<br>79.62 (6.4 MHz) | 79.09 (25.6 MHz)<br>79.15 (6.4 MHz) | 80.12 (25.6 MHz)<br>80.56 (6.4 MHz) | 80.09 (25.6 MHz)<br>80.15 (6.4 MHz) |
+| sndr_model_mismatch | dB | model, block runs on the extracted integrator1, schematic elsewhere | 79.46 (25.6 MHz, sample 1)<br>79.53 (25.6 MHz, sample 2)<br>79.49 (25.6 MHz, sample 3)<br>79.49 (25.6 MHz, sample 4)<br>79.54 (25.6 MHz, sample 5)<br>79.63 (6.4 MHz, sample 1)<br>79.61 (6.4 MHz, sample 2)<br>79.6 (6.4 MHz, sample 3)<br>79.57 (6.4 MHz, sample 4)<br>79.6 (6.4 MHz, sample 5) | - | - | - |
+| sndr_model_stretch | dB | model, block runs on the extracted integrator1, schematic elsewhere | 79.48 (25.6 MHz)<br>79.62 (6.4 MHz) | 79.09 (25.6 MHz)<br>79.15 (6.4 MHz) | 80.12 (25.6 MHz)<br>80.56 (6.4 MHz) | 80.09 (25.6 MHz)<br>80.15 (6.4 MHz) |
+| rms_agreement | % | extracted integrator1, schematic elsewhere | 1.308 | - | - | - |
+| i1_settle | % | extracted integrator1, schematic elsewhere | 0.008089 | 0.02136 | 0.007963 | 0.001651 |
 | ota1_gain | dB | schematic | 61.19 | 59.06 | 59.54 | 62.22 |
-| ota1_pm | deg | schematic | 73.62 | 72.96 | 63.2 | 72.4 |
-| ota1_cm_pm | deg | schematic | 93.44 | 93.5 | 91.15 | 94.16 |
-| ota2_pm | deg | schematic | 81.09 | 83.53 | 83.32 | 78.62 |
-| ota2_cm_pm | deg | schematic | 85.27 | 85.84 | 81.92 | 84.59 |
-| function_tt | % of full scale | extracted first integrator, schematic elsewhere | 0.3659 (-0.5 FS)<br>0 (0.0 FS) | - | - | - |
-| function_corners | % of full scale | extracted first integrator, schematic elsewhere | 0.122 (25.6 MHz)<br>0.2439 (6.4 MHz) | 0 (25.6 MHz)<br>0 (6.4 MHz) | 0.122 (25.6 MHz)<br>0.122 (6.4 MHz) | 0.122 (25.6 MHz)<br>0.122 (6.4 MHz) |
-| startup_cm | mV | extracted first integrator, schematic elsewhere | 5.267 (25.6 MHz)<br>4.207 (6.4 MHz) | 3.086 (25.6 MHz)<br>2.697 (6.4 MHz) | 7.68 (25.6 MHz)<br>3.36 (6.4 MHz) | 7.497 (25.6 MHz)<br>5.767 (6.4 MHz) |
-| startup_swing |  | extracted first integrator, schematic elsewhere | 0.8145 (25.6 MHz)<br>0.8117 (6.4 MHz) | 0.5341 (25.6 MHz)<br>0.5707 (6.4 MHz) | 0.8135 (25.6 MHz)<br>0.8131 (6.4 MHz) | 0.7444 (25.6 MHz)<br>0.7204 (6.4 MHz) |
-| startup_cm_mismatch | mV | extracted first integrator, schematic elsewhere | 5.493 (25.6 MHz, sample, 1)<br>6.829 (25.6 MHz, sample, 2)<br>2.641 (25.6 MHz, sample, 3)<br>5.76 (25.6 MHz, sample, 4)<br>6.959 (25.6 MHz, sample, 5) | - | - | - |
-| power_fast | mW | extracted first integrator, schematic elsewhere | 1.428 (25.6 MHz) | - | - | - |
-| power_slow | mW | extracted first integrator, schematic elsewhere | 0.3738 (6.4 MHz) | - | - | - |
-| powerdown_current | uA | extracted first integrator, schematic elsewhere | - | - | - | 1.528 (85 C) |
+| ota1_pm | deg | schematic | 73.79 | 73.11 | 63.48 | 72.54 |
+| ota1_cm_pm | deg | schematic | 93.46 | 93.5 | 91.11 | 94.2 |
+| ota2_pm | deg | schematic | 81.09 | 83.51 | 83.29 | 78.68 |
+| ota2_cm_pm | deg | schematic | 85.28 | 85.86 | 81.9 | 84.66 |
+| function_tt | % of full scale | extracted integrator1, schematic elsewhere | 0.3659 (-0.5 FS)<br>0 (0.0 FS) | - | - | - |
+| function_corners | % of full scale | extracted integrator1, schematic elsewhere | 0.122 (25.6 MHz)<br>0.2439 (6.4 MHz) | 0 (25.6 MHz)<br>0.122 (6.4 MHz) | 0 (25.6 MHz)<br>0.122 (6.4 MHz) | 0.122 (25.6 MHz)<br>0.122 (6.4 MHz) |
+| startup_cm | mV | extracted integrator1, schematic elsewhere | 5.265 (25.6 MHz)<br>4.209 (6.4 MHz) | 3.077 (25.6 MHz)<br>2.715 (6.4 MHz) | 6.562 (25.6 MHz)<br>3.359 (6.4 MHz) | 7.502 (25.6 MHz)<br>5.775 (6.4 MHz) |
+| startup_swing |  | extracted integrator1, schematic elsewhere | 0.8147 (25.6 MHz)<br>0.8117 (6.4 MHz) | 0.8031 (25.6 MHz)<br>0.8091 (6.4 MHz) | 0.5539 (25.6 MHz)<br>0.8169 (6.4 MHz) | 0.7441 (25.6 MHz)<br>0.7202 (6.4 MHz) |
+| startup_cm_mismatch | mV | extracted integrator1, schematic elsewhere | 6.279 (25.6 MHz, sample 1)<br>6.096 (25.6 MHz, sample 2)<br>2.213 (25.6 MHz, sample 3)<br>5.913 (25.6 MHz, sample 4)<br>6.641 (25.6 MHz, sample 5) | - | - | - |
+| power_fast | mW | extracted integrator1, schematic elsewhere | 1.428 (25.6 MHz) | - | - | - |
+| power_slow | mW | extracted integrator1, schematic elsewhere | 0.3738 (6.4 MHz) | - | - | - |
+| powerdown_current | uA | extracted integrator1, schematic elsewhere | - | - | - | 1.528 (85 C) |
 | logic_bench |  | RTL | 0 | - | - | - |
 | logic_reset |  | RTL | 0 | - | - | - |
 | flow_setup | ns | routed gates | 29.84 | - | - | - |
 | flow_hold | ns | routed gates | 0.1358 | - | - | - |
 | flow_violations |  | routed gates | 0 | - | - | - |
-| residue_held |  | schematic | 1.038 (25.6 MHz)<br>1.042 (6.4 MHz) | 1.034 (25.6 MHz)<br>1.037 (6.4 MHz) | 1.06 (25.6 MHz)<br>1.032 (6.4 MHz) | 1.05 (25.6 MHz)<br>1.052 (6.4 MHz) |
-| residue_held_mismatch |  | schematic | 1.04 (25.6 MHz, sample, 1)<br>1.04 (25.6 MHz, sample, 2)<br>1.039 (25.6 MHz, sample, 3)<br>1.038 (25.6 MHz, sample, 4)<br>1.039 (25.6 MHz, sample, 5)<br>1.043 (6.4 MHz, sample, 1)<br>1.04 (6.4 MHz, sample, 2)<br>1.041 (6.4 MHz, sample, 3)<br>1.042 (6.4 MHz, sample, 4)<br>1.04 (6.4 MHz, sample, 5) | - | - | - |
+| residue_held |  | model, block runs on the extracted integrator1, schematic elsewhere | 1.039 (25.6 MHz)<br>1.042 (6.4 MHz) | 1.034 (25.6 MHz)<br>1.036 (6.4 MHz) | 1.029 (25.6 MHz)<br>1.032 (6.4 MHz) | 1.049 (25.6 MHz)<br>1.052 (6.4 MHz) |
+| residue_held_mismatch |  | model, block runs on the extracted integrator1, schematic elsewhere | 1.04 (25.6 MHz, sample 1)<br>1.039 (25.6 MHz, sample 2)<br>1.039 (25.6 MHz, sample 3)<br>1.038 (25.6 MHz, sample 4)<br>1.039 (25.6 MHz, sample 5)<br>1.042 (6.4 MHz, sample 1)<br>1.041 (6.4 MHz, sample 2)<br>1.04 (6.4 MHz, sample 3)<br>1.041 (6.4 MHz, sample 4)<br>1.041 (6.4 MHz, sample 5) | - | - | - |
 
 ### Unmet and open
 
 | item | best figure | limit | reason |
 |---|---|---|---|
-| powerdown_current, every pin counted | 1.53 uA at ff, 1.32 V and 85 C (vdd 0.72, vcm 0.77, ibias 0.03 uA); 1.34 uA at the ff_hot_low crossing | at most 1 uA | ota1's and ota2's NMOS cascodes leak from the outputs, which the reset switches hold at vcm while enable is low; the fix changes the OTAs' or the sequencer's topology and waits for its review (note "Power-down current at every pin") |
-| sndr_model_stretch | 79.09 dB at ss_hot and 25.6 MHz (80.62 dB at ss_cold, 6.4 MHz) | at least 82 dB, stretch | larger sampling capacitors and more OTA current are needed; left until every row is met |
-| startup_cm of 7 mV on the extracted integrator (the project's aim) | 7.68 mV at ss_cold and 7.50 mV at ff_cold, 25.6 MHz | | the cmfb-side switches' channel charge; the layout's part is removed by the shields of the fifth attempt, and the change of the common-mode feedback waits for its review |
+| powerdown_current, every pin counted | 1.53 uA at ff, 1.32 V and 85 C (vdd 0.72, vcm 0.77, ibias 0.03 uA); 1.34 uA at the ff_hot_low crossing | at most 1 uA | ota1's and ota2's NMOS cascodes leak from the outputs, which the reset switches hold at vcm while enable is low; the fix (outputs held at vss, the vcm reset gates driven only while enable is high, and a disabled clock state that holds every plate) changes topology and waits for its review (note "Power-down current at every pin", section "Change planned for its review") |
+| sndr_model_stretch | 79.09 dB at ss_hot and 25.6 MHz (80.56 dB at ss_cold, 6.4 MHz) | at least 82 dB, stretch | larger sampling capacitors and more OTA current are needed; left until every row is met |
+| startup_cm of 7 mV on the extracted integrator (the project's aim) | 7.50 mV at ff_cold, 25.6 MHz (6.56 mV at ss_cold, 25.6 MHz, where it read 7.68 mV with the 2 um reset gates); 7.85 mV in a hand run at ss_cold, 25.6 MHz and -0.5 FS | | the cmfb-side switches' channel charge; the layout's part is removed by the shields of the fifth attempt, and the change of the common-mode feedback waits for its review |
 | SNDR of 80 dB at every point (the project's aim) | 79.09 dB at ss_hot | | ota1's white noise costs 1.9 to 2.5 dB (noise budget below) |
-| ota1_pm of 65 deg at every corner and crossing (the project's aim) | 63.2 deg at ss_cold, 61.7 deg at ss_cold_bcs | | two attempts on the boosters broke i1_settle on the extracted integrator |
+| ota1_pm of 65 deg at every corner and crossing (the project's aim) | 63.5 deg at ss_cold, 61.7 deg at ss_cold_bcs | | two attempts on the boosters broke i1_settle on the extracted integrator |
 | powerdown at -40 C, a crossing outside the row's corner | no operating point at -40 C, and a start from zero fails at 85 C | | note "Corner crossings" |
-| CI's CPU time | 197 core-minutes in the run above, 183 in the one before | 200 core-minutes | holds only when the machine shares its cores well (pending list, ci-cpu-budget) |
+| CI's CPU time and wall time | 252 core-minutes and 2207 s in the run above; 282 core-minutes and 2582 s for the unchanged commit 754a516 on the same machine | 200 core-minutes, 40 minutes | its loop runs took 641 to 848 s each, and a copy of the tt loop deck ran about 40% slower on this machine than the single runs recorded in the note "Time step of the loop bench" (pending list, ci-cpu-budget) |
+| startup_cm at the end of phi1 | x2 32.1 mV above target at ff_cold, 25.6 MHz (design review, row 20) | 10 mV | the row reads the end of phi2 alone; the phi1 level rests on switch charges in ota2 and the adder, whose removal changes topology and waits for its review |
+| vcmi between phases | 23 mV at ff_cold, 25.6 MHz (design review, row 25) | | a held vcmi changes the bias block's topology and waits for its review |
 
 ### Powered-down current at every pin
 
@@ -167,7 +172,9 @@ The row's corners are all at 85 C. Each pin's share is the magnitude of its mean
 microsecond of the bench, with enable low and the clock stopped. The row's corner (ff) comes from the clean-clone
 run above, the other corners and the crossings from hand runs of commit 8ae9ddc (`signoff sim
 signoff/lirette.toml powerdown --corner tt,ss_hot,ss_cold,ff_cold` and `signoff sim crossings/crossings.toml
-powerdown`), whose powerdown bench is the one of the run above.
+powerdown`), whose powerdown bench is the one of the run above. Those hand runs had the OTAs' 2 um reset gates,
+and the row's corner reads the same 1.528 uA with the widened gates of the run above, since the leak is set by the
+OTAs' cascodes.
 
 | run | vdd | vcm | ibias | every other pin | sum |
 |---|---|---|---|---|---|
@@ -182,9 +189,12 @@ powerdown`), whose powerdown bench is the one of the run above.
 
 The figure shows the start-up from enable: the integrator states and common modes at the end of every phi2, and
 the bitstream, for a DC input of +0.5 FS. The integrators are held in reset until the sequencer releases the loop
-at the 17th clock edge, and both common modes settle within about a dozen cycles of the release, well before cycle 64
-(the grey line), from which startup_cm and startup_swing are read. It is drawn by scripts/plot_loop.py from the tt
-run at +0.5 FS and 25.6 MHz of the clean-clone run of commit 1a68d20, on the schematic (the run of commit 4bc6181 gave the same figures).
+at the 17th clock edge, with both outputs within 3 mV of vcm at tt. In the cycle after the release x2's common mode
+steps about 70 mV below target (off the scale) and returns within about ten cycles, because ota2's common-mode
+feedback is held at vbn through the reset (note "Integrator outputs during the reset"). Both common modes have
+settled well before cycle 64 (the grey line), from which startup_cm and startup_swing are read. It is drawn by
+scripts/plot_loop.py from the tt run at +0.5 FS and 25.6 MHz of the clean-clone run of commit 6cf9d47, with the
+first integrator's extracted netlist.
 
 ## Model
 
@@ -201,7 +211,7 @@ on a slow error placed between ota1's choppers. Note "Model parameters from bloc
 parameter's source.
 
 The noise budget below removes one source at a time from each corner's parameters (scripts/noise_budget.py), from
-the model. The parameters come from the model bench of the clean-clone run of commit 1873c4b above. A column
+the model. The parameters come from the model bench of the clean-clone run of commit 1873c4b. A column
 within about 0.1 dB of the first shows no measurable cost, since removing a source reorders the loop's limit
 cycles. The mismatch samples read like tt (note "Model parameters from block simulations").
 

@@ -47,6 +47,25 @@ redrawn with them: DRC is clean, LVS matches, and i1_settle on Magic's netlist r
 seven corners of integrator1's configuration (0.0016 to 0.0208% before). The powered-down current is unchanged
 (1.528 uA at ff, 1.32 V and 85 C), because the leak that it carries is set by the OTAs' cascodes, not by the gates.
 
+## Results
+
+The clean-clone CI of commit 6cf9d47, whose loop runs simulate the redrawn first integrator:
+
+| run | x1 at release | x2 at release |
+|---|---|---|
+| ss_cold, 25.6 MHz | +12.6 mV | +8.2 mV |
+| ss_hot, 25.6 MHz | +4.0 mV | +2.8 mV |
+| tt, 25.6 MHz, and at -0.5 and 0 FS | +2.8 mV | +2.2 mV |
+| tt, 25.6 MHz, mismatch samples 1 to 5 | +0.5 to +4.1 mV | +0.8 to +3.0 mV |
+| ff_cold, 25.6 MHz | +3.6 mV | +3.0 mV |
+| 6.4 MHz, every corner | +0.6 to +2.3 mV | +0.5 to +1.8 mV |
+
+The drawn gates leave x1 at ss_cold 4 mV further off than the copy with widened gates did, and x1 then stays within 10 mV
+of target after the release. startup_cm reads 2.71 to 7.50 mV (6.56 mV at ss_cold and 25.6 MHz, where
+it read 7.68 mV) and 2.21 to 6.64 mV over the mismatch samples, and startup_swing 0.55 to 0.82. Hand runs of the
+loop bench at ss_cold and ff_cold with DC inputs of -0.5 and 0 FS (`signoff sim signoff/lirette.toml loop --corner
+ss_cold,ff_cold --samples 0`) read the same release levels and startup_cm 5.85 to 7.85 mV.
+
 ## What is left
 
 x2 still steps to 45 to 95 mV below target in the cycle after the release and takes about ten cycles to return. It

@@ -295,3 +295,31 @@ of 1.175 um), and the fault's build step redraws, extracts and merges the integr
 `signoff run signoff/lirette.toml --only faults` read sndr_model 66.3 to 78.5 dB under the fault, six of its eight
 points under 78 dB (the run was stopped in its clean baseline, after the faults had run).
 
+
+## A slower machine
+
+On the machine of a later session, the clean-clone CI of the unchanged commit 754a516 took 2582 s and 282.0
+core-minutes, over both the 40 minutes and the 200 core-minutes. Its 15 loop runs took 739 to 886 s each and the
+agreement run 1598 s. The clean-clone CI of commit 6cf9d47, whose decks differ only in the OTAs' reset gates, took
+2207 s and 252.4 core-minutes, with loop runs of 641 to 848 s and the agreement run at 1445 s. Every loop run of
+both went through on its first attempt.
+
+The decks are not the cause. A 63-cycle copy of the tt, 25.6 MHz loop deck, run beside a few other simulations,
+took 293 s, which is about 680 s for a whole run, against the 446 to 500 s of one run alone recorded above, and a
+whole copy of the same deck took 673 s beside four other runs and reproduced the CI run's figures to the last
+digit. Since a CI run is bound by its CPU time on 8 cores, both the wall
+time and the core-minutes grow with the machine, and the budget needs about a fifth less loop cost to hold on this
+machine.
+
+One cut was tried on copies of the tt, 25.6 MHz deck of the run of commit 754a516, each against that whole copy
+as written:
+
+| reltol | result |
+|---|---|
+| 2e-4 (as written) | 144 cycles, the CI run's figures |
+| 5e-4 | timestep too small 6 cycles after enable |
+| 1e-3 | timestep too small at enable |
+
+Neither looser tolerance is kept. The time points of a cycle gather at the clock edges and at the strobe, with a
+median step near 30 ps there, so the edges rather than the tolerance set the cost. A step ceiling scaled with the
+period at 6.4 MHz would trim only the four 6.4 MHz runs and was not tried. These were hand runs outside CI.
