@@ -327,8 +327,10 @@ plan; none of them is built yet. Row 23 is mended by size.
      - Not built. The change, worked through plate by plate, is in the note "Power-down current at every pin",
        section "Change planned for its review", and waits for that review.
      - The powerdown bench at ff, 1.32 V and 85 C in the clean-clone CI of commit 754a516 (1.528 uA, open), and
-       again with the widened reset gates of row 23 (1.528 uA). Open in the pending list
-       (lirette:spec:powerdown_current).
+       again with the widened reset gates of row 23 (1.528 uA). A diagnostic copy of the planned static state
+       reads 1.071 uA with those gates and 0.901 uA with 2 um gates, and finds its operating point at -40 C,
+       so the estimate of 0.85 uA is not reached and the vdd leakage must be cut too (same note). Open in the
+       pending list (lirette:spec:powerdown_current).
    * - 22
      - In power-down the plates of integrator1, integrator2 and the adder, and ap, an, bp and bn of both OTAs,
        have no DC path, and the operating point fails at -40 C. A disabled state of the clock generator with p2,

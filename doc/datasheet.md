@@ -156,7 +156,7 @@ simulates a schematic copy of the first integrator with an error source.
 
 | item | best figure | limit | reason |
 |---|---|---|---|
-| powerdown_current, every pin counted | 1.53 uA at ff, 1.32 V and 85 C (vdd 0.72, vcm 0.77, ibias 0.03 uA); 1.34 uA at the ff_hot_low crossing | at most 1 uA | ota1's and ota2's NMOS cascodes leak from the outputs, which the reset switches hold at vcm while enable is low; the fix (outputs held at vss, the vcm reset gates driven only while enable is high, and a disabled clock state that holds every plate) changes topology and waits for its review (note "Power-down current at every pin", section "Change planned for its review") |
+| powerdown_current, every pin counted | 1.53 uA at ff, 1.32 V and 85 C (vdd 0.72, vcm 0.77, ibias 0.03 uA); 1.34 uA at the ff_hot_low crossing | at most 1 uA | ota1's and ota2's NMOS cascodes leak from the outputs, which the reset switches hold at vcm while enable is low; the fix (outputs held at vss, the vcm reset gates driven only while enable is high, and a disabled clock state that holds every plate) changes topology and waits for its review; a diagnostic copy of that state reads 0.90 to 1.07 uA, so the vdd leakage must be cut too (note "Power-down current at every pin", section "Change planned for its review") |
 | sndr_model_stretch | 79.09 dB at ss_hot and 25.6 MHz (80.56 dB at ss_cold, 6.4 MHz) | at least 82 dB, stretch | larger sampling capacitors and more OTA current are needed; left until every row is met |
 | startup_cm of 7 mV on the extracted integrator (the project's aim) | 7.50 mV at ff_cold, 25.6 MHz (6.56 mV at ss_cold, 25.6 MHz, where it read 7.68 mV with the 2 um reset gates); 7.85 mV in a hand run at ss_cold, 25.6 MHz and -0.5 FS | | the cmfb-side switches' channel charge; the layout's part is removed by the shields of the fifth attempt, and the change of the common-mode feedback waits for its review |
 | SNDR of 80 dB at every point (the project's aim) | 79.09 dB at ss_hot | | ota1's white noise costs 1.9 to 2.5 dB (noise budget below) |

@@ -74,3 +74,8 @@ common-mode feedback: its sense plates are charged with ctrl at vbn, and the loo
 the OTA once it is released, which moves the outputs through the sense capacitors until the refresh capacitors
 take the error out. Letting the common-mode feedback run through the reset would remove it, which is a change of
 topology and waits for its review. Every loop row reads from cycle 64, long after the step has gone.
+
+The widened gates also bear on the planned power-down state, in which the outputs are held at vss with the gates
+open. There they hold 0.66 V across their off NMOS at ff and 85 C and leak 0.27 uA into vcm, against 0.10 uA with
+2 um gates (note "Power-down current at every pin", section "Change planned for its review"). Today the outputs sit
+at vcm while powered down and the gates add nothing.

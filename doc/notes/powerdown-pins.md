@@ -92,6 +92,40 @@ No helper for that review could be started in the sessions that wrote it, so the
 | adder | lap, lan | o1d to vcm |
 | adder | lbp, lbn, rbp, rbn | o1d to vinn and vinp, o1 to vcmi |
 
+A diagnostic copy of the powerdown deck of the clean-clone CI of commit 6cf9d47 (build/diag/pd) tried the static
+state alone: the vcm reset gates off, 1 um NMOS holds from each OTA output to vss, and the loop's clock nets held
+at the levels above by sources, while the clock generator kept its own outputs at today's disabled levels on nets
+of their own, so its leakage is today's. The currents of those sources are not counted.
+
+| copy | vdd | vcm | every pin | operating point |
+|---|---|---|---|---|
+| as run, ff, 1.32 V, 85 C | 0.725 uA | 0.772 uA | 1.528 uA | dynamic gmin stepping |
+| planned state, 24 um and 12 um reset gates | 0.752 uA | 0.272 uA | 1.071 uA | source stepping, after both gmin methods failed |
+| planned state, reset gates back at 2 um | 0.751 uA | 0.104 uA | 0.901 uA | source stepping, after both gmin methods failed |
+| as run, ss_cold_bcs crossing (-40 C) | | | | none |
+| planned state, ss_cold_bcs crossing, either width | 0.0013 uA | under 0.00001 uA | 0.0016 uA | dynamic gmin stepping |
+
+The same copies with a 0 V ammeter in each block's supply split the current from vdd at ff, 1.32 V and 85 C:
+
+| block | as run | planned state |
+|---|---|---|
+| clock generator | 0.268 uA | 0.258 uA |
+| sequencer (standard cells) | 0.212 uA | 0.237 uA |
+| integrator1 with ota1 | 0.094 uA | 0.102 uA |
+| comparator | 0.052 uA | 0.052 uA |
+| bias | 0.036 uA | 0.037 uA |
+| integrator2 with ota2 | 0.021 uA | 0.023 uA |
+| reset and output inverters | 0.030 uA | 0.030 uA |
+| adder | under 0.001 uA | under 0.001 uA |
+
+So the planned state gives an operating point at -40 C, but it does not reach the row's 1 uA with margin on its
+own. With the outputs at vss the widened reset gates (note "Integrator outputs during the reset") hold 0.66 V
+across their off NMOS and leak 0.27 uA into vcm, about 0.17 uA more than 2 um gates. The plan therefore needs the
+reset gates' leakage cut as well (longer or stacked devices, or narrow gates with the common-mode feedback running
+through the reset), and the 0.75 uA from vdd cut by a fifth or more. The clock generator and the sequencer's standard
+cells take two thirds of it, and the sequencer, whose state the enable pin clears anyway, has no power gating at
+all.
+
 The cases that the review must still work through are the clock generator's header and footer, whose outputs that
 are high while disabled change, the even and odd flags that o1 and o2 now depend on, the first phase after enable
 from this state, and the stack nodes (s1, s2, the bias mirror nodes, the comparator's tail), which are left between
