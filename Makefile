@@ -43,7 +43,7 @@ gmid:
 tt: packages sequencer merged
 	$(PYTHON) scripts/tt_config.py $(CONFIG) build/tt.toml
 	@echo "tt: whole-circuit loop run at tt, 25.6 MHz, +0.5 of full scale, 144 cycles, extracted first integrator"
-	@echo "tt: about 7 to 8 minutes of one core; run folder build/tt/spec/loop"
+	@echo "tt: about 7 to 10 minutes of one core; run folder build/tt/spec/loop"
 	@LIRETTE_PROGRESS=1 $(SIGNOFF) sim build/tt.toml loop -j 1 --out build/tt & run=$$!; \
 	$(PYTHON) scripts/progress.py build/tt/spec/loop 25.6 $$run & watch=$$!; \
 	wait $$run; status=$$?; kill $$watch 2>/dev/null; exit $$status

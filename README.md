@@ -117,8 +117,9 @@ It installs the Python packages of requirements.txt (the list that `.ci/run` ins
 draws and extracts the first integrator, and runs the loop on one core, printing the cycles done every 30 seconds.
 It judges the four rows that this one run makes (function_corners, startup_cm, startup_swing and power_fast at 25.6
 MHz; scripts/tt_config.py writes its configuration) and exits 0 when they are met. Its last run in a clean clone,
-with an empty HOME, on commit 6dec8ca, took 7 min 23 s of wall time (7 min 17 s of one core) and exited 0 with
-startup_cm 5.27 mV, startup_swing 0.81, a DC error of 0.12% of full scale and 1.428 mW.
+with an empty HOME, on commit 6cf9d47, took 9 min 5 s of wall time (9 min 3 s of one core, beside other runs on
+the same machine) and exited 0 with startup_cm 5.26 mV, startup_swing 0.81, a DC error of 0.12% of full scale and
+1.428 mW. It also prints both common modes at release, 2.8 and 2.2 mV.
 
 The tests and the whole sign-off, as CI runs them:
 
