@@ -4,6 +4,9 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from tt_config import read  # noqa: E402
+
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 
 # benches whose figure comes from something other than a SPICE netlist
@@ -30,19 +33,12 @@ def column(where):
 
 # CONFIGURATION
 def benches_of_rows(config):
-    """Row name to bench name, from the [[spec]] rows of the configuration and the files it includes."""
-    config = Path(config)
-    if not config.is_file():
+    """Row name to bench name, from the [[spec]] rows of the configuration and the limits file it includes."""
+    if not Path(config).is_file():
         raise SystemExit(f"corner_table: {config} is missing")
-    data = tomllib.loads(config.read_text())
-    includes = data.get("include", [])
-    rows = {}
-    # include paths are relative to the project's root, the folder above signoff/
-    for include in [includes] if isinstance(includes, str) else includes:
-        rows.update(benches_of_rows(config.resolve().parent.parent / include))
-    for spec in data.get("spec", []):
-        rows[spec["name"]] = spec["figure"].split(".")[0]
-    return rows
+    project, limits, _ = read(config)
+    return {spec["name"]: spec["figure"].split(".")[0]
+            for text in (limits, project) for spec in tomllib.loads(text).get("spec", [])}
 
 
 # NETLISTS
