@@ -74,7 +74,8 @@ powerdown_current its only failure, which stands in signoff/pending. The run too
 (2207 s) and 252 core-minutes of CPU time, children included, over the budget of 200, and every loop run went through
 on its first attempt. The same machine ran the unchanged commit 754a516 in 2582 s and 282 core-minutes, where runs of
 the same loop decks took 183 to 197 core-minutes before, and commit 49ba7eb, whose changes after 6cf9d47 touch no
-deck or cell, gave the same table of every row in 2286 s and 260 core-minutes (pending list, ci-cpu-budget).
+deck or cell, gave the same table of every row in 2286 s and 260 core-minutes, and commit 8569fc5 in 2004 s and 226
+core-minutes (pending list, ci-cpu-budget).
 
 The first integrator is its extracted layout wherever a bench simulates it: the loop and agreement runs, i1_settle,
 powerdown, the model's offset run and integrator1's own configuration. The loop configuration simulates Magic's
