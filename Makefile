@@ -13,23 +13,31 @@ build: sequencer gmid gds merged
 
 sequencer: build/sequencer/sequencer.spice
 
-gds: build/gds/integrator1.gds
+gds: build/gds/integrator1.gds build/gds/integrator2.gds
 
-build/gds/integrator1.gds: layout/integrator1.py
+build/gds/integrator1.gds: layout/integrator1.py layout/common.py
 	$(PYTHON) layout/integrator1.py build/gds/integrator1.gds
+
+build/gds/integrator2.gds: layout/integrator2.py layout/common.py
+	$(PYTHON) layout/integrator2.py build/gds/integrator2.gds
 
 # the Python packages of requirements.txt, the list that .ci/run installs too
 packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --root-user-action=ignore -r requirements.txt
 
-# The first integrator's extracted netlist with each transistor's drawn fingers merged into one device, which the
+# Each drawn integrator's extracted netlist with each transistor's drawn fingers merged into one device, which the
 # configurations simulate in place of Magic's finger-by-finger netlist (scripts/merge_fingers.py)
-merged: build/merged/integrator1.spice
+merged: build/merged/integrator1.spice build/merged/integrator2.spice
 
 build/merged/integrator1.spice: build/gds/integrator1.gds scripts/merge_fingers.py cells/integrator1.spice \
 		cells/ota1.spice cells/switches.spice signoff/integrator1.toml
 	$(SIGNOFF) extract signoff/integrator1.toml integrator1
 	$(PYTHON) scripts/merge_fingers.py build/extracted/integrator1.spice $@
+
+build/merged/integrator2.spice: build/gds/integrator2.gds scripts/merge_fingers.py cells/integrator2.spice \
+		cells/ota2.spice cells/switches.spice signoff/integrator2.toml
+	$(SIGNOFF) extract signoff/integrator2.toml integrator2
+	$(PYTHON) scripts/merge_fingers.py build/extracted/integrator2.spice $@
 
 build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.sh scripts/verilog_to_spice.py
 	bash scripts/synth_sequencer.sh build/sequencer
@@ -37,12 +45,12 @@ build/sequencer/sequencer.spice: rtl/sequencer.sv scripts/synth_sequencer.sh scr
 gmid:
 	$(PYTHON) scripts/gmid.py build/gmid
 
-# The whole circuit once at the typical corner, 25.6 MHz and +0.5 of full scale, with the first integrator's
-# extracted netlist, judged on the rows that this run makes (scripts/tt_config.py). The loop runs on one core, and
+# The whole circuit once at the typical corner, 25.6 MHz and +0.5 of full scale, with both integrators' extracted
+# netlists, judged on the rows that this run makes (scripts/tt_config.py). The loop runs on one core, and
 # scripts/progress.py prints the cycles done every 30 seconds.
 tt: packages sequencer merged
 	$(PYTHON) scripts/tt_config.py $(CONFIG) build/tt.toml
-	@echo "tt: whole-circuit loop run at tt, 25.6 MHz, +0.5 of full scale, 144 cycles, extracted first integrator"
+	@echo "tt: whole-circuit loop run at tt, 25.6 MHz, +0.5 of full scale, 144 cycles, both integrators extracted"
 	@echo "tt: about 7 to 10 minutes of one core; run folder build/tt/spec/loop"
 	@LIRETTE_PROGRESS=1 $(SIGNOFF) sim build/tt.toml loop -j 1 --out build/tt & run=$$!; \
 	$(PYTHON) scripts/progress.py build/tt/spec/loop 25.6 $$run & watch=$$!; \
@@ -67,11 +75,12 @@ logic:
 	bash scripts/logic_bench.sh | tee build/logic.txt
 	grep -q '^failures = 0$$' build/logic.txt && grep -q '^unknown_outputs = 0$$' build/logic.txt
 
-# both configurations run even when the first fails, and the pending list is printed after them
+# every configuration runs even when one before it fails, and the pending list is printed after them
 signoff: build
 	status=0; \
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=$$?; \
 	$(SIGNOFF) run signoff/integrator1.toml || status=$$?; \
+	$(SIGNOFF) run signoff/integrator2.toml || status=$$?; \
 	cat signoff/pending; exit $$status
 
 pending:

@@ -41,9 +41,4 @@ XSrdp rdp vcmi rst vss switch_n_small
 XSrdn rdn vcmi rst vss switch_n_small
 XSro outp outn rst rstb vdd vss switch_tg_small
 
-* WIRE ESTIMATES
-Cwsp sp 0 20f
-Cwsn sn 0 20f
-Cwop outp 0 40f
-Cwon outn 0 40f
 .ends integrator2

@@ -71,13 +71,13 @@ def read(source):
 
 def main():
     """Writes the configuration of `make tt`: the whole circuit once at the typical corner, 25.6 MHz and +0.5 of full
-    scale, with the first integrator's extracted netlist in the loop.
+    scale, with both integrators' extracted netlists in the loop.
 
     The written file holds the limits file's typical corner and the rows that this one loop run makes, each with its
     limit as the limits file gives it and its clock rate narrowed to 25.6 MHz: function_corners, startup_cm,
     startup_swing and power_fast. Every other row needs another clock rate, input, corner or sample (power_slow
     is a 6.4 MHz row), so it is left to `make signoff`. From the project's configuration it takes the cells and
-    the loop bench, which lists integrator1, so that the loop runs its extracted netlist."""
+    the loop bench, which lists integrator1 and integrator2, so that the loop runs their extracted netlists."""
     if len(sys.argv) != 3:
         raise SystemExit(USAGE)
     source, target = map(Path, sys.argv[1:3])

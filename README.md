@@ -30,7 +30,7 @@ a pure delay and both integrators carry only shaped quantization noise.
 |---|---|---|
 | integrator1 | cells/integrator1.spice, layout/integrator1.py | ota1, ping-pong input pairs of 1 pF, DAC pair of 1 pF, 4 pF integrating capacitors, reset; drawn and extracted |
 | ota1 | cells/ota1.spice | folded cascode, PMOS input, gain-boosted NMOS cascodes, chopped at fs/2, SC common-mode feedback |
-| integrator2 | cells/integrator2.spice | ota2, c2 = 0.1 pF, d2 = 0.2 pF, 0.25 pF integrating capacitors, reset |
+| integrator2 | cells/integrator2.spice, layout/integrator2.py | ota2, c2 = 0.1 pF, d2 = 0.2 pF, 0.25 pF integrating capacitors, reset; drawn and extracted |
 | ota2 | cells/ota2.spice | ota1 scaled down to 80 uA in the tail, not chopped |
 | adder | cells/adder.spice | passive charge-sharing adder, 0.5 pF from x2 and 50 fF feedforward pairs, reset to vcmi |
 | comparator | cells/comparator.spice | StrongARM with PMOS input pair, two buffer stages, NOR SR latch |
@@ -110,13 +110,13 @@ stands in signoff/pending.
 
 ## Commands
 
-One whole-circuit run at the typical corner (25.6 MHz, a DC input of +0.5 of full scale, 144 cycles), with the
-first integrator's extracted layout in the loop:
+One whole-circuit run at the typical corner (25.6 MHz, a DC input of +0.5 of full scale, 144 cycles), with both
+integrators' extracted layouts in the loop:
 
     make tt
 
 It installs the Python packages of requirements.txt (the list that `.ci/run` installs), synthesises the sequencer,
-draws and extracts the first integrator, and runs the loop on one core, printing the cycles done every 30 seconds.
+draws and extracts both integrators, and runs the loop on one core, printing the cycles done every 30 seconds.
 It judges the four rows that this one run makes (function_corners, startup_cm, startup_swing and power_fast at 25.6
 MHz; scripts/tt_config.py writes its configuration) and exits 0 when they are met. Its last run in a clean clone,
 with an empty HOME, on commit 6cf9d47, took 9 min 5 s of wall time (9 min 3 s of one core, beside other runs on
@@ -127,9 +127,10 @@ The tests and the whole sign-off, as CI runs them:
 
     make test
 
-`make test` synthesises the sequencer, draws the first integrator (build/gds/integrator1.gds), extracts it and
-merges its fingers (build/merged/integrator1.spice), runs the Python tests and the sequencer testbench, then
-`signoff run` on signoff/lirette.toml and signoff/integrator1.toml, and prints signoff/pending. The project needs
+`make test` synthesises the sequencer, draws both integrators (build/gds/integrator1.gds and integrator2.gds,
+layout/common.py holding the drawing code that they share), extracts them and merges their fingers
+(build/merged/), runs the Python tests and the sequencer testbench, then `signoff run` on signoff/lirette.toml,
+signoff/integrator1.toml and signoff/integrator2.toml, and prints signoff/pending. The project needs
 `signoff`, the sign-off command installed on the design machines, together with ngspice, Yosys, Icarus Verilog,
 OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, Magic, netgen and the IHP SG13G2 PDK under
 `$PDK_ROOT`.

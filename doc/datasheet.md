@@ -5,7 +5,7 @@ converts a differential input of up to 0.8 V peak into a bitstream at 25.6 MHz (
 band, `slow` high), both oversampled 128 times. The decimation filter is not part of the block.
 
 Every figure below names the run that made it and says whether it comes from the schematic, an extracted layout or
-the model. The first integrator is drawn and its extracted layout is simulated where a figure says so; every other
+the model. Both integrators are drawn and their extracted layouts are simulated where a figure says so; every other
 block is its schematic. The behavioural model takes its parameters from block simulations at the same corner.
 
 ## Operation
@@ -285,6 +285,15 @@ quarter.
 
 The first integrator is drawn by layout/integrator1.py and the picture by scripts/plot_layout.py. Note "First
 integrator layout" compares its extracted wiring with the estimates that it replaced.
+
+![Second integrator layout](figures/integrator2_layout.png)
+
+The second integrator is drawn by layout/integrator2.py, with the drawing code that both integrators share in
+layout/common.py: 155 x 389 um, its c2, d2 and integrating capacitors in a common-centroid array of 22 units of
+about 50 fF in a ring of 30 dummies. DRC has no error, LVS matches 78 devices and 22 ports, and extraction finds
+1551 fF of wiring. signoff/integrator2.toml signs it off on its own row, i2_settle: what x2 has left of the d2 step
+at the end of phi2, 0.149 to 1.121% over seven corners (worst at ss_cold) against 3%, a limit that the model's
+sensitivity sets (note "Second integrator layout"). The loop and agreement runs, i1_settle and powerdown simulate it.
 
 ## Block figures
 
