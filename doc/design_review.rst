@@ -347,9 +347,11 @@ plan; none of them is built yet. Row 23 is mended by size.
      - minor
      - ota1's reset gates are 24 um (two 12 um fingers) and ota2's 12 um, and the first integrator is redrawn
        with them (DRC clean, LVS matched, i1_settle 0.00099 to 0.0200% over integrator1's seven corners). The
-       loop bench prints both common modes at release. x2 still steps below target for about ten cycles after the
-       release, because ota2's common-mode feedback is held at vbn through the reset (note "Integrator outputs
-       during the reset").
+       loop bench prints both common modes at release. With the second integrator's schematic x2 still stepped
+       45 to 95 mV below target for about ten cycles after the release, because ota2's common-mode feedback is held
+       at vbn through the reset (note "Integrator outputs during the reset"); with its drawing the reset lines'
+       coupling onto ctrl and cmfb takes the step to -12.6 to +3.8 mV, which the layout gives by chance and which
+       is no fix.
      - release_cm1_mv and release_cm2_mv of every loop run: 0.5 to 12.6 mV for x1 and 0.5 to 8.2 mV for x2 in
        the clean-clone CI of commit 6cf9d47 (worst at ss_cold and 25.6 MHz), against 116.2 and 71.1 mV in that of
        commit 754a516; copies of the ss_cold, 25.6 MHz deck with the gates widened step by step.
@@ -360,7 +362,10 @@ plan; none of them is built yet. Row 23 is mended by size.
      - major
      - Not built. The proposed phases (ap and an gates on p1 and p2, bp and bn switches on p1d and p2d) are a
        change of topology that waits for its review.
-     - Open in the pending list (ota1-cmfb-charge).
+     - Open in the pending list (ota1-cmfb-charge). The drawn second integrator shows the same on ota2: its
+       wiring's charge on the refresh network put x2 10.4 mV off target at tt, 100 fF refresh capacitors divide it
+       to 4.6 mV and slow i2_settle to 2.67% at ss_hot, and startup_cm reads 9.25 mV at ss_cold in the
+       clean-clone CI of commit 93d01a1 (note "Second integrator layout"; pending list, ota2-cmfb-charge).
    * - 25
      - vcmi swings 23 mV between phases at ff_cold and 25.6 MHz, because several pF of switched plates return to
        a node with a 25 kohm source and 4 pF of decoupling.

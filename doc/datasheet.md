@@ -68,50 +68,58 @@ with the clock rate.
 
 ## Measured figures
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 6cf9d47 (exit 0), unless a row names a
-hand run. signoff/integrator1.toml ended SIGNOFF PASS. signoff/lirette.toml ended SIGNOFF OPEN, with
-powerdown_current its only failure, which stands in signoff/pending. The run took 37 minutes of wall time on 8 cores
-(2207 s) and 252 core-minutes of CPU time, children included, over the budget of 200, and every loop run went through
-on its first attempt. The same machine ran the unchanged commit 754a516 in 2582 s and 282 core-minutes, where runs of
-the same loop decks took 183 to 197 core-minutes before, and commit 49ba7eb, whose changes after 6cf9d47 touch no
-deck or cell, gave the same table of every row in 2286 s and 260 core-minutes, and commit 8569fc5 in 2004 s and 226
-core-minutes (pending list, ci-cpu-budget).
+Every figure below comes from one clean-clone run of `.ci/run` on commit 93d01a1 (exit 0), unless a row names a
+hand run. signoff/integrator1.toml and signoff/integrator2.toml ended SIGNOFF PASS. signoff/lirette.toml ended
+SIGNOFF OPEN, with powerdown_current its only failure, which stands in signoff/pending. The run took 36 minutes of
+wall time on 8 cores (2151 s) and 242 core-minutes of CPU time, children included, over the budget of 200, and every
+loop run went through on its first attempt. The same machine ran the unchanged commit 754a516 in 2582 s and 282
+core-minutes, where runs of the same loop decks took 183 to 197 core-minutes before, and commit 8569fc5, with the
+second integrator's schematic in the loop, in 2004 s and 226 core-minutes (pending list, ci-cpu-budget).
 
-The first integrator is its extracted layout wherever a bench simulates it: the loop and agreement runs, i1_settle,
-powerdown, the model's offset run and integrator1's own configuration. The loop configuration simulates Magic's
-netlist with each transistor's drawn fingers merged into copies of one finger (`make merged`), which costs three
-quarters of the finger-by-finger netlist and keeps its figures (note "Time step of the loop bench", section "Merged
-fingers"). Every other block is its schematic.
+Both integrators are their extracted layouts wherever a bench simulates them: the loop and agreement runs,
+i1_settle, powerdown and each integrator's own configuration, and for the first integrator the model's offset run.
+The loop configuration simulates Magic's netlists with each transistor's drawn fingers merged into copies of one
+finger (`make merged`), which costs three quarters of the finger-by-finger netlist and keeps its figures (note "Time
+step of the loop bench", section "Merged fingers"). Every other block is its schematic.
 
 | row of the specification | limit | figure | corners | bench |
 |---|---|---|---|---|
-| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.09 to 80.56 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
-| sndr_model_mismatch | at least 78 dB | 79.46 to 79.63 dB | tt, 5 samples, both rates | model |
-| sndr_model_stretch | at least 82 dB (stretch) | 79.09 dB, unmet | every corner, both rates | model |
-| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 1.31% | tt, 25.6 MHz | agreement |
-| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.37% at -0.5 FS, 0 at 0 | tt, 25.6 MHz | loop |
-| function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.24% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
-| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 2.71 to 7.50 mV (worst at ff_cold, 25.6 MHz) | the same runs | loop |
-| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.55 to 0.82 | the same runs | loop |
-| startup_cm_mismatch | at most 10 mV | 2.21 to 6.64 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
-| power_fast: supply, reference and bias | at most 1.5 mW | 1.428 mW | tt, 25.6 MHz | loop |
-| power_slow | at most 0.5 mW | 0.374 mW | tt, 6.4 MHz | loop |
+| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.13 to 80.56 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
+| sndr_model_mismatch | at least 78 dB | 79.51 to 79.67 dB | tt, 5 samples, both rates | model |
+| sndr_model_stretch | at least 82 dB (stretch) | 79.13 dB, unmet | every corner, both rates | model |
+| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 2.92% | tt, 25.6 MHz | agreement |
+| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.12% at -0.5 FS, 0.24% at 0 | tt, 25.6 MHz | loop |
+| function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.12% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
+| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 2.91 to 9.25 mV (worst at ss_cold, 25.6 MHz, x2) | the same runs | loop |
+| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.51 to 0.82 | the same runs | loop |
+| startup_cm_mismatch | at most 10 mV | 2.81 to 7.50 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
+| power_fast: supply, reference and bias | at most 1.5 mW | 1.436 mW | tt, 25.6 MHz | loop |
+| power_slow | at most 0.5 mW | 0.376 mW | tt, 6.4 MHz | loop |
 | powerdown_current: every pin, clock stopped | at most 1 uA | 1.53 uA, unmet (vdd 0.72, vcm 0.77, ibias 0.03 uA) | ff, 1.32 V, 85 C | powerdown |
 | ota1_gain: the worst of both phases and bias modes | at least 50 dB | 59.1 to 62.2 dB | every corner | ota1_ac |
 | ota1_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 63.5 to 73.8 deg | every corner | ota1_ac |
 | ota1_cm_pm: probe in series with the switch to the sinks | at least 45 deg | 91.1 to 94.2 deg | every corner | ota1_ac |
 | ota2_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 78.7 to 83.5 deg | every corner | ota2_ac |
-| ota2_cm_pm | at least 45 deg | 81.9 to 85.9 deg | every corner | ota2_ac |
+| ota2_cm_pm | at least 45 deg | 71.8 to 77.8 deg | every corner | ota2_ac |
 | residue_held, residue_held_mismatch: held chopper's response to a slow error over 2 a1 a cycle | 0.9 to 1.1 (own row) | 1.029 to 1.052 | every corner and sample, both rates | model |
-| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0017 to 0.021% (worst at ss_hot); 0.0010 to 0.012% at three crossings in integrator1's configuration | every corner | i1_settle |
+| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0010 to 0.033% (worst at ss_hot); 0.0018 to 0.014% over seven corners in integrator1's configuration, where x1 drives the second integrator's schematic | every corner | i1_settle |
+| i2_settle (own row): the d2 step after release, extracted second integrator | at most 3% | 0.016 to 2.67% (worst at ss_hot) | seven corners of integrator2's configuration | i2_settle |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | logic |
 | flow_setup, flow_hold: routed sequencer, 5% derate | at least 0 ns | 29.84 ns setup, 0.136 ns hold (worst of slow and fast) | slow and fast Liberty | flow |
 | flow_violations | 0 | 0 | routed database | flow |
 
-DRC has no error and LVS matches on the drawn first integrator. The four planted faults are caught: one
-integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail ota1_gain (-19.0 to 25.4 dB),
-ota1's tail device with a digit of its width lost, in the schematic and the drawing alike, fails sndr_model (66.3 to
-78.5 dB, six of its eight points under 78 dB), and a reset counter that releases one cycle early fails logic_bench.
+The loop bench also prints both integrators' common mode at the end of the reset, the state that every conversion
+starts from: 0.5 to 12.5 mV off target for x1 and 0.5 to 7.9 mV for x2 over the 15 loop runs, worst at ss_cold and
+25.6 MHz (note "Integrator outputs during the reset"). startup_cm is met with 0.75 mV to spare at ss_cold and 25.6 MHz,
+where x2's common mode moves between 4 and 9.3 mV from cycle to cycle; the drawn second integrator's wiring leaves
+charge on ota2's refresh network, and ota2's refresh capacitors went from 20 to 100 fF to hold it (note "Second
+integrator layout"; pending list, ota2-cmfb-charge).
+
+DRC has no error and LVS matches on both drawn integrators. The five planted faults are caught: in each
+integrator's array one integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail
+ota1_gain (-19.0 to 25.4 dB), ota1's tail device with a digit of its width lost, in the schematic and the drawing
+alike, fails sndr_model (66.3 to 78.5 dB, six of its eight points under 78 dB), and a reset counter that releases one
+cycle early fails logic_bench.
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C),
 with passives at their worst case on the slow corners and best case on the fast one. The model's figures come from
 the model, with parameters from the block simulations of the same run. Everything that is unmet or not built
@@ -122,30 +130,30 @@ stands in signoff/pending.
 The table below is generated by scripts/corner_table.py from the values file of the same clean-clone run
 (build/signoff/lirette/spec/values.csv). The source column names the model, or the netlist that each row's runs
 simulated, read from the cell list (cells.spice) in each run's folder. signoff's own table calls every row of this
-configuration schematic, also where the first integrator's extracted netlist ran (pending list,
-signoff-netlist-label). The model bench lists the extracted integrator for its offset run, and its residue run
+configuration schematic, also where an integrator's extracted netlist ran (pending list, signoff-netlist-label).
+The model bench lists the extracted first integrator for its offset run, and its residue run
 simulates a schematic copy of the first integrator with an error source.
 
 | row | unit | source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| sndr_model | dB | model, block runs on the extracted integrator1, schematic elsewhere | 79.48 (25.6 MHz)<br>79.62 (6.4 MHz) | 79.09 (25.6 MHz)<br>79.15 (6.4 MHz) | 80.12 (25.6 MHz)<br>80.56 (6.4 MHz) | 80.09 (25.6 MHz)<br>80.15 (6.4 MHz) |
-| sndr_model_mismatch | dB | model, block runs on the extracted integrator1, schematic elsewhere | 79.46 (25.6 MHz, sample 1)<br>79.53 (25.6 MHz, sample 2)<br>79.49 (25.6 MHz, sample 3)<br>79.49 (25.6 MHz, sample 4)<br>79.54 (25.6 MHz, sample 5)<br>79.63 (6.4 MHz, sample 1)<br>79.61 (6.4 MHz, sample 2)<br>79.6 (6.4 MHz, sample 3)<br>79.57 (6.4 MHz, sample 4)<br>79.6 (6.4 MHz, sample 5) | - | - | - |
-| sndr_model_stretch | dB | model, block runs on the extracted integrator1, schematic elsewhere | 79.48 (25.6 MHz)<br>79.62 (6.4 MHz) | 79.09 (25.6 MHz)<br>79.15 (6.4 MHz) | 80.12 (25.6 MHz)<br>80.56 (6.4 MHz) | 80.09 (25.6 MHz)<br>80.15 (6.4 MHz) |
-| rms_agreement | % | extracted integrator1, schematic elsewhere | 1.308 | - | - | - |
-| i1_settle | % | extracted integrator1, schematic elsewhere | 0.008089 | 0.02136 | 0.007963 | 0.001651 |
+| sndr_model | dB | model, block runs on the extracted integrator1, schematic elsewhere | 79.47 (25.6 MHz)<br>79.58 (6.4 MHz) | 79.13 (25.6 MHz)<br>79.17 (6.4 MHz) | 80.08 (25.6 MHz)<br>80.56 (6.4 MHz) | 80.15 (25.6 MHz)<br>80.21 (6.4 MHz) |
+| sndr_model_mismatch | dB | model, block runs on the extracted integrator1, schematic elsewhere | 79.51 (25.6 MHz, sample 1)<br>79.53 (25.6 MHz, sample 2)<br>79.51 (25.6 MHz, sample 3)<br>79.52 (25.6 MHz, sample 4)<br>79.59 (25.6 MHz, sample 5)<br>79.62 (6.4 MHz, sample 1)<br>79.61 (6.4 MHz, sample 2)<br>79.67 (6.4 MHz, sample 3)<br>79.61 (6.4 MHz, sample 4)<br>79.6 (6.4 MHz, sample 5) | - | - | - |
+| sndr_model_stretch | dB | model, block runs on the extracted integrator1, schematic elsewhere | 79.47 (25.6 MHz)<br>79.58 (6.4 MHz) | 79.13 (25.6 MHz)<br>79.17 (6.4 MHz) | 80.08 (25.6 MHz)<br>80.56 (6.4 MHz) | 80.15 (25.6 MHz)<br>80.21 (6.4 MHz) |
+| rms_agreement | % | extracted integrator1, integrator2, schematic elsewhere | 2.922 | - | - | - |
+| i1_settle | % | extracted integrator1, integrator2, schematic elsewhere | 0.01953 | 0.03278 | 0.02067 | 0.001034 |
 | ota1_gain | dB | schematic | 61.19 | 59.06 | 59.54 | 62.22 |
 | ota1_pm | deg | schematic | 73.79 | 73.11 | 63.48 | 72.54 |
 | ota1_cm_pm | deg | schematic | 93.46 | 93.5 | 91.11 | 94.2 |
 | ota2_pm | deg | schematic | 81.09 | 83.51 | 83.29 | 78.68 |
-| ota2_cm_pm | deg | schematic | 85.28 | 85.86 | 81.9 | 84.66 |
-| function_tt | % of full scale | extracted integrator1, schematic elsewhere | 0.3659 (-0.5 FS)<br>0 (0.0 FS) | - | - | - |
-| function_corners | % of full scale | extracted integrator1, schematic elsewhere | 0.122 (25.6 MHz)<br>0.2439 (6.4 MHz) | 0 (25.6 MHz)<br>0.122 (6.4 MHz) | 0 (25.6 MHz)<br>0.122 (6.4 MHz) | 0.122 (25.6 MHz)<br>0.122 (6.4 MHz) |
-| startup_cm | mV | extracted integrator1, schematic elsewhere | 5.265 (25.6 MHz)<br>4.209 (6.4 MHz) | 3.077 (25.6 MHz)<br>2.715 (6.4 MHz) | 6.562 (25.6 MHz)<br>3.359 (6.4 MHz) | 7.502 (25.6 MHz)<br>5.775 (6.4 MHz) |
-| startup_swing |  | extracted integrator1, schematic elsewhere | 0.8147 (25.6 MHz)<br>0.8117 (6.4 MHz) | 0.8031 (25.6 MHz)<br>0.8091 (6.4 MHz) | 0.5539 (25.6 MHz)<br>0.8169 (6.4 MHz) | 0.7441 (25.6 MHz)<br>0.7202 (6.4 MHz) |
-| startup_cm_mismatch | mV | extracted integrator1, schematic elsewhere | 6.279 (25.6 MHz, sample 1)<br>6.096 (25.6 MHz, sample 2)<br>2.213 (25.6 MHz, sample 3)<br>5.913 (25.6 MHz, sample 4)<br>6.641 (25.6 MHz, sample 5) | - | - | - |
-| power_fast | mW | extracted integrator1, schematic elsewhere | 1.428 (25.6 MHz) | - | - | - |
-| power_slow | mW | extracted integrator1, schematic elsewhere | 0.3738 (6.4 MHz) | - | - | - |
-| powerdown_current | uA | extracted integrator1, schematic elsewhere | - | - | - | 1.528 (85 C) |
+| ota2_cm_pm | deg | schematic | 76.21 | 71.78 | 73.48 | 77.82 |
+| function_tt | % of full scale | extracted integrator1, integrator2, schematic elsewhere | 0.122 (-0.5 FS)<br>0.2439 (0.0 FS) | - | - | - |
+| function_corners | % of full scale | extracted integrator1, integrator2, schematic elsewhere | 0.122 (25.6 MHz)<br>0 (6.4 MHz) | 0 (25.6 MHz)<br>0.122 (6.4 MHz) | 0 (25.6 MHz)<br>0.122 (6.4 MHz) | 0 (25.6 MHz)<br>0 (6.4 MHz) |
+| startup_cm | mV | extracted integrator1, integrator2, schematic elsewhere | 5.476 (25.6 MHz)<br>3.921 (6.4 MHz) | 4.257 (25.6 MHz)<br>2.908 (6.4 MHz) | 9.253 (25.6 MHz)<br>3.566 (6.4 MHz) | 7.661 (25.6 MHz)<br>5.947 (6.4 MHz) |
+| startup_swing |  | extracted integrator1, integrator2, schematic elsewhere | 0.7693 (25.6 MHz)<br>0.53 (6.4 MHz) | 0.7456 (25.6 MHz)<br>0.7314 (6.4 MHz) | 0.511 (25.6 MHz)<br>0.7328 (6.4 MHz) | 0.8177 (25.6 MHz)<br>0.8115 (6.4 MHz) |
+| startup_cm_mismatch | mV | extracted integrator1, integrator2, schematic elsewhere | 6.482 (25.6 MHz, sample 1)<br>6.327 (25.6 MHz, sample 2)<br>2.807 (25.6 MHz, sample 3)<br>7.5 (25.6 MHz, sample 4)<br>6.931 (25.6 MHz, sample 5) | - | - | - |
+| power_fast | mW | extracted integrator1, integrator2, schematic elsewhere | 1.436 (25.6 MHz) | - | - | - |
+| power_slow | mW | extracted integrator1, integrator2, schematic elsewhere | 0.3758 (6.4 MHz) | - | - | - |
+| powerdown_current | uA | extracted integrator1, integrator2, schematic elsewhere | - | - | - | 1.529 (85 C) |
 | logic_bench |  | RTL | 0 | - | - | - |
 | logic_reset |  | RTL | 0 | - | - | - |
 | flow_setup | ns | routed gates | 29.84 | - | - | - |
@@ -159,13 +167,14 @@ simulates a schematic copy of the first integrator with an error source.
 | item | best figure | limit | reason |
 |---|---|---|---|
 | powerdown_current, every pin counted | 1.53 uA at ff, 1.32 V and 85 C (vdd 0.72, vcm 0.77, ibias 0.03 uA); 1.34 uA at the ff_hot_low crossing | at most 1 uA | ota1's and ota2's NMOS cascodes leak from the outputs, which the reset switches hold at vcm while enable is low; the fix (outputs held at vss, the vcm reset gates driven only while enable is high, and a disabled clock state that holds every plate) changes topology and waits for its review; a diagnostic copy of that state reads 0.90 to 1.07 uA, so the vdd leakage must be cut too (note "Power-down current at every pin", section "Change planned for its review") |
-| sndr_model_stretch | 79.09 dB at ss_hot and 25.6 MHz (80.56 dB at ss_cold, 6.4 MHz) | at least 82 dB, stretch | larger sampling capacitors and more OTA current are needed; left until every row is met |
-| startup_cm of 7 mV on the extracted integrator (the project's aim) | 7.50 mV at ff_cold, 25.6 MHz (6.56 mV at ss_cold, 25.6 MHz, where it read 7.68 mV with the 2 um reset gates); 7.85 mV in a hand run at ss_cold, 25.6 MHz and -0.5 FS | | the cmfb-side switches' channel charge; the layout's part is removed by the shields of the fifth attempt, and the change of the common-mode feedback waits for its review |
-| SNDR of 80 dB at every point (the project's aim) | 79.09 dB at ss_hot | | ota1's white noise costs 1.9 to 2.5 dB (noise budget below) |
+| sndr_model_stretch | 79.13 dB at ss_hot and 25.6 MHz (80.56 dB at ss_cold, 6.4 MHz) | at least 82 dB, stretch | larger sampling capacitors and more OTA current are needed; left until every row is met |
+| startup_cm of 7 mV on the extracted integrators (the project's aim), x1 | 7.7 mV at ff_cold and 7.4 mV at ss_cold, 25.6 MHz; 7.85 mV in a hand run of an earlier commit at ss_cold, 25.6 MHz and -0.5 FS | | ota1's cmfb-side switches' channel charge; the layout's part is removed by the shields of the fifth attempt, and the change of the common-mode feedback waits for its review |
+| the same aim, x2 | 9.3 mV at ss_cold, 25.6 MHz (startup_cm 9.25 mV there) | | charge that the drawn second integrator's wiring leaves on ota2's refresh network, half of it the clocks' coupling onto bp and bn; ota2's refresh capacitors went from 20 to 100 fF, and removing the charge at its cause changes the common-mode feedback and waits for its review (note "Second integrator layout") |
+| SNDR of 80 dB at every point (the project's aim) | 79.13 dB at ss_hot | | ota1's white noise costs 1.9 to 2.5 dB (noise budget below) |
 | ota1_pm of 65 deg at every corner and crossing (the project's aim) | 63.5 deg at ss_cold, 61.7 deg at ss_cold_bcs | | two attempts on the boosters broke i1_settle on the extracted integrator |
 | powerdown at -40 C, a crossing outside the row's corner | no operating point at -40 C, and a start from zero fails at 85 C | | note "Corner crossings" |
-| CI's CPU time and wall time | 252 core-minutes and 2207 s in the run above; 282 core-minutes and 2582 s for the unchanged commit 754a516 on the same machine | 200 core-minutes, 40 minutes | its loop runs took 641 to 848 s each, and a copy of the tt loop deck ran about 40% slower on this machine than the single runs recorded in the note "Time step of the loop bench" (pending list, ci-cpu-budget) |
-| startup_cm at the end of phi1 | x2 32.1 mV above target at ff_cold, 25.6 MHz (design review, row 20) | 10 mV | the row reads the end of phi2 alone; the phi1 level rests on switch charges in ota2 and the adder, whose removal changes topology and waits for its review |
+| CI's CPU time and wall time | 242 core-minutes and 2151 s in the run above; 282 core-minutes and 2582 s for the unchanged commit 754a516 on the same machine | 200 core-minutes, 40 minutes | its loop runs took 557 to 803 s each, and a copy of the tt loop deck ran about 40% slower on this machine than the single runs recorded in the note "Time step of the loop bench" (pending list, ci-cpu-budget) |
+| startup_cm at the end of phi1 | x2 26.8 mV off target at ff_cold, 25.6 MHz, in the run above (scripts/phase_cm.py); 32.1 mV on the schematic (design review, row 20) | 10 mV | the row reads the end of phi2 alone; the phi1 level rests on switch charges in ota2 and the adder, whose removal changes topology and waits for its review |
 | vcmi between phases | 23 mV at ff_cold, 25.6 MHz (design review, row 25) | | a held vcmi changes the bias block's topology and waits for its review |
 
 ### Powered-down current at every pin
@@ -192,11 +201,12 @@ OTAs' cascodes.
 The figure shows the start-up from enable: the integrator states and common modes at the end of every phi2, and
 the bitstream, for a DC input of +0.5 FS. The integrators are held in reset until the sequencer releases the loop
 at the 17th clock edge, with both outputs within 3 mV of vcm at tt. In the cycle after the release x2's common mode
-steps about 70 mV below target (off the scale) and returns within about ten cycles, because ota2's common-mode
-feedback is held at vbn through the reset (note "Integrator outputs during the reset"). Both common modes have
-settled well before cycle 64 (the grey line), from which startup_cm and startup_swing are read. It is drawn by
-scripts/plot_loop.py from the tt run at +0.5 FS and 25.6 MHz of the clean-clone run of commit 6cf9d47, with the
-first integrator's extracted netlist.
+steps 3.7 mV below target and x1's 7.9 mV above, and both settle within a few cycles. With the second integrator's
+schematic x2 stepped about 70 mV below target there, since ota2's common-mode feedback is held at vbn through the
+reset (note "Integrator outputs during the reset"); in the drawing the falling rst couples onto ctrl and cmfb and
+takes most of that step away (note "Second integrator layout"). Both common modes have settled well before cycle 64
+(the grey line), from which startup_cm and startup_swing are read. It is drawn by scripts/plot_loop.py from the tt
+run at +0.5 FS and 25.6 MHz of the clean-clone run of commit 93d01a1, with both integrators' extracted netlists.
 
 ## Model
 
@@ -271,10 +281,10 @@ power figure of each loop run at +0.5 FS):
 
 | corner | 25.6 MHz | 6.4 MHz |
 |---|---|---|
-| tt, 1.2 V, 27 C | 1.428 mW (mismatch samples 1.390 to 1.471 mW) | 0.374 mW |
-| ss_hot, 1.08 V, 85 C | 1.226 mW | 0.325 mW |
-| ss_cold, 1.08 V, -40 C | 1.226 mW | 0.324 mW |
-| ff_cold, 1.32 V, -40 C | 1.652 mW | 0.429 mW |
+| tt, 1.2 V, 27 C | 1.436 mW (mismatch samples 1.401 to 1.480 mW) | 0.376 mW |
+| ss_hot, 1.08 V, 85 C | 1.233 mW | 0.326 mW |
+| ss_cold, 1.08 V, -40 C | 1.232 mW | 0.325 mW |
+| ff_cold, 1.32 V, -40 C | 1.661 mW | 0.431 mW |
 
 power_fast and power_slow are judged at tt only, as the specification gives them. At 6.4 MHz the slow pin scales every bias current by a
 quarter.
@@ -289,9 +299,9 @@ integrator layout" compares its extracted wiring with the estimates that it repl
 ![Second integrator layout](figures/integrator2_layout.png)
 
 The second integrator is drawn by layout/integrator2.py, with the drawing code that both integrators share in
-layout/common.py: 155 x 389 um, its c2, d2 and integrating capacitors in a common-centroid array of 22 units of
+layout/common.py: 155 x 391 um, its c2, d2 and integrating capacitors in a common-centroid array of 22 units of
 about 50 fF in a ring of 30 dummies. DRC has no error, LVS matches 78 devices and 22 ports, and extraction finds
-1551 fF of wiring. signoff/integrator2.toml signs it off on its own row, i2_settle: what x2 has left of the d2 step
+1563 fF of wiring. signoff/integrator2.toml signs it off on its own row, i2_settle: what x2 has left of the d2 step
 at the end of phi2, 0.149 to 1.121% over seven corners (worst at ss_cold) against 3%, a limit that the model's
 sensitivity sets (note "Second integrator layout"). The loop and agreement runs, i1_settle and powerdown simulate it.
 

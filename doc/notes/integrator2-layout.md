@@ -12,7 +12,7 @@ polygons, references and labels in all of its 55 cells.
 
 ![integrator2](../figures/integrator2_layout.png)
 
-The cell is 155 x 389 um (60180 um²).
+The cell is 155 x 391 um (60464 um²).
 
 ## Capacitor array
 
@@ -51,7 +51,7 @@ grounded Metal2 shield between their held node and their clock stub, as in the f
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
 | LVS | 78 devices (after netgen merges parallel fingers and capacitor units) and 22 ports match |
-| extraction (capacitance only) | 1551 fF of wiring, 103 transistor fingers, merged into 66 devices for the loop runs |
+| extraction (capacitance only) | 1563 fF of wiring, 103 transistor fingers, merged into 66 devices for the loop runs |
 
 The schematic had wire estimates of 20 fF on each summing node and 40 fF on each output. They are gone from
 cells/integrator2.spice, since LVS refuses an ideal capacitor, and the extracted netlist takes their place wherever
@@ -64,24 +64,29 @@ With the drawn second integrator in the loop, x2's common mode stood 10 mV above
 of `make tt`'s run (tt, 25.6 MHz, +0.5 of full scale): startup_cm read 10.84 mV against its limit of 10 mV, where
 the same run with the schematic read 5.25 mV, x2 2.2 to 2.6 mV. The extracted second integrator also took away the
 dip of x2 after release, -10.6 mV in the first cycle against -71.7 mV with the schematic: the falling rst couples
-onto ctrl and cmfb, and a copy without those couplings read -47.9 mV in that cycle. Both runs took 563 s of one core, so the drawn integrator adds no
-measurable cost to a loop run.
+onto ctrl and cmfb (table below). Both runs took 563 s of one core, so the drawn integrator adds no measurable cost
+to a loop run.
 
 Diagnostic copies of that run under build/, cut to 64 cycles, each with one group of integrator2's extracted
-wiring capacitors left out, read x2's common mode over cycles 57 to 64:
+wiring capacitors left out, read x2's common mode over cycles 57 to 64. The first drawing is the one above; the
+second had the refresh and sense capacitors' row moved next to the switches (attempt 1 below).
 
-| wiring left out | x2's common mode |
-|---|---|
-| none (first drawing) | 9.6 to 10.4 mV |
-| every capacitor on ap, an, bp, bn, cmfb and ctrl, the common-mode feedback's nodes (183 fF) | 2.6 to 2.9 mV |
-| the same nodes' capacitors to vss, vdd, vcm and vbn | 9.6 to 10.2 mV |
-| their couplings to the clocks p1, p2, p1d, p2d and their complements (4.5 fF) | 5.9 to 7.6 mV |
-| every coupling to a clock, anywhere in the cell (256 fF) | 5.7 to 8.0 mV |
-| their couplings among themselves, to rst and rstb, to outp and outn, or to the other nets, one group at a time | 10.3 to 12.6 mV |
-| every integrator2 capacitor | 2.4 to 2.7 mV |
-
-(All rows after the first are copies of the second drawing, which had the refresh capacitors' row moved next to the
-switches; it read 10.9 to 12.6 mV itself.)
+| drawing | wiring left out | x2's common mode | x2 in cycle 18 |
+|---|---|---|---|
+| first | none (the whole run) | 9.7 to 10.4 mV | -10.6 mV |
+| first | every capacitor on ap, an, bp, bn, cmfb and ctrl, the common-mode feedback's nodes (180 fF) | 2.6 to 2.9 mV | -53.3 mV |
+| first | their capacitors to vss, vdd, vcm and vbn (110 fF) | 9.6 to 10.2 mV | -12.3 mV |
+| first | their couplings to every net but each other, vss, vdd, vcm and vbn (55 fF) | 5.0 to 6.6 mV | -48.5 mV |
+| first | every integrator2 capacitor | 2.4 to 2.8 mV | -53.0 mV |
+| second | none | 10.9 to 12.6 mV | -9.8 mV |
+| second | the common-mode feedback's nodes' couplings to p1, p2, p1d, p2d and their complements (4.5 fF) | 5.9 to 7.6 mV | -7.7 mV |
+| second | the same nodes' couplings among themselves (15 fF) | 11.0 to 11.5 mV | -10.9 mV |
+| second | their couplings to rst and rstb (15 fF) | 10.8 to 12.6 mV | -47.9 mV |
+| second | their couplings to outp and outn (19 fF) | 10.3 to 11.7 mV | -10.7 mV |
+| second | their couplings to the other nets (19 fF) | 10.5 to 12.5 mV | -10.1 mV |
+| second | their couplings to the clocks and their capacitors to vss, vdd, vcm and vbn | 5.5 to 7.2 mV | -9.4 mV |
+| second | every coupling to a clock, anywhere in the cell (256 fF) | 5.7 to 8.0 mV | -7.0 mV |
+| second | every capacitor on the common-mode feedback's nodes (183 fF) | 2.6 to 2.9 mV | -53.3 mV |
 
 Cause: charge that the wiring leaves on the refresh network's held nodes, in about equal parts from the clocks'
 coupling onto them (0.1 to 0.4 fF each) and from the rest of their wiring together, which no one group carries.
@@ -147,6 +152,7 @@ Runs of signoff/integrator2.toml, seven corners each, against a limit of 3%:
 |---|---|---|
 | 20 fF refresh capacitors | 0.144 to 0.773% | ff_hot_low |
 | 50 fF refresh capacitors | 0.149 to 1.121% | ss_cold |
+| 100 fF refresh capacitors, kept | 0.016 to 2.665% | ss_hot (2.571% at ss_cold) |
 
 The larger refresh capacitors draw more charge from the outputs at the start of phi2, which ota2 settles at the
 slow corners. The first drawing differs from the schematic in two ways, which diagnostic copies of its tt run under

@@ -75,6 +75,13 @@ the OTA once it is released, which moves the outputs through the sense capacitor
 take the error out. Letting the common-mode feedback run through the reset would remove it, which is a change of
 topology and waits for its review. Every loop row reads from cycle 64, long after the step has gone.
 
+With the drawn second integrator in the loop (clean-clone CI of commit 93d01a1) the step is -12.6 to +3.8 mV over
+the 15 loop runs in cycles 18 to 28, worst at ff_cold and 6.4 MHz, and -3.7 mV at tt and 25.6 MHz. The drawing's
+rst and rstb lines couple onto ctrl and cmfb, and the falling rst at the release moves ctrl by about what the loop
+needs: a copy of the tt run without those couplings read -47.9 mV in cycle 18 (note "Second integrator layout",
+section "Common mode of x2 in the loop"). That is a coupling that the layout happens to give, not a design, and the
+change of topology above still stands.
+
 The widened gates also bear on the planned power-down state, in which the outputs are held at vss with the gates
 open. There they hold 0.66 V across their off NMOS at ff and 85 C and leak 0.27 uA into vcm, against 0.10 uA with
 2 um gates (note "Power-down current at every pin", section "Change planned for its review"). Today the outputs sit
