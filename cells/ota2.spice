@@ -36,9 +36,9 @@ Xsi2 gb2 vbp vdd vdd sg13_lv_pmos w=0.9u l=0.5u ng=1 as=0.27p ad=0.27p ps=2.4u p
 * COMMON-MODE FEEDBACK
 Xcc1 cmfb outp cap_cmim w=6.32u l=6.32u $ sense, 60 fF
 Xcc2 cmfb outn cap_cmim w=6.32u l=6.32u $ same
-Xcs1 bp ap cap_cmim w=8.16u l=8.16u $ refresh, 100 fF: charge that the drawn wiring's clock coupling leaves on bp and bn moves x2's common mode by its ratio to this
+Xcs1 bp ap cap_cmim w=8.16u l=8.16u $ refresh, 100 fF: the charge that the drawn wiring leaves on ap, an, bp and bn moves x2's common mode by its ratio to this; larger slows the d2 step
 Xcs2 bn an cap_cmim w=8.16u l=8.16u $ same
-Xs1an ap p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ small refresh capacitor, not speed critical
+Xs1an ap p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ refresh path, not speed critical
 Xs1ap ap p1b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
 Xs2an an p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
 Xs2ap an p1b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
