@@ -61,7 +61,9 @@ SIGNOFF OPEN, with powerdown_current its only failure, which stands in signoff/p
 wall time on 8 cores (2151 s) and 242 core-minutes of CPU time, children included, over the budget of 200, and every
 loop run went through on its first attempt. The same machine ran the unchanged commit 754a516 in 2582 s and 282
 core-minutes, where runs of the same loop decks took 183 to 197 core-minutes before, and commit 8569fc5, with the
-second integrator's schematic in the loop, in 2004 s and 226 core-minutes (pending list, ci-cpu-budget).
+second integrator's schematic in the loop, in 2004 s and 226 core-minutes (pending list, ci-cpu-budget). The
+clean-clone run of commit 57eece0, whose changes after 93d01a1 are documents and comments, exited 0 with the same
+values file and verdicts in 2047 s and 229 core-minutes.
 
 Both integrators are their extracted layouts wherever a bench simulates them: the loop and agreement runs,
 i1_settle, powerdown and each integrator's own configuration, and for the first integrator the model's offset run.
