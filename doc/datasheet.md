@@ -171,7 +171,7 @@ simulates a schematic copy of the first integrator with an error source.
 | powerdown_current, every pin counted | 1.53 uA at ff, 1.32 V and 85 C (vdd 0.72, vcm 0.77, ibias 0.03 uA); 1.34 uA at the ff_hot_low crossing | at most 1 uA | ota1's and ota2's NMOS cascodes leak from the outputs, which the reset switches hold at vcm while enable is low; the fix (outputs held at vss, the vcm reset gates driven only while enable is high, and a disabled clock state that holds every plate) changes topology and waits for its review; a diagnostic copy of that state reads 0.90 to 1.07 uA, so the vdd leakage must be cut too (note "Power-down current at every pin", section "Change planned for its review") |
 | sndr_model_stretch | 79.13 dB at ss_hot and 25.6 MHz (80.56 dB at ss_cold, 6.4 MHz) | at least 82 dB, stretch | larger sampling capacitors and more OTA current are needed; left until every row is met |
 | startup_cm of 7 mV on the extracted integrators (the project's aim), x1 | 7.7 mV at ff_cold and 7.4 mV at ss_cold, 25.6 MHz; 7.85 mV in a hand run of an earlier commit at ss_cold, 25.6 MHz and -0.5 FS | | ota1's cmfb-side switches' channel charge; the layout's part is removed by the shields of the fifth attempt, and the change of the common-mode feedback waits for its review |
-| the same aim, x2 | 9.3 mV at ss_cold, 25.6 MHz (startup_cm 9.25 mV there) | | charge that the drawn second integrator's wiring leaves on ota2's refresh network, half of it the clocks' coupling onto bp and bn; ota2's refresh capacitors went from 20 to 100 fF, and removing the charge at its cause changes the common-mode feedback and waits for its review (note "Second integrator layout") |
+| the same aim, x2 | 9.3 mV at ss_cold, 25.6 MHz (startup_cm 9.25 mV there) | | charge that the drawn second integrator's wiring leaves on ota2's refresh network, about half of it the clocks' coupling onto the held nodes, most of that onto bp and bn; ota2's refresh capacitors went from 20 to 100 fF, and removing the charge at its cause changes the common-mode feedback and waits for its review (note "Second integrator layout") |
 | SNDR of 80 dB at every point (the project's aim) | 79.13 dB at ss_hot | | ota1's white noise costs 1.9 to 2.5 dB (noise budget below) |
 | ota1_pm of 65 deg at every corner and crossing (the project's aim) | 63.5 deg at ss_cold, 61.7 deg at ss_cold_bcs | | two attempts on the boosters broke i1_settle on the extracted integrator |
 | powerdown at -40 C, a crossing outside the row's corner | no operating point at -40 C, and a start from zero fails at 85 C | | note "Corner crossings" |
