@@ -15,11 +15,9 @@ sequencer: build/sequencer/sequencer.spice
 
 gds: build/gds/integrator1.gds build/gds/integrator2.gds
 
-build/gds/integrator1.gds: layout/integrator1.py layout/common.py
-	$(PYTHON) layout/integrator1.py build/gds/integrator1.gds
-
-build/gds/integrator2.gds: layout/integrator2.py layout/common.py
-	$(PYTHON) layout/integrator2.py build/gds/integrator2.gds
+# each drawn cell's script with the drawing code that they share
+build/gds/%.gds: layout/%.py layout/common.py
+	$(PYTHON) $< $@
 
 # the Python packages of requirements.txt, the list that .ci/run installs too
 packages:

@@ -5,6 +5,7 @@ GUARDED, QUIET, HELD and CLOCKED, and hands its own module to build(). Above the
 core of unit capacitors in a ring of dummies, each device row has its tie strip under the units and a routing
 channel of Metal3 tracks above them; Metal4 spines join the channels. The kit's PCells are placed as they are.
 """
+import argparse
 import os
 import sys
 import tempfile
@@ -504,6 +505,18 @@ def build(d, output):
 
     output.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(str(output))
+
+
+def alternate(first, second, fingers, units):
+    """A row's units of a matched pair interleaved, ABAB, each unit with the given fingers."""
+    return [(name, fingers) for _ in range(units) for name in (first, second)]
+
+
+def main(d):
+    """Command line of a cell's script: the output GDS, by default build/gds/NAME.gds."""
+    parser = argparse.ArgumentParser()
+    parser.add_argument("output", nargs="?", default=f"build/gds/{d.NAME}.gds")
+    build(d, Path(parser.parse_args().output))
 
 
 def check_fingers(d):

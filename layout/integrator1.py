@@ -1,10 +1,10 @@
 """The first integrator's layout: its design, drawn by layout/common.py."""
-import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402, the drawing conventions of the project's cells
+from common import alternate  # noqa: E402
 
 NAME = "integrator1"
 
@@ -130,12 +130,6 @@ COLUMN_GAP = 5.0  # three spines between the Metal5 plates of neighbouring colum
 
 # ROWS OF DEVICES, BOTTOM UP
 # each entry is (device, fingers in this unit); interleaved entries are the matched pairs
-
-
-def alternate(first, second, fingers, units):
-    return [(name, fingers) for _ in range(units) for name in (first, second)]
-
-
 SUMMING = [("sap4", 1), ("sbp4", 1), ("sdp5", 1), ("srp", 1), ("srn", 1), ("sdn5", 1), ("sbn4", 1), ("san4", 1)]
 ROWS = [
     ("c", ["cs1", "cc1", "|", "cc2", "cs2"]),
@@ -176,11 +170,5 @@ HELD = ("cmfb", "ctrl", "ap", "an", "bp", "bn")
 CLOCKED = ("p1", "p1b", "p2", "p2b")
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("output", nargs="?", default="build/gds/integrator1.gds")
-    common.build(sys.modules[__name__], Path(parser.parse_args().output))
-
-
 if __name__ == "__main__":
-    main()
+    common.main(sys.modules[__name__])

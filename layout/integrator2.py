@@ -1,10 +1,10 @@
 """The second integrator's layout: its design, drawn by layout/common.py as the first integrator is."""
-import argparse
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import common  # noqa: E402, the drawing conventions of the project's cells
+from common import alternate  # noqa: E402
 
 NAME = "integrator2"
 
@@ -113,12 +113,6 @@ COLUMN_GAP = 5.0  # three spines between the Metal5 plates of neighbouring colum
 
 # ROWS OF DEVICES, BOTTOM UP
 # each entry is (device, fingers in this unit); interleaved entries are the matched pairs
-
-
-def alternate(first, second, fingers, units):
-    return [(name, fingers) for _ in range(units) for name in (first, second)]
-
-
 SUMMING = [("scp4", 1), ("sdp2", 1), ("srdp", 1), ("srp", 1), ("srn", 1), ("srdn", 1), ("sdn2", 1), ("scn4", 1)]
 ROWS = [
     ("c", ["cs1", "cc1", "|", "cc2", "cs2"]),
@@ -153,11 +147,5 @@ HELD = ("cmfb", "ctrl", "ap", "an", "bp", "bn")
 CLOCKED = ("p1", "p1b", "p2", "p2b")
 
 
-def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("output", nargs="?", default="build/gds/integrator2.gds")
-    common.build(sys.modules[__name__], Path(parser.parse_args().output))
-
-
 if __name__ == "__main__":
-    main()
+    common.main(sys.modules[__name__])
