@@ -38,17 +38,17 @@ Xcc1 cmfb outp cap_cmim w=6.32u l=6.32u $ sense, 60 fF
 Xcc2 cmfb outn cap_cmim w=6.32u l=6.32u $ same
 Xcs1 bp ap cap_cmim w=8.16u l=8.16u $ refresh, 100 fF: the charge that the drawn wiring leaves on ap, an, bp and bn moves x2's common mode by its ratio to this; larger slows the d2 step
 Xcs2 bn an cap_cmim w=8.16u l=8.16u $ same
-Xs1an ap p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ refresh path, not speed critical
-Xs1ap ap p1b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
-Xs2an an p1 vcm vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
-Xs2ap an p1b vcm vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
+Xs1an ap p1 vcm vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ refresh path: with 1 um the 100 fF plate stood 33 mV off vcm at the end of phi1 at ss_cold
+Xs1ap ap p1b vcm vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ pair of the above
+Xs2an an p1 vcm vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ same
+Xs2ap an p1b vcm vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ pair of the above
 Xs1b bp p1 vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ plate near 0.4 V, NMOS is enough
 Xs2b bn p1 vbn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
-Xs3an ap p2 outp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same as the phi1 switches
-Xs3ap ap p2b outp vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
-Xs4an an p2 outn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
-Xs4ap an p2b outn vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ pair of the above
-Xs3b bp p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
+Xs3an ap p2 outp vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ with 1 um the plate lagged the output by up to 56 mV at the end of phi2 at ss_cold
+Xs3ap ap p2b outp vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ pair of the above
+Xs4an an p2 outn vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ same
+Xs4ap an p2b outn vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ pair of the above
+Xs3b bp p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ as Xs1b; twice the width changed x2's common mode by under 0.4 mV at ss_cold
 Xs4b bn p2 cmfb vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u $ same
 Xrs cmfb rstb ctrl vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ on while running, 0.3 ns with the sinks' gates
 

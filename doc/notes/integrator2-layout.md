@@ -133,6 +133,47 @@ the mismatch samples 2.81 to 7.50 mV; startup_swing 0.51 to 0.82 at the corners.
 ratio of 1.035, which no row judges (startup_swing has no samples). The 7 mV aim for startup_cm stands unmet at
 ss_cold and ff_cold (pending list).
 
+### Refresh switches at ss_cold
+
+At ss_cold and 25.6 MHz x2's common mode at the end of phi2 moved with the signal: over cycles 64 to 144 of the
+clean-clone CI's run at +0.5 of full scale it fits 4.5 mV + 254 mV/V² times x2 squared (0.65 mV left), against
+12.5 mV/V² at ff_cold and 4.1 mV/V² at ss_cold and 6.4 MHz. Through a phi2 with a large step, x2's common mode fell
+to 3 mV and then rose to 10 mV by the end of the phase while ota2's ctrl stood within 0.4 mV, which the sense
+capacitors cannot do unless the refresh capacitors are still taking charge. Diagnostic copies of that run under
+build/ (80 cycles, read over cycles 64 to 80) each made one suspect ideal:
+
+| copy | x2's common mode, highest | mean |
+|---|---|---|
+| as run | 9.25 mV | 6.6 mV |
+| ota2's bias lines (vbp, vbpc, vbnc, vbn) through a 0.2 us low-pass | 9.3 mV | |
+| vcmi, then vcm, the same way | 9.7, 9.2 mV | |
+| x1 fed to the second integrator with its common mode at vcm | 8.8 mV | |
+| the boosters' followers replaced by a fixed cascode gate | 8.7 mV | |
+| refresh switches on the a plates (ap, an) four times as wide | 6.3 mV | 4.1 mV |
+| the same, and the b plates' switches twice as wide | 6.2 mV | 4.1 mV |
+| a plates' switches eight times as wide, b plates' twice | 3.6 mV | 2.6 mV |
+
+A copy that saved the refresh network's nodes showed the cause: with 1 um switches the 100 fF refresh capacitors'
+a plates ended phi1 up to 33 mV away from vcm and phi2 up to 56 mV away from the outputs. At ss_cold, 1.08 V and a
+plate near mid-supply, neither device of those transmission gates has much more than its threshold, and the 100 fF
+of attempt 4 above made the time constant five times that of the 20 fF that the switches were sized for. The
+refresh capacitors then carry part of the last cycles' outputs, and x2's common mode with them. At ff_cold the
+same widening moved x2 by 0.1 mV.
+
+Fix: the eight a-plate switches of ota2's common-mode feedback (s1an, s1ap, s2an, s2ap in phi1, s3an, s3ap, s4an,
+s4ap in phi2) are 8 um wide in cells/ota2.spice and in the drawing, which kept its outline (DRC clean, LVS matched,
+1550 fF of wiring). The b-plate switches stay 1 um, since their channel charge stays on the held nodes. Hand runs
+of the loop bench at 25.6 MHz and +0.5 of full scale (`signoff sim signoff/lirette.toml loop`): ss_cold 7.51 mV
+(x1 7.5 mV, x2 2.5 mV, against 9.25 mV with x2 the worse before), ff_cold 7.65 mV (x1 7.6 mV, x2 5.7 mV, against
+7.66 mV); at 0 of full scale ss_cold reads 7.94 mV (x1 7.9, x2 2.8 mV). The first integrator now sets the figure at
+both cold corners. i2_settle fell to 0.083 to 1.58% (worst at ss_hot, 0.79% at ss_cold), since the slow a plates
+had also dragged the end of x2's step, and ota2_cm_pm reads 70.1 to 81.8 deg.
+
+The first integrator's refresh network shows the same at ss_cold, in phi1 only: its phi2 a-plate switches are
+already 4 um for 50 fF and end within 0.5 mV, but with 1 um in phi1 the a plates end 28 mV and 16 mV off vcm in
+every other cycle (0 of full scale). See the note "ota1 common-mode feedback on the drawn integrator", section
+"Refresh switches in phi1".
+
 ## Settling of the d2 step
 
 signoff/integrator2.toml has one row on the extracted second integrator, i2_settle (benches/i2_settle.sp): the
@@ -152,7 +193,8 @@ Runs of signoff/integrator2.toml, seven corners each, against a limit of 3%:
 |---|---|---|
 | 20 fF refresh capacitors | 0.144 to 0.773% | ff_hot_low |
 | 50 fF refresh capacitors | 0.149 to 1.121% | ss_cold |
-| 100 fF refresh capacitors, kept | 0.016 to 2.665% | ss_hot (2.571% at ss_cold) |
+| 100 fF refresh capacitors | 0.016 to 2.665% | ss_hot (2.571% at ss_cold) |
+| 100 fF with 8 um a-plate switches, kept | 0.083 to 1.579% | ss_hot (0.787% at ss_cold) |
 
 The larger refresh capacitors draw more charge from the outputs at the start of phi2, which ota2 settles at the
 slow corners. The first drawing differs from the schematic in two ways, which diagnostic copies of its tt run under

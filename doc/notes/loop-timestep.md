@@ -323,3 +323,30 @@ as written:
 Neither looser tolerance is kept. The time points of a cycle gather at the clock edges and at the strobe, with a
 median step near 30 ps there, so the edges rather than the tolerance set the cost. A step ceiling scaled with the
 period at 6.4 MHz would trim only the four 6.4 MHz runs and was not tried. These were hand runs outside CI.
+
+## Solver options and the step ceiling, measured again
+
+Copies of the tt loop decks of the clean-clone CI of commit 57eece0 (both integrators extracted), cut to 48 cycles
+after enable, were each run on one core with `rusage all` beside a tight reference (reltol 1e-5, trtol 7, abstol
+1 pA, vntol 1 uV, 0.2 ns step ceiling). Each row compares the comparator's bits and x1 and x2 at the end of every
+phi2 with the reference's. Iterations are the count to go by, since the CPU times were taken with up to eight runs
+on the machine.
+
+| copy | transient iterations | time points (rejected) | against the reference |
+|---|---|---|---|
+| 25.6 MHz, as written (2 ns ceiling) | 63817 | 15917 (4206) | same bits, x1 within 0.17 mV, x2 within 3.0 mV |
+| 25.6 MHz, option newtrunc | 63817 | 15917 (4206) | identical counts: the option changes nothing in this build |
+| 25.6 MHz, option maxord=3 | 63817 | 15917 (4206) | identical counts: gear stays at order 2 |
+| 25.6 MHz, 1 ns ceiling | 64915 | 16547 (4169) | same bits, x2 within 0.7 mV |
+| 25.6 MHz, 4 ns ceiling | 63585 | 15671 (4209) | same bits, x2 within 4.3 mV |
+| 6.4 MHz, as written (2 ns ceiling) | 69984 | 18931 (4224) | same bits, x2 within 0.74 mV |
+| 6.4 MHz, 5 ns ceiling | 66050 | 16893 (4254) | same bits, x2 within 0.22 mV |
+| 6.4 MHz, 7.8 ns ceiling (a twentieth of the period) | 65370 | 16479 (4258) | same bits, x2 within 0.84 mV |
+| 6.4 MHz, 15.6 ns ceiling | 64859 | 16203 (4272) | same bits, x2 within 1.45 mV |
+
+About 230 points of a 25.6 MHz cycle fall in the 2 ns after each clock edge and around the strobe; the ceiling
+sets only the dozen or so between them, so no ceiling cuts the 25.6 MHz runs. A ceiling of a twentieth of the
+period would cut the four 6.4 MHz runs by about 7% of their iterations, some 3 core-minutes of CI, which is too
+little against the budget's excess of 30 to 40 core-minutes to be worth a change of those decks' time points; it
+was not taken. A quarter of every run's time points are rejected ones, at the edges, and none of the options tried
+lowers that count without loosening the tolerances that the note's first sections show are needed.

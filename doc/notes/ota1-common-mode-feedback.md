@@ -141,3 +141,26 @@ waits for its review; ota1-cmfb-charge stays open with these figures.
 The clean-clone CI of commit 1873c4b, whose loop bench now simulates the extracted integrator, read startup_cm
 5.27 and 4.21 mV at tt (25.6 and 6.4 MHz), 3.09 and 2.70 mV at ss_hot, 7.68 and 3.36 mV at ss_cold, 7.50 and
 5.77 mV at ff_cold, 5.30 and 4.57 mV at tt with -0.5 and 0 FS, and 2.64 to 6.96 mV over the five mismatch samples.
+
+## Refresh switches in phi1
+
+The second integrator's common mode at ss_cold turned out to follow its refresh capacitors' incomplete settling
+through 1 um switches (note "Second integrator layout", section "Refresh switches at ss_cold"). The first
+integrator's refresh network was read the same way, in a diagnostic copy of a loop run at ss_cold, 25.6 MHz and 0 of
+full scale with ota2's switches already widened: its phi2 a-plate switches (4 um for 50 fF) end within 0.5 mV of
+the outputs, but with the 1 um phi1 switches the a plates end phi1 28 mV above and 16 mV below vcm in every other
+cycle. Copies with the four phi1 a-plate switches (s1an, s1ap, s2an, s2ap) made wider in the extracted netlist, read
+over cycles 64 to 80 at +0.5 of full scale:
+
+| phi1 a-plate switches | x1's common mode, highest, ss_cold | ff_cold |
+|---|---|---|
+| 1 um (as drawn) | 7.4 mV | 7.1 mV |
+| 2 um | 5.6 mV | 7.5 mV |
+| 4 um | 4.1 mV | 8.0 mV |
+| 4 um, and the phi2 a-plate switches 8 um (0 of full scale) | 3.5 mV, from 6.0 | 7.6 mV, from 7.0 |
+
+Wider switches settle the plates at ss_cold but leave more of their channel charge and clock coupling on the
+refresh network at ff_cold, where x1 already sets startup_cm (7.65 mV in the hand run above). Every width tried
+raises the worst point of the row, so the phi1 switches stay 1 um. The charge at ff_cold is the part that the
+change of topology waiting for its review is to remove; once it is gone, the phi1 switches can be widened for
+ss_cold. These were hand runs of copies under build/, not in CI.
