@@ -365,7 +365,12 @@ plan; none of them is built yet. Row 23 is mended by size.
      - Open in the pending list (ota1-cmfb-charge). The drawn second integrator shows the same on ota2: its
        wiring's charge on the refresh network put x2 10.4 mV off target at tt, 100 fF refresh capacitors divide it
        to 4.6 mV and slow i2_settle to 2.67% at ss_hot, and startup_cm reads 9.25 mV at ss_cold in the
-       clean-clone CI of commit 93d01a1 (note "Second integrator layout"; pending list, ota2-cmfb-charge).
+       clean-clone CI of commit 93d01a1 (note "Second integrator layout"; pending list, ota2-cmfb-charge). That
+       9.25 mV was a second cause, mended by size: the 100 fF refresh capacitors did not settle through 1 um
+       switches at ss_cold. With 8 um switches on their output-side plates x2 reads 2.5 mV there and at most
+       7.2 mV over every loop run (mismatch sample 4), startup_cm 2.78 to 7.65 mV with x1 the worse at both cold
+       corners, and i2_settle 0.083 to 1.58%, in the clean-clone CI of commit 0afa43e (same note, section
+       "Refresh switches at ss_cold").
    * - 25
      - vcmi swings 23 mV between phases at ff_cold and 25.6 MHz, because several pF of switched plates return to
        a node with a 25 kohm source and 4 pF of decoupling.

@@ -55,15 +55,14 @@ a pure delay and both integrators carry only shaped quantization noise.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 93d01a1 (exit 0), unless a row names a
+Every figure below comes from one clean-clone run of `.ci/run` on commit 0afa43e (exit 0), unless a row names a
 hand run. signoff/integrator1.toml and signoff/integrator2.toml ended SIGNOFF PASS. signoff/lirette.toml ended
-SIGNOFF OPEN, with powerdown_current its only failure, which stands in signoff/pending. The run took 36 minutes of
-wall time on 8 cores (2151 s) and 242 core-minutes of CPU time, children included, over the budget of 200, and every
-loop run went through on its first attempt. The same machine ran the unchanged commit 754a516 in 2582 s and 282
-core-minutes, where runs of the same loop decks took 183 to 197 core-minutes before, and commit 8569fc5, with the
-second integrator's schematic in the loop, in 2004 s and 226 core-minutes (pending list, ci-cpu-budget). The
-clean-clone run of commit 57eece0, whose changes after 93d01a1 are documents and comments, exited 0 with the same
-values file and verdicts in 2047 s and 229 core-minutes.
+SIGNOFF OPEN, with powerdown_current its only failure, which stands in signoff/pending. The run took 30 minutes of
+wall time on 8 cores (1773 s) and 197 core-minutes of CPU time, children included, within the budget of 200, and
+every loop run went through on its first attempt. Its loop runs took 483 to 637 s each, against 557 to 803 s for
+nearly the same decks in the run of commit 93d01a1 (2151 s, 242 core-minutes) and 587 to 763 s in that of commit
+57eece0 (2047 s, 229 core-minutes), so the machine rather than the decks made the difference, and the budget still
+holds only when the machine shares its cores well (pending list, ci-cpu-budget).
 
 Both integrators are their extracted layouts wherever a bench simulates them: the loop and agreement runs,
 i1_settle, powerdown and each integrator's own configuration, and for the first integrator the model's offset run.
@@ -73,41 +72,43 @@ step of the loop bench", section "Merged fingers"). Every other block is its sch
 
 | row of the specification | limit | figure | corners | bench |
 |---|---|---|---|---|
-| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.13 to 80.56 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
-| sndr_model_mismatch | at least 78 dB | 79.51 to 79.67 dB | tt, 5 samples, both rates | model |
-| sndr_model_stretch | at least 82 dB (stretch) | 79.13 dB, unmet | every corner, both rates | model |
-| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 2.92% | tt, 25.6 MHz | agreement |
-| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.12% at -0.5 FS, 0.24% at 0 | tt, 25.6 MHz | loop |
+| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.16 to 80.58 dB (worst at ss_hot, 6.4 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
+| sndr_model_mismatch | at least 78 dB | 79.50 to 79.67 dB | tt, 5 samples, both rates | model |
+| sndr_model_stretch | at least 82 dB (stretch) | 79.16 dB, unmet | every corner, both rates | model |
+| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 3.46% | tt, 25.6 MHz | agreement |
+| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.12% at -0.5 FS, 0.12% at 0 | tt, 25.6 MHz | loop |
 | function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.12% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
-| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 2.91 to 9.25 mV (worst at ss_cold, 25.6 MHz, x2) | the same runs | loop |
-| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.51 to 0.82 | the same runs | loop |
-| startup_cm_mismatch | at most 10 mV | 2.81 to 7.50 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
-| power_fast: supply, reference and bias | at most 1.5 mW | 1.436 mW | tt, 25.6 MHz | loop |
+| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 2.78 to 7.65 mV (worst at ff_cold, 25.6 MHz, x1) | the same runs | loop |
+| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.53 to 0.82 | the same runs | loop |
+| startup_cm_mismatch | at most 10 mV | 2.40 to 7.16 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
+| power_fast: supply, reference and bias | at most 1.5 mW | 1.438 mW | tt, 25.6 MHz | loop |
 | power_slow | at most 0.5 mW | 0.376 mW | tt, 6.4 MHz | loop |
 | powerdown_current: every pin, clock stopped | at most 1 uA | 1.53 uA, unmet (vdd 0.72, vcm 0.77, ibias 0.03 uA) | ff, 1.32 V, 85 C | powerdown |
 | ota1_gain: the worst of both phases and bias modes | at least 50 dB | 59.1 to 62.2 dB | every corner | ota1_ac |
 | ota1_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 63.5 to 73.8 deg | every corner | ota1_ac |
 | ota1_cm_pm: probe in series with the switch to the sinks | at least 45 deg | 91.1 to 94.2 deg | every corner | ota1_ac |
 | ota2_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 78.7 to 83.5 deg | every corner | ota2_ac |
-| ota2_cm_pm | at least 45 deg | 71.8 to 77.8 deg | every corner | ota2_ac |
+| ota2_cm_pm | at least 45 deg | 70.1 to 81.8 deg | every corner | ota2_ac |
 | residue_held, residue_held_mismatch: held chopper's response to a slow error over 2 a1 a cycle | 0.9 to 1.1 (own row) | 1.029 to 1.052 | every corner and sample, both rates | model |
-| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0010 to 0.033% (worst at ss_hot); 0.0018 to 0.014% over seven corners in integrator1's configuration, where x1 drives the second integrator's schematic | every corner | i1_settle |
-| i2_settle (own row): the d2 step after release, extracted second integrator | at most 3% | 0.016 to 2.67% (worst at ss_hot) | seven corners of integrator2's configuration | i2_settle |
+| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0012 to 0.041% (worst at ss_hot); 0.0018 to 0.012% over seven corners in integrator1's configuration, where x1 drives the second integrator's schematic | every corner | i1_settle |
+| i2_settle (own row): the d2 step after release, extracted second integrator | at most 3% | 0.083 to 1.58% (worst at ss_hot) | seven corners of integrator2's configuration | i2_settle |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | logic |
 | flow_setup, flow_hold: routed sequencer, 5% derate | at least 0 ns | 29.84 ns setup, 0.136 ns hold (worst of slow and fast) | slow and fast Liberty | flow |
 | flow_violations | 0 | 0 | routed database | flow |
 
 The loop bench also prints both integrators' common mode at the end of the reset, the state that every conversion
-starts from: 0.5 to 12.5 mV off target for x1 and 0.5 to 7.9 mV for x2 over the 15 loop runs, worst at ss_cold and
-25.6 MHz (note "Integrator outputs during the reset"). startup_cm is met with 0.75 mV to spare at ss_cold and 25.6 MHz,
-where x2's common mode moves between 4 and 9.3 mV from cycle to cycle; the drawn second integrator's wiring leaves
-charge on ota2's refresh network, and ota2's refresh capacitors went from 20 to 100 fF to hold it (note "Second
-integrator layout"; pending list, ota2-cmfb-charge).
+starts from: 0.5 to 12.3 mV off target for x1 and 0.5 to 7.7 mV for x2 over the 15 loop runs, worst at ss_cold and
+25.6 MHz (note "Integrator outputs during the reset"). startup_cm is met with 2.35 mV to spare, at ff_cold and 25.6
+MHz, where x1 sets it (pending list, ota1-cmfb-charge). The drawn second integrator's wiring leaves charge on ota2's
+refresh network, and ota2's refresh capacitors went from 20 to 100 fF to hold it; with 1 um switches those
+capacitors did not settle at ss_cold, where x2 then read 9.25 mV, and the switches on their output-side plates are
+8 um since commit 0afa43e (note "Second integrator layout", section "Refresh switches at ss_cold"). That change
+took i1_settle at ss_hot from 0.033 to 0.041%.
 
 DRC has no error and LVS matches on both drawn integrators. The five planted faults are caught: in each
 integrator's array one integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail
 ota1_gain (-19.0 to 25.4 dB), ota1's tail device with a digit of its width lost, in the schematic and the drawing
-alike, fails sndr_model (66.3 to 78.5 dB, six of its eight points under 78 dB), and a reset counter that releases one
+alike, fails sndr_model (66.3 to 78.6 dB, five of its eight points under 78 dB), and a reset counter that releases one
 cycle early fails logic_bench.
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C),
 with passives at their worst case on the slow corners and best case on the fast one. The model's figures come from
@@ -125,9 +126,9 @@ It installs the Python packages of requirements.txt (the list that `.ci/run` ins
 draws and extracts both integrators, and runs the loop on one core, printing the cycles done every 30 seconds.
 It judges the four rows that this one run makes (function_corners, startup_cm, startup_swing and power_fast at 25.6
 MHz; scripts/tt_config.py writes its configuration) and exits 0 when they are met. Its last run in a clean clone,
-with an empty HOME, on commit 93d01a1, took 8 min 11 s of wall time (491 s, beside no other run) and exited 0 with
-startup_cm 5.48 mV, startup_swing 0.77, a DC error of 0.12% of full scale and 1.436 mW. It also prints both common
-modes at release, 2.8 and 2.2 mV.
+with an empty HOME, on commit 0afa43e, took 7 min 51 s of wall time (471 s, beside no other run) and exited 0 with
+startup_cm 5.37 mV, startup_swing 0.77, a DC error of 0% of full scale and 1.438 mW, the figures of CI's tt run. It
+also prints both common modes at release, 2.8 and 2.2 mV.
 
 The tests and the whole sign-off, as CI runs them:
 

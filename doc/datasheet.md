@@ -68,15 +68,14 @@ with the clock rate.
 
 ## Measured figures
 
-Every figure below comes from one clean-clone run of `.ci/run` on commit 93d01a1 (exit 0), unless a row names a
+Every figure below comes from one clean-clone run of `.ci/run` on commit 0afa43e (exit 0), unless a row names a
 hand run. signoff/integrator1.toml and signoff/integrator2.toml ended SIGNOFF PASS. signoff/lirette.toml ended
-SIGNOFF OPEN, with powerdown_current its only failure, which stands in signoff/pending. The run took 36 minutes of
-wall time on 8 cores (2151 s) and 242 core-minutes of CPU time, children included, over the budget of 200, and every
-loop run went through on its first attempt. The same machine ran the unchanged commit 754a516 in 2582 s and 282
-core-minutes, where runs of the same loop decks took 183 to 197 core-minutes before, and commit 8569fc5, with the
-second integrator's schematic in the loop, in 2004 s and 226 core-minutes (pending list, ci-cpu-budget). The
-clean-clone run of commit 57eece0, whose changes after 93d01a1 are documents and comments, exited 0 with the same
-values file and verdicts in 2047 s and 229 core-minutes.
+SIGNOFF OPEN, with powerdown_current its only failure, which stands in signoff/pending. The run took 30 minutes of
+wall time on 8 cores (1773 s) and 197 core-minutes of CPU time, children included, within the budget of 200, and
+every loop run went through on its first attempt. Its loop runs took 483 to 637 s each, against 557 to 803 s for
+nearly the same decks in the run of commit 93d01a1 (2151 s, 242 core-minutes) and 587 to 763 s in that of commit
+57eece0 (2047 s, 229 core-minutes), so the machine rather than the decks made the difference, and the budget still
+holds only when the machine shares its cores well (pending list, ci-cpu-budget).
 
 Both integrators are their extracted layouts wherever a bench simulates them: the loop and agreement runs,
 i1_settle, powerdown and each integrator's own configuration, and for the first integrator the model's offset run.
@@ -86,41 +85,43 @@ step of the loop bench", section "Merged fingers"). Every other block is its sch
 
 | row of the specification | limit | figure | corners | bench |
 |---|---|---|---|---|
-| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.13 to 80.56 dB (worst at ss_hot, 25.6 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
-| sndr_model_mismatch | at least 78 dB | 79.51 to 79.67 dB | tt, 5 samples, both rates | model |
-| sndr_model_stretch | at least 82 dB (stretch) | 79.13 dB, unmet | every corner, both rates | model |
-| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 2.92% | tt, 25.6 MHz | agreement |
-| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.12% at -0.5 FS, 0.24% at 0 | tt, 25.6 MHz | loop |
+| sndr_model: model SNDR at -6 dBFS, powers of 64 seeds | at least 78 dB | 79.16 to 80.58 dB (worst at ss_hot, 6.4 MHz) | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | model |
+| sndr_model_mismatch | at least 78 dB | 79.50 to 79.67 dB | tt, 5 samples, both rates | model |
+| sndr_model_stretch | at least 82 dB (stretch) | 79.16 dB, unmet | every corner, both rates | model |
+| rms_agreement: x1 RMS over 256 cycles, model replay against transistors | at most 10% | 3.46% | tt, 25.6 MHz | agreement |
+| function_tt: decimated bitstream against DC inputs of -0.5 and 0 FS | at most 0.5% FS | 0.12% at -0.5 FS, 0.12% at 0 | tt, 25.6 MHz | loop |
 | function_corners: the same at +0.5 FS | at most 0.5% FS | 0 to 0.12% | tt, ss_hot, ss_cold, ff_cold at 25.6 and 6.4 MHz | loop |
-| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 2.91 to 9.25 mV (worst at ss_cold, 25.6 MHz, x2) | the same runs | loop |
-| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.51 to 0.82 | the same runs | loop |
-| startup_cm_mismatch | at most 10 mV | 2.81 to 7.50 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
-| power_fast: supply, reference and bias | at most 1.5 mW | 1.436 mW | tt, 25.6 MHz | loop |
+| startup_cm: integrator common modes from cycle 64 | at most 10 mV | 2.78 to 7.65 mV (worst at ff_cold, 25.6 MHz, x1) | the same runs | loop |
+| startup_swing: integrator states over steady-state swing | at most 1.0 | 0.53 to 0.82 | the same runs | loop |
+| startup_cm_mismatch | at most 10 mV | 2.40 to 7.16 mV for samples 1 to 5 | tt, 25.6 MHz | loop |
+| power_fast: supply, reference and bias | at most 1.5 mW | 1.438 mW | tt, 25.6 MHz | loop |
 | power_slow | at most 0.5 mW | 0.376 mW | tt, 6.4 MHz | loop |
 | powerdown_current: every pin, clock stopped | at most 1 uA | 1.53 uA, unmet (vdd 0.72, vcm 0.77, ibias 0.03 uA) | ff, 1.32 V, 85 C | powerdown |
 | ota1_gain: the worst of both phases and bias modes | at least 50 dB | 59.1 to 62.2 dB | every corner | ota1_ac |
 | ota1_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 63.5 to 73.8 deg | every corner | ota1_ac |
 | ota1_cm_pm: probe in series with the switch to the sinks | at least 45 deg | 91.1 to 94.2 deg | every corner | ota1_ac |
 | ota2_pm: the worst of phi1 and phi2, slow low and high | at least 60 deg | 78.7 to 83.5 deg | every corner | ota2_ac |
-| ota2_cm_pm | at least 45 deg | 71.8 to 77.8 deg | every corner | ota2_ac |
+| ota2_cm_pm | at least 45 deg | 70.1 to 81.8 deg | every corner | ota2_ac |
 | residue_held, residue_held_mismatch: held chopper's response to a slow error over 2 a1 a cycle | 0.9 to 1.1 (own row) | 1.029 to 1.052 | every corner and sample, both rates | model |
-| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0010 to 0.033% (worst at ss_hot); 0.0018 to 0.014% over seven corners in integrator1's configuration, where x1 drives the second integrator's schematic | every corner | i1_settle |
-| i2_settle (own row): the d2 step after release, extracted second integrator | at most 3% | 0.016 to 2.67% (worst at ss_hot) | seven corners of integrator2's configuration | i2_settle |
+| i1_settle: the worst -6 dBFS step, extracted first integrator | at most 0.05% | 0.0012 to 0.041% (worst at ss_hot); 0.0018 to 0.012% over seven corners in integrator1's configuration, where x1 drives the second integrator's schematic | every corner | i1_settle |
+| i2_settle (own row): the d2 step after release, extracted second integrator | at most 3% | 0.083 to 1.58% (worst at ss_hot) | seven corners of integrator2's configuration | i2_settle |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL in Icarus | logic |
 | flow_setup, flow_hold: routed sequencer, 5% derate | at least 0 ns | 29.84 ns setup, 0.136 ns hold (worst of slow and fast) | slow and fast Liberty | flow |
 | flow_violations | 0 | 0 | routed database | flow |
 
 The loop bench also prints both integrators' common mode at the end of the reset, the state that every conversion
-starts from: 0.5 to 12.5 mV off target for x1 and 0.5 to 7.9 mV for x2 over the 15 loop runs, worst at ss_cold and
-25.6 MHz (note "Integrator outputs during the reset"). startup_cm is met with 0.75 mV to spare at ss_cold and 25.6 MHz,
-where x2's common mode moves between 4 and 9.3 mV from cycle to cycle; the drawn second integrator's wiring leaves
-charge on ota2's refresh network, and ota2's refresh capacitors went from 20 to 100 fF to hold it (note "Second
-integrator layout"; pending list, ota2-cmfb-charge).
+starts from: 0.5 to 12.3 mV off target for x1 and 0.5 to 7.7 mV for x2 over the 15 loop runs, worst at ss_cold and
+25.6 MHz (note "Integrator outputs during the reset"). startup_cm is met with 2.35 mV to spare, at ff_cold and 25.6
+MHz, where x1 sets it (pending list, ota1-cmfb-charge). The drawn second integrator's wiring leaves charge on ota2's
+refresh network, and ota2's refresh capacitors went from 20 to 100 fF to hold it; with 1 um switches those
+capacitors did not settle at ss_cold, where x2 then read 9.25 mV, and the switches on their output-side plates are
+8 um since commit 0afa43e (note "Second integrator layout", section "Refresh switches at ss_cold"). That change
+took i1_settle at ss_hot from 0.033 to 0.041%.
 
 DRC has no error and LVS matches on both drawn integrators. The five planted faults are caught: in each
 integrator's array one integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail
 ota1_gain (-19.0 to 25.4 dB), ota1's tail device with a digit of its width lost, in the schematic and the drawing
-alike, fails sndr_model (66.3 to 78.5 dB, six of its eight points under 78 dB), and a reset counter that releases one
+alike, fails sndr_model (66.3 to 78.6 dB, five of its eight points under 78 dB), and a reset counter that releases one
 cycle early fails logic_bench.
 The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C),
 with passives at their worst case on the slow corners and best case on the fast one. The model's figures come from
@@ -138,24 +139,24 @@ simulates a schematic copy of the first integrator with an error source.
 
 | row | unit | source | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|---|
-| sndr_model | dB | model, block runs on the extracted integrator1, schematic elsewhere | 79.47 (25.6 MHz)<br>79.58 (6.4 MHz) | 79.13 (25.6 MHz)<br>79.17 (6.4 MHz) | 80.08 (25.6 MHz)<br>80.56 (6.4 MHz) | 80.15 (25.6 MHz)<br>80.21 (6.4 MHz) |
-| sndr_model_mismatch | dB | model, block runs on the extracted integrator1, schematic elsewhere | 79.51 (25.6 MHz, sample 1)<br>79.53 (25.6 MHz, sample 2)<br>79.51 (25.6 MHz, sample 3)<br>79.52 (25.6 MHz, sample 4)<br>79.59 (25.6 MHz, sample 5)<br>79.62 (6.4 MHz, sample 1)<br>79.61 (6.4 MHz, sample 2)<br>79.67 (6.4 MHz, sample 3)<br>79.61 (6.4 MHz, sample 4)<br>79.6 (6.4 MHz, sample 5) | - | - | - |
-| sndr_model_stretch | dB | model, block runs on the extracted integrator1, schematic elsewhere | 79.47 (25.6 MHz)<br>79.58 (6.4 MHz) | 79.13 (25.6 MHz)<br>79.17 (6.4 MHz) | 80.08 (25.6 MHz)<br>80.56 (6.4 MHz) | 80.15 (25.6 MHz)<br>80.21 (6.4 MHz) |
-| rms_agreement | % | extracted integrator1, integrator2, schematic elsewhere | 2.922 | - | - | - |
-| i1_settle | % | extracted integrator1, integrator2, schematic elsewhere | 0.01953 | 0.03278 | 0.02067 | 0.001034 |
+| sndr_model | dB | model, block runs on the extracted integrator1, schematic elsewhere | 79.48 (25.6 MHz)<br>79.59 (6.4 MHz) | 79.2 (25.6 MHz)<br>79.16 (6.4 MHz) | 80.15 (25.6 MHz)<br>80.58 (6.4 MHz) | 80.11 (25.6 MHz)<br>80.2 (6.4 MHz) |
+| sndr_model_mismatch | dB | model, block runs on the extracted integrator1, schematic elsewhere | 79.5 (25.6 MHz, sample 1)<br>79.54 (25.6 MHz, sample 2)<br>79.53 (25.6 MHz, sample 3)<br>79.52 (25.6 MHz, sample 4)<br>79.55 (25.6 MHz, sample 5)<br>79.61 (6.4 MHz, sample 1)<br>79.63 (6.4 MHz, sample 2)<br>79.67 (6.4 MHz, sample 3)<br>79.57 (6.4 MHz, sample 4)<br>79.62 (6.4 MHz, sample 5) | - | - | - |
+| sndr_model_stretch | dB | model, block runs on the extracted integrator1, schematic elsewhere | 79.48 (25.6 MHz)<br>79.59 (6.4 MHz) | 79.2 (25.6 MHz)<br>79.16 (6.4 MHz) | 80.15 (25.6 MHz)<br>80.58 (6.4 MHz) | 80.11 (25.6 MHz)<br>80.2 (6.4 MHz) |
+| rms_agreement | % | extracted integrator1, integrator2, schematic elsewhere | 3.462 | - | - | - |
+| i1_settle | % | extracted integrator1, integrator2, schematic elsewhere | 0.01952 | 0.04094 | 0.02457 | 0.001202 |
 | ota1_gain | dB | schematic | 61.19 | 59.06 | 59.54 | 62.22 |
 | ota1_pm | deg | schematic | 73.79 | 73.11 | 63.48 | 72.54 |
 | ota1_cm_pm | deg | schematic | 93.46 | 93.5 | 91.11 | 94.2 |
-| ota2_pm | deg | schematic | 81.09 | 83.51 | 83.29 | 78.68 |
-| ota2_cm_pm | deg | schematic | 76.21 | 71.78 | 73.48 | 77.82 |
-| function_tt | % of full scale | extracted integrator1, integrator2, schematic elsewhere | 0.122 (-0.5 FS)<br>0.2439 (0.0 FS) | - | - | - |
-| function_corners | % of full scale | extracted integrator1, integrator2, schematic elsewhere | 0.122 (25.6 MHz)<br>0 (6.4 MHz) | 0 (25.6 MHz)<br>0.122 (6.4 MHz) | 0 (25.6 MHz)<br>0.122 (6.4 MHz) | 0 (25.6 MHz)<br>0 (6.4 MHz) |
-| startup_cm | mV | extracted integrator1, integrator2, schematic elsewhere | 5.476 (25.6 MHz)<br>3.921 (6.4 MHz) | 4.257 (25.6 MHz)<br>2.908 (6.4 MHz) | 9.253 (25.6 MHz)<br>3.566 (6.4 MHz) | 7.661 (25.6 MHz)<br>5.947 (6.4 MHz) |
-| startup_swing |  | extracted integrator1, integrator2, schematic elsewhere | 0.7693 (25.6 MHz)<br>0.53 (6.4 MHz) | 0.7456 (25.6 MHz)<br>0.7314 (6.4 MHz) | 0.511 (25.6 MHz)<br>0.7328 (6.4 MHz) | 0.8177 (25.6 MHz)<br>0.8115 (6.4 MHz) |
-| startup_cm_mismatch | mV | extracted integrator1, integrator2, schematic elsewhere | 6.482 (25.6 MHz, sample 1)<br>6.327 (25.6 MHz, sample 2)<br>2.807 (25.6 MHz, sample 3)<br>7.5 (25.6 MHz, sample 4)<br>6.931 (25.6 MHz, sample 5) | - | - | - |
-| power_fast | mW | extracted integrator1, integrator2, schematic elsewhere | 1.436 (25.6 MHz) | - | - | - |
-| power_slow | mW | extracted integrator1, integrator2, schematic elsewhere | 0.3758 (6.4 MHz) | - | - | - |
-| powerdown_current | uA | extracted integrator1, integrator2, schematic elsewhere | - | - | - | 1.529 (85 C) |
+| ota2_pm | deg | schematic | 81.1 | 83.49 | 83.27 | 78.72 |
+| ota2_cm_pm | deg | schematic | 81.8 | 80.34 | 70.06 | 81.36 |
+| function_tt | % of full scale | extracted integrator1, integrator2, schematic elsewhere | 0.122 (-0.5 FS)<br>0.122 (0.0 FS) | - | - | - |
+| function_corners | % of full scale | extracted integrator1, integrator2, schematic elsewhere | 0 (25.6 MHz)<br>0 (6.4 MHz) | 0 (25.6 MHz)<br>0.122 (6.4 MHz) | 0.122 (25.6 MHz)<br>0.122 (6.4 MHz) | 0 (25.6 MHz)<br>0.122 (6.4 MHz) |
+| startup_cm | mV | extracted integrator1, integrator2, schematic elsewhere | 5.374 (25.6 MHz)<br>3.784 (6.4 MHz) | 3.111 (25.6 MHz)<br>2.78 (6.4 MHz) | 7.512 (25.6 MHz)<br>3.498 (6.4 MHz) | 7.648 (25.6 MHz)<br>5.891 (6.4 MHz) |
+| startup_swing |  | extracted integrator1, integrator2, schematic elsewhere | 0.7671 (25.6 MHz)<br>0.5291 (6.4 MHz) | 0.7448 (25.6 MHz)<br>0.7308 (6.4 MHz) | 0.7506 (25.6 MHz)<br>0.7338 (6.4 MHz) | 0.8167 (25.6 MHz)<br>0.8124 (6.4 MHz) |
+| startup_cm_mismatch | mV | extracted integrator1, integrator2, schematic elsewhere | 6.411 (25.6 MHz, sample 1)<br>6.257 (25.6 MHz, sample 2)<br>2.403 (25.6 MHz, sample 3)<br>7.158 (25.6 MHz, sample 4)<br>6.774 (25.6 MHz, sample 5) | - | - | - |
+| power_fast | mW | extracted integrator1, integrator2, schematic elsewhere | 1.438 (25.6 MHz) | - | - | - |
+| power_slow | mW | extracted integrator1, integrator2, schematic elsewhere | 0.3761 (6.4 MHz) | - | - | - |
+| powerdown_current | uA | extracted integrator1, integrator2, schematic elsewhere | - | - | - | 1.528 (85 C) |
 | logic_bench |  | RTL | 0 | - | - | - |
 | logic_reset |  | RTL | 0 | - | - | - |
 | flow_setup | ns | routed gates | 29.84 | - | - | - |
@@ -169,14 +170,14 @@ simulates a schematic copy of the first integrator with an error source.
 | item | best figure | limit | reason |
 |---|---|---|---|
 | powerdown_current, every pin counted | 1.53 uA at ff, 1.32 V and 85 C (vdd 0.72, vcm 0.77, ibias 0.03 uA); 1.34 uA at the ff_hot_low crossing | at most 1 uA | ota1's and ota2's NMOS cascodes leak from the outputs, which the reset switches hold at vcm while enable is low; the fix (outputs held at vss, the vcm reset gates driven only while enable is high, and a disabled clock state that holds every plate) changes topology and waits for its review; a diagnostic copy of that state reads 0.90 to 1.07 uA, so the vdd leakage must be cut too (note "Power-down current at every pin", section "Change planned for its review") |
-| sndr_model_stretch | 79.13 dB at ss_hot and 25.6 MHz (80.56 dB at ss_cold, 6.4 MHz) | at least 82 dB, stretch | larger sampling capacitors and more OTA current are needed; left until every row is met |
-| startup_cm of 7 mV on the extracted integrators (the project's aim), x1 | 7.7 mV at ff_cold and 7.4 mV at ss_cold, 25.6 MHz; 7.85 mV in a hand run of an earlier commit at ss_cold, 25.6 MHz and -0.5 FS | | ota1's cmfb-side switches' channel charge; the layout's part is removed by the shields of the fifth attempt, and the change of the common-mode feedback waits for its review |
-| the same aim, x2 | 9.3 mV at ss_cold, 25.6 MHz (startup_cm 9.25 mV there) | | charge that the drawn second integrator's wiring leaves on ota2's refresh network, about half of it the clocks' coupling onto the held nodes, most of that onto bp and bn; ota2's refresh capacitors went from 20 to 100 fF, and removing the charge at its cause changes the common-mode feedback and waits for its review (note "Second integrator layout") |
-| SNDR of 80 dB at every point (the project's aim) | 79.13 dB at ss_hot | | ota1's white noise costs 1.9 to 2.5 dB (noise budget below) |
+| sndr_model_stretch | 79.16 dB at ss_hot and 6.4 MHz (80.58 dB at ss_cold, 6.4 MHz) | at least 82 dB, stretch | larger sampling capacitors and more OTA current are needed; left until every row is met |
+| startup_cm of 7 mV on the extracted integrators (the project's aim), x1 | 7.6 mV at ff_cold and 7.5 mV at ss_cold, 25.6 MHz (startup_cm 7.65 and 7.51 mV there); 7.9 mV in a hand run at ss_cold, 25.6 MHz and 0 FS | | ota1's cmfb-side switches' channel charge; the layout's part is removed by the shields of the fifth attempt, and the change of the common-mode feedback waits for its review; wider phi1 refresh switches settle ss_cold but raise ff_cold (note "ota1 common-mode feedback on the drawn integrator", section "Refresh switches in phi1") |
+| the same aim, x2 | 7.2 mV in mismatch sample 4 at tt, 25.6 MHz; 5.7 mV at ff_cold, 25.6 MHz, the worst corner; 2.5 mV at ss_cold, where it read 9.3 mV before its refresh switches were widened | | the charge that the drawn second integrator's wiring leaves on ota2's refresh network is held by 100 fF refresh capacitors; removing it at its cause changes the common-mode feedback and waits for its review (note "Second integrator layout") |
+| SNDR of 80 dB at every point (the project's aim) | 79.16 dB at ss_hot | | ota1's white noise costs 1.9 to 2.5 dB (noise budget below) |
 | ota1_pm of 65 deg at every corner and crossing (the project's aim) | 63.5 deg at ss_cold, 61.7 deg at ss_cold_bcs | | two attempts on the boosters broke i1_settle on the extracted integrator |
 | powerdown at -40 C, a crossing outside the row's corner | no operating point at -40 C, and a start from zero fails at 85 C | | note "Corner crossings" |
-| CI's CPU time and wall time | 242 core-minutes and 2151 s in the run above; 282 core-minutes and 2582 s for the unchanged commit 754a516 on the same machine | 200 core-minutes, 40 minutes | its loop runs took 557 to 803 s each, and a copy of the tt loop deck ran about 40% slower on this machine than the single runs recorded in the note "Time step of the loop bench" (pending list, ci-cpu-budget) |
-| startup_cm at the end of phi1 | x2 26.8 mV off target at ff_cold, 25.6 MHz, in the run above (scripts/phase_cm.py); 32.1 mV on the schematic (design review, row 20) | 10 mV | the row reads the end of phi2 alone; the phi1 level rests on switch charges in ota2 and the adder, whose removal changes topology and waits for its review |
+| CI's CPU time and wall time | 197 core-minutes and 1773 s in the run above, within both; 242 core-minutes and 2151 s for commit 93d01a1 and 282 core-minutes and 2582 s for commit 754a516 on the same kind of machine | 200 core-minutes, 40 minutes | the loop runs took 483 to 637 s each in the run above and 557 to 803 s in that of commit 93d01a1, with nearly the same decks, so the budget holds only when the machine shares its cores well (pending list, ci-cpu-budget) |
+| startup_cm at the end of phi1 | x2 22.5 mV off target at ff_cold, 25.6 MHz, in the run above (scripts/phase_cm.py; 26.8 mV before the refresh switches were widened); 32.1 mV on the schematic (design review, row 20) | 10 mV | the row reads the end of phi2 alone; the phi1 level rests on switch charges in ota2 and the adder, whose removal changes topology and waits for its review |
 | vcmi between phases | 23 mV at ff_cold, 25.6 MHz (design review, row 25) | | a held vcmi changes the bias block's topology and waits for its review |
 
 ### Powered-down current at every pin
@@ -203,12 +204,12 @@ OTAs' cascodes.
 The figure shows the start-up from enable: the integrator states and common modes at the end of every phi2, and
 the bitstream, for a DC input of +0.5 FS. The integrators are held in reset until the sequencer releases the loop
 at the 17th clock edge, with both outputs within 3 mV of vcm at tt. In the cycle after the release x2's common mode
-steps 3.7 mV below target and x1's 7.9 mV above, and both settle within a few cycles. With the second integrator's
+steps 3.4 mV below target and x1's 7.8 mV above, and both settle within a few cycles. With the second integrator's
 schematic x2 stepped about 70 mV below target there, since ota2's common-mode feedback is held at vbn through the
 reset (note "Integrator outputs during the reset"); in the drawing the falling rst couples onto ctrl and cmfb and
 takes most of that step away (note "Second integrator layout"). Both common modes have settled well before cycle 64
 (the grey line), from which startup_cm and startup_swing are read. It is drawn by scripts/plot_loop.py from the tt
-run at +0.5 FS and 25.6 MHz of the clean-clone run of commit 93d01a1, with both integrators' extracted netlists.
+run at +0.5 FS and 25.6 MHz of the clean-clone run of commit 0afa43e, with both integrators' extracted netlists.
 
 ## Model
 
@@ -283,10 +284,10 @@ power figure of each loop run at +0.5 FS):
 
 | corner | 25.6 MHz | 6.4 MHz |
 |---|---|---|
-| tt, 1.2 V, 27 C | 1.436 mW (mismatch samples 1.401 to 1.480 mW) | 0.376 mW |
-| ss_hot, 1.08 V, 85 C | 1.233 mW | 0.326 mW |
-| ss_cold, 1.08 V, -40 C | 1.232 mW | 0.325 mW |
-| ff_cold, 1.32 V, -40 C | 1.661 mW | 0.431 mW |
+| tt, 1.2 V, 27 C | 1.438 mW (mismatch samples 1.402 to 1.482 mW) | 0.376 mW |
+| ss_hot, 1.08 V, 85 C | 1.234 mW | 0.327 mW |
+| ss_cold, 1.08 V, -40 C | 1.233 mW | 0.326 mW |
+| ff_cold, 1.32 V, -40 C | 1.663 mW | 0.432 mW |
 
 power_fast and power_slow are judged at tt only, as the specification gives them. At 6.4 MHz the slow pin scales every bias current by a
 quarter.
@@ -303,8 +304,8 @@ integrator layout" compares its extracted wiring with the estimates that it repl
 The second integrator is drawn by layout/integrator2.py, with the drawing code that both integrators share in
 layout/common.py: 155 x 391 um, its c2, d2 and integrating capacitors in a common-centroid array of 22 units of
 about 50 fF in a ring of 30 dummies. DRC has no error, LVS matches 78 devices and 22 ports, and extraction finds
-1563 fF of wiring. signoff/integrator2.toml signs it off on its own row, i2_settle: what x2 has left of the d2 step
-at the end of phi2, 0.149 to 1.121% over seven corners (worst at ss_cold) against 3%, a limit that the model's
+1550 fF of wiring. signoff/integrator2.toml signs it off on its own row, i2_settle: what x2 has left of the d2 step
+at the end of phi2, 0.083 to 1.58% over seven corners (worst at ss_hot) against 3%, a limit that the model's
 sensitivity sets (note "Second integrator layout"). The loop and agreement runs, i1_settle and powerdown simulate it.
 
 ## Block figures

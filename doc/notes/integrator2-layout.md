@@ -51,7 +51,7 @@ grounded Metal2 shield between their held node and their clock stub, as in the f
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
 | LVS | 78 devices (after netgen merges parallel fingers and capacitor units) and 22 ports match |
-| extraction (capacitance only) | 1563 fF of wiring, 103 transistor fingers, merged into 66 devices for the loop runs |
+| extraction (capacitance only) | 1550 fF of wiring (1563 fF with the 1 um refresh switches), 103 transistor fingers, merged into 66 devices for the loop runs |
 
 The schematic had wire estimates of 20 fF on each summing node and 40 fF on each output. They are gone from
 cells/integrator2.spice, since LVS refuses an ideal capacitor, and the extracted netlist takes their place wherever
@@ -168,6 +168,26 @@ of the loop bench at 25.6 MHz and +0.5 of full scale (`signoff sim signoff/liret
 7.66 mV); at 0 of full scale ss_cold reads 7.94 mV (x1 7.9, x2 2.8 mV). The first integrator now sets the figure at
 both cold corners. i2_settle fell to 0.083 to 1.58% (worst at ss_hot, 0.79% at ss_cold), since the slow a plates
 had also dragged the end of x2's step, and ota2_cm_pm reads 70.1 to 81.8 deg.
+
+The clean-clone CI of commit 0afa43e read startup_cm 2.78 to 7.65 mV over the corners (worst at ff_cold and 25.6
+MHz, x1) and 2.40 to 7.16 mV over the mismatch samples, where x2 reaches 7.2 mV in sample 4 and at most 5.7 mV at
+the corners; i2_settle 0.083 to 1.58%. It also read i1_settle 0.041% at ss_hot, against 0.033% before (limit
+0.05%): the first integrator's output drives the second's summing nodes through d2 in phi2, and the wider switches
+change what ota2 draws there. Copies of that i1_settle run at ss_hot with the a-plate switches of each phase set
+apart in the extracted netlist:
+
+| phi1 a-plate switches | phi2 a-plate switches | i1_settle at ss_hot | x2 highest at ss_cold, cycles 64 to 80 |
+|---|---|---|---|
+| 1 um | 1 um | 0.0326% | 9.3 mV (CI of commit 93d01a1) |
+| 8 um | 1 um | 0.0334% | 8.8 mV |
+| 8 um | 2 um | 0.0400% | 9.2 mV |
+| 8 um | 4 um | 0.0391% | 5.8 mV |
+| 1 um | 8 um | 0.0392% | |
+| 8 um | 8 um (kept) | 0.0409% | 2.5 mV |
+
+The phi2 switches set both figures, and every width that settles x2's common mode costs i1_settle about the same;
+8 um in both phases is kept, with 18% of i1_settle's limit to spare. Which path inside ota2 carries the change to
+x1 was not shown.
 
 The first integrator's refresh network shows the same at ss_cold, in phi1 only: its phi2 a-plate switches are
 already 4 um for 50 fF and end within 0.5 mV, but with 1 um in phi1 the a plates end 28 mV and 16 mV off vcm in

@@ -350,3 +350,8 @@ period would cut the four 6.4 MHz runs by about 7% of their iterations, some 3 c
 little against the budget's excess of 30 to 40 core-minutes to be worth a change of those decks' time points; it
 was not taken. A quarter of every run's time points are rejected ones, at the edges, and none of the options tried
 lowers that count without loosening the tolerances that the note's first sections show are needed.
+
+The clean-clone CI of commit 0afa43e, whose loop decks differ from those of commit 57eece0 only in eight of ota2's
+switch widths, took 1773 s and 197.3 core-minutes, within the budget, with loop runs of 483 to 637 s and the
+agreement run at 1036 s, against 587 to 763 s and 1243 s in the run of commit 57eece0 (2047 s, 228.6 core-minutes).
+The difference is again the machine's, so ci-cpu-budget stays open in the pending list.
