@@ -36,7 +36,7 @@ Xsi2 gb2 vbp vdd vdd sg13_lv_pmos w=0.9u l=0.5u ng=1 as=0.27p ad=0.27p ps=2.4u p
 * COMMON-MODE FEEDBACK
 Xcc1 cmfb outp cap_cmim w=6.32u l=6.32u $ sense, 60 fF
 Xcc2 cmfb outn cap_cmim w=6.32u l=6.32u $ same
-Xcs1 bp ap cap_cmim w=8.16u l=8.16u $ refresh, 100 fF: the charge that the drawn wiring leaves on ap, an, bp and bn moves x2's common mode by its ratio to this; larger slows the d2 step
+Xcs1 bp ap cap_cmim w=8.16u l=8.16u $ refresh, 100 fF: the charge that the drawn wiring leaves on ap, an, bp and bn moves x2's common mode by its ratio to this; with 1 um switches, 100 in place of 20 fF slowed the d2 step
 Xcs2 bn an cap_cmim w=8.16u l=8.16u $ same
 Xs1an ap p1 vcm vss sg13_lv_nmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ refresh path: with 1 um the 100 fF plate stood 33 mV off vcm at the end of phi1 at ss_cold
 Xs1ap ap p1b vcm vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u $ pair of the above
