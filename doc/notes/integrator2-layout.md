@@ -171,7 +171,9 @@ had also dragged the end of x2's step, and ota2_cm_pm reads 70.1 to 81.8 deg.
 
 The clean-clone CI of commit 0afa43e read startup_cm 2.78 to 7.65 mV over the corners (worst at ff_cold and 25.6
 MHz, x1) and 2.40 to 7.16 mV over the mismatch samples, where x2 reaches 7.2 mV in sample 4 and at most 5.7 mV at
-the corners; i2_settle 0.083 to 1.58%. It also read i1_settle 0.041% at ss_hot, against 0.033% before (limit
+the corners; i2_settle 0.083 to 1.58%. The swing ratio of the runs that startup_swing does not judge moved with the
+limit cycles: 0.97 at tt and 0 of full scale (0.61 in the CI of commit 93d01a1) and 0.79 for mismatch sample 5
+(1.035 there). It also read i1_settle 0.041% at ss_hot, against 0.033% before (limit
 0.05%): the first integrator's output drives the second's summing nodes through d2 in phi2, and the wider switches
 change what ota2 draws there. Copies of that i1_settle run at ss_hot with the a-plate switches of each phase set
 apart in the extracted netlist:
