@@ -190,8 +190,8 @@ apart in the extracted netlist:
 The phi2 switches set both figures, and every width that settles x2's common mode costs i1_settle about the same;
 8 um in both phases is kept, with 18% of i1_settle's limit to spare. Copies of the 1 um and 8 um runs that also
 saved ota2's summing nodes show the path: with the refresh capacitors joined at once (50 fF across the outputs,
-through the b plates), ota2's virtual-ground error 3 to 9 ns into phi2 reads 40.0, 31.0 and 15.3 mV against 37.8,
-26.7 and 13.6 mV, and x1, which drives d2 into that node, lags with it (519 uV from its final value 12 ns into phi2
+through the b plates), ota2's virtual-ground error 5, 8 and 11 ns into phi2 reads 40.0, 31.0 and 15.3 mV against 37.8,
+26.7 and 13.6 mV, and x1, which drives d2 into that node, lags with it (519 uV from its final value 14 ns into phi2
 against 432 uV) and is left 123 uV short at the read against 98 uV, although ota2's own error at the read is
 smaller (1.5 against 2.2 mV).
 
