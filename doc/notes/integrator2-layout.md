@@ -187,8 +187,8 @@ apart in the extracted netlist:
 | 1 um | 8 um | 0.0392% | |
 | 8 um | 8 um (kept) | 0.0409% | 2.5 mV |
 
-The phi2 switches set both figures, and every width that settles x2's common mode costs i1_settle about the same;
-8 um in both phases is kept, with 18% of i1_settle's limit to spare. Copies of the 1 um and 8 um runs that also
+The phi2 switches set both figures: from 2 um up they cost i1_settle about the same, and only 8 um settles x2's
+common mode at ss_cold. 8 um in both phases is kept, with 18% of i1_settle's limit to spare. Copies of the 1 um and 8 um runs that also
 saved ota2's summing nodes show the path: with the refresh capacitors joined at once (50 fF across the outputs,
 through the b plates), ota2's virtual-ground error 5, 8 and 11 ns into phi2 reads 40.0, 31.0 and 15.3 mV against 37.8,
 26.7 and 13.6 mV, and x1, which drives d2 into that node, lags with it (519 uV from its final value 14 ns into phi2
