@@ -370,7 +370,7 @@ plan; none of them is built yet. Row 23 is mended by size.
        switches at ss_cold. With 8 um switches on their output-side plates x2 reads 2.5 mV there and at most
        7.2 mV over every loop run (mismatch sample 4), startup_cm 2.78 to 7.65 mV with x1 the worse at both cold
        corners, and i2_settle 0.083 to 1.58%, in the clean-clone CI of commit 0afa43e (same note, section
-       "Refresh switches at ss_cold").
+       "Refresh switches at ss_cold"); the change took i1_settle at ss_hot from 0.033 to 0.041%.
    * - 25
      - vcmi swings 23 mV between phases at ff_cold and 25.6 MHz, because several pF of switched plates return to
        a node with a 25 kohm source and 4 pF of decoupling.
