@@ -231,6 +231,21 @@ and sources to half their gm at the same current and the boosters to four times 
 keeps, there is 70 uW of room, which does not pay for the input pair's share, so no circuit change was made for it
 yet. The row is met with 1.1 dB to spare on a figure whose spread is under 0.1 dB.
 
+On the model bench's parameters at ss_hot from the clean-clone CI of commit 0afa43e, where sndr_model reads 79.16 dB
+at 6.4 MHz and 79.20 dB at 25.6 MHz, the model with ota1's white noise density scaled reads:
+
+| ota1 white density | 6.4 MHz | 25.6 MHz |
+|---|---|---|
+| as measured | 79.16 dB | 79.20 dB |
+| 0.82 (the sinks and sources at half their gm) | 79.55 dB | 79.50 dB |
+| 0.60 | 79.99 dB | 79.97 dB |
+| 0.58 | 80.08 dB | 79.95 dB |
+
+power_fast now reads 1.438 mW with both extracted integrators in the loop, which leaves 12 uW under 1.45 mW. The
+sinks and sources copy the bias block's units (vbn and vbp), so halving their gm at the same current also needs
+replicas of the new density in the bias block. No circuit change was built for this aim, so it stands with
+analysis and no recorded attempt (pending list, sndr-model-margin). These were model runs by hand, outside CI.
+
 ## Comparator hysteresis with vcmi from the bias block
 
 ### What failed
