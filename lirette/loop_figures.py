@@ -98,6 +98,11 @@ def crossings(time, signal, level, rising):
 
 
 # FIGURES
+def common_mode(states, integrator, vcm):
+    """An integrator's output common mode less vcm, from its sampled outputs (x1p and x1n for "x1")."""
+    return (states[integrator + "p"] + states[integrator + "n"]) / 2 - vcm
+
+
 def figures(waveforms, parameters):
     time = waveforms["time"]
     half = parameters["vdd"] / 2
@@ -124,10 +129,7 @@ def figures(waveforms, parameters):
     release = falls[RELEASE_CYCLE - 1] - END_GUARD
     held = {name: np.interp(release, time, waveforms[name]) for name in ("x1p", "x1n", "x2p", "x2n")}
 
-    cm_error = max(
-        np.max(np.abs((sample["x1p"] + sample["x1n"]) / 2 - vcm)),
-        np.max(np.abs((sample["x2p"] + sample["x2n"]) / 2 - vcm)),
-    )
+    cm_error = max(np.max(np.abs(common_mode(sample, "x1", vcm))), np.max(np.abs(common_mode(sample, "x2", vcm))))
 
     swing1, swing2 = ideal.steady_swing()
     full_scale = parameters["full_scale"]
@@ -158,8 +160,8 @@ def figures(waveforms, parameters):
 
     return {
         "cm_error_mv": 1e3 * cm_error,
-        "release_cm1_mv": 1e3 * ((held["x1p"] + held["x1n"]) / 2 - vcm),
-        "release_cm2_mv": 1e3 * ((held["x2p"] + held["x2n"]) / 2 - vcm),
+        "release_cm1_mv": 1e3 * common_mode(held, "x1", vcm),
+        "release_cm2_mv": 1e3 * common_mode(held, "x2", vcm),
         "swing_ratio": swing_ratio,
         "dc_error_pct": dc_error,
         "power_mw": 1e3 * power_mean,

@@ -16,9 +16,8 @@ from lirette import loop_figures
 
 
 def worst(times, waves, vcm):
-    cm1 = (np.interp(times, waves["time"], waves["x1p"]) + np.interp(times, waves["time"], waves["x1n"])) / 2 - vcm
-    cm2 = (np.interp(times, waves["time"], waves["x2p"]) + np.interp(times, waves["time"], waves["x2n"])) / 2 - vcm
-    return 1e3 * np.max(np.abs(cm1)), 1e3 * np.max(np.abs(cm2))
+    states = {name: np.interp(times, waves["time"], waves[name]) for name in ("x1p", "x1n", "x2p", "x2n")}
+    return tuple(1e3 * np.max(np.abs(loop_figures.common_mode(states, x, vcm))) for x in ("x1", "x2"))
 
 
 def main(folders):
