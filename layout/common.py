@@ -41,6 +41,8 @@ TRACK = 0.9  # Metal3 tracks, one per net in each channel
 SPINE = 1.2  # Metal4 spines, one per net that reaches two channels
 SLOT_MARGIN = 0.4
 WELL_GAP = 2.0  # NWell space between different bodies is 1.8 um
+LATCHUP_REACH = 20.0  # LU.a, LU.b: every part of an active area lies within 20 um of its well or substrate tie
+TIE_BELOW = 1.24  # from a row's lowest active up to the top edge of its tie strip's active
 
 
 def snap(value):
@@ -192,9 +194,9 @@ def contact_offsets(length):
     return [(i - (count - 1) / 2) * 0.5 for i in range(count)]
 
 
-def draw_tap(drawing, row, x0, x1, net, well):
-    """A substrate or well tie along the row under the units, with one stub at its left end."""
-    y = row.y0 - 1.42
+def draw_tap(drawing, row, x0, x1, net, well, y=None):
+    """A substrate or well tie along the row, under the units unless y is given, with one stub at its left end."""
+    y = row.y0 - TIE_BELOW - 0.18 if y is None else y
     x0, x1, outer = x0 + 0.3, x1 - 0.3, (x0, x1)
     drawing.box(ACTIV, x0, y - 0.18, x1, y + 0.18)
     drawing.box(METAL1, x0, y - 0.18, x1, y + 0.18)
@@ -229,6 +231,15 @@ def draw_device_row(d, drawing, row, units, cells, geometry, x_start):
         x += draw_unit(d, drawing, row, name, fingers, x, cells, geometry)
     draw_tap(drawing, row, group_start, x, group_body, row.kind == "p")
     row.x1 = x
+    # Units taller than LU.a's and LU.b's reach from the tie below them would leave their upper ends too far from
+    # any tie, so such a row of NMOS gets a second substrate tie above its gate bars, 0.3 um of Metal1 clear of
+    # them. It lies under the channel's Metal3 and leaves the row's height, and so every stub and spine, as they
+    # were; its stub lands on the lower tie's stub at the row's left end.
+    if tallest + TIE_BELOW > LATCHUP_REACH:
+        if row.kind == "p":
+            raise SystemExit(f"PMOS row at y = {row.y0:.2f}: units of {tallest:g} um reach past {LATCHUP_REACH:g} um "
+                             "from their well tie, and no well tie is drawn above a row")
+        draw_tap(drawing, row, group_start, x, group_body, False, row.top + 0.48)
 
 
 # CAPACITOR ROWS

@@ -105,7 +105,10 @@ capacitors did not settle at ss_cold, where x2 then read 9.25 mV, and the switch
 8 um since commit 0afa43e (note "Second integrator layout", section "Refresh switches at ss_cold"). That change
 took i1_settle at ss_hot from 0.033 to 0.041%.
 
-DRC has no error and LVS matches on both drawn integrators. The five planted faults are caught: in each
+DRC has no error and LVS matches on both drawn integrators. Every part of every active area in them lies within
+20 um of a tie, as the kit's latch-up rules LU.a and LU.b ask, at most 14.0 um away (a hand run on this drawing
+with a KLayout script, outside CI, since the sign-off's DRC does not judge the rule part by part; note "First
+integrator layout", section "Checks"). The five planted faults are caught: in each
 integrator's array one integrating unit swapped to the other side fails LVS, ota1's swapped booster inputs fail
 ota1_gain (-19.0 to 25.4 dB), ota1's tail device with a digit of its width lost, in the schematic and the drawing
 alike, fails sndr_model (66.3 to 78.6 dB, five of its eight points under 78 dB), and a reset counter that releases one

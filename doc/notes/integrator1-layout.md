@@ -7,7 +7,7 @@ doc/figures/integrator1_layout.png from it with KLayout's layout view.
 
 ![integrator1](../figures/integrator1_layout.png)
 
-The cell is 294 x 540 um (redrawn with fewer fingers, section "Fewer, wider fingers"). The capacitor array is at the bottom, and the device rows sit above it inside the guard
+The cell is 294 x 541 um (redrawn with fewer fingers, section "Fewer, wider fingers"). The capacitor array is at the bottom, and the device rows sit above it inside the guard
 rings. The rows nearest the array hold the switches and the output chopper, so the summing nodes and outputs reach
 the array over the shortest distance.
 
@@ -36,6 +36,13 @@ are joined by Metal4 spines. The spines of the array's nets run in the gaps betw
 outp and outn take the two gaps in the middle, each summing node beside the output that its integrating
 capacitor already ties it to. Other spines stand at the middle of their net's stubs.
 
+The switch row's NMOS have 20 um fingers, whose upper ends would lie 21.24 um from the strip under them, past the
+20 um in which the kit's latch-up rule LU.b wants every part of an NMOS active area to have a substrate tie. That
+row alone has a second substrate tie strip above its gate bars, under the channel's Metal3, so that the row and its
+wiring keep their places; its stub lands on the lower strip's stub at the row's left end. layout/common.py draws
+such a strip for any NMOS row whose units reach past 20 um, and stops with an error for a PMOS row that would
+(LU.a), since it draws no well tie above a row.
+
 The matched devices are interdigitated:
 
 | devices | units | order |
@@ -55,11 +62,18 @@ in the top cell. p2d and p2db, which no device of integrator1 uses, get a labell
 | check | result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
-| LVS | 152 devices (after netgen merges parallel fingers and capacitor units) and 42 ports match |
-| extraction (capacitance only) | 3124 fF of wiring, 295 transistor fingers |
+| LVS | 110 devices (after netgen merges parallel fingers and capacitor units) and 42 ports match |
+| extraction (capacitance only) | 3289 fF of wiring, 299 transistor fingers |
+| latch-up reach, LU.a and LU.b read as every part of an active area within 20 um of a tie | at most 13.24 um from NMOS active to a substrate tie, 13.99 um from PMOS active to a well tie |
 
-These are the figures of the redrawn cell (`signoff run signoff/integrator1.toml`, SIGNOFF PASS, on the working
-tree of this change). The first drawing had 3211 fF and 450 fingers.
+The first three rows come from `signoff run signoff/integrator1.toml --only drc,lvs,pex` on the present drawing.
+The sign-off's DRC does not judge the last row's reading of the rule, so that row is a hand run outside CI: a
+KLayout script under build/ grew the ties (Activ with pSD outside NWell, and Activ without pSD inside it) until no
+part of the other active areas was left uncovered. The first drawing had 3211 fF and 450 fingers.
+
+The upper tie strip adds 7.2 fF of wiring: to vss, from under 0.5 fF on each clock, reset and common-mode line
+whose Metal2 stubs cross it and under 0.2 fF on every other net. i1_settle at ss_hot on the merged netlist
+(`signoff sim signoff/lirette.toml i1_settle --corner ss_hot`) reads 0.0410% with the strip and 0.0409% without it.
 
 The planted layout fault (tests/faults/integrator1_array_unit.patch) names one cip unit cin, which gives 3 pF and
 5 pF. LVS refuses it.

@@ -52,6 +52,7 @@ grounded Metal2 shield between their held node and their clock stub, as in the f
 | DRC, the kit's KLayout deck | no violation |
 | LVS | 78 devices (after netgen merges parallel fingers and capacitor units) and 22 ports match |
 | extraction (capacitance only) | 1550 fF of wiring (1563 fF with the 1 um refresh switches), 103 transistor fingers, merged into 66 devices for the loop runs |
+| latch-up reach, LU.a and LU.b read as every part of an active area within 20 um of a tie | at most 13.24 um from NMOS active to a substrate tie and from PMOS active to a well tie (a hand run outside CI, as in note "First integrator layout", section "Checks"); no row here has units that reach past 20 um from the strip under them |
 
 The schematic had wire estimates of 20 fF on each summing node and 40 fF on each output. They are gone from
 cells/integrator2.spice, since LVS refuses an ideal capacitor, and the extracted netlist takes their place wherever
