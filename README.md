@@ -64,6 +64,13 @@ nearly the same decks in the run of commit 93d01a1 (2151 s, 242 core-minutes) an
 57eece0 (2047 s, 229 core-minutes), so the machine rather than the decks made the difference, and the budget still
 holds only when the machine shares its cores well (pending list, ci-cpu-budget).
 
+The clean-clone CI of commit e5c3742, which adds the first integrator's second substrate tie strip (the latch-up
+reach below), also exited 0 with the same verdicts, every loop run on its first attempt, in 1749 s and 193.8
+core-minutes; its loop runs took about 466 to 594 s each. Its figures, rounded as the table below gives them, are
+those of the table but for sndr_model 79.14 to 80.54 dB (worst at ss_hot, 25.6 MHz), sndr_model_mismatch 79.43 to
+79.66 dB, sndr_model_stretch 79.14 dB (unmet), startup_cm_mismatch 2.41 to 7.16 mV, and 66.3 to 78.5 dB of
+sndr_model under the planted tail-width fault.
+
 Both integrators are their extracted layouts wherever a bench simulates them: the loop and agreement runs,
 i1_settle, powerdown and each integrator's own configuration, and for the first integrator the model's offset run.
 The loop configuration simulates Magic's netlists with each transistor's drawn fingers merged into copies of one
