@@ -136,9 +136,9 @@ It installs the Python packages of requirements.txt (the list that `.ci/run` ins
 draws and extracts both integrators, and runs the loop on one core, printing the cycles done every 30 seconds.
 It judges the four rows that this one run makes (function_corners, startup_cm, startup_swing and power_fast at 25.6
 MHz; scripts/tt_config.py writes its configuration) and exits 0 when they are met. Its last run in a clean clone,
-with an empty HOME, on commit 0afa43e, took 7 min 51 s of wall time (471 s, beside no other run) and exited 0 with
-startup_cm 5.37 mV, startup_swing 0.77, a DC error of 0% of full scale and 1.438 mW, the figures of CI's tt run. It
-also prints both common modes at release, 2.8 and 2.2 mV.
+with an empty HOME, on commit a98396d, took 8 min 30 s of wall time (510 s, beside no other run) and exited 0 with
+startup_cm 5.38 mV, startup_swing 0.77, a DC error of 0% of full scale and 1.438 mW, the figures of CI's tt run of
+commit e5c3742. It also prints both common modes at release, 2.8 and 2.2 mV.
 
 The tests and the whole sign-off, as CI runs them:
 
